@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# spec.py   read and check a cell specification
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import kit as kits
+
+
+class SpecError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- schema
+
+ROLES = {
+    "programmer": "p",
+    "agent_p":    "p",
+    "cascode_p":  "p",
+    "agent_n":    "n",
+    "cascode_n":  "n",
+    "tunnel":     "p",
+    "cin":        "cap",
+}
+
+BIAS = ("crossover_current", "v_meas", "casp", "casn", "vtun", "vg")
+VOLTAGES = ("v_meas", "casp", "casn", "vtun", "vg")
+
+
+@dataclass(frozen=True)
+class Device:
+    role: str
+    device: str
+    model: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    cell: str
+    kit: kits.Kit
+    vdd: float
+    vdd_range: tuple
+    temp_range: tuple
+    devices: dict
+    bias: dict
+    source: str
+
+    def __getitem__(self, role):
+        return self.devices[role]
+
+
+# ---------------------------------------------------------------- helpers
+
+def _table(node, key):
+    if not isinstance(node, dict):
+        raise SpecError(f"{key}: expected a table, got {type(node).__name__}")
+    return node
+
+
+def _keys(node, key, required, optional=()):
+    missing = [k for k in required if k not in node]
+    if missing:
+        raise SpecError(f"{key}.{missing[0]}: missing" if key else f"{missing[0]}: missing")
+    unknown = [k for k in node if k not in required and k not in optional]
+    if unknown:
+        raise SpecError(f"{key}.{unknown[0]}: unknown key" if key else f"{unknown[0]}: unknown key")
+
+
+def _number(node, key, path):
+    value = node[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{path}: expected a number, got {value!r}")
+    return float(value)
+
+
+def _pair(node, key, path):
+    value = node[key]
+    if not isinstance(value, list) or len(value) != 2:
+        raise SpecError(f"{path}: expected [low, high], got {value!r}")
+    low, high = (_number({"v": v}, "v", path) for v in value)
+    if low >= high:
+        raise SpecError(f"{path}: low {low} is not below high {high}")
+    return low, high
+
+
+# ---------------------------------------------------------------- load
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise SpecError(f"{path}: not valid YAML ({error})") from None
+    return parse(data, str(path))
+
+
+def parse(data, source="<spec>"):
+    top = _table(data, "spec")
+    _keys(top, "", ("cell", "kit", "supply", "devices", "bias"))
+
+    cell = top["cell"]
+    if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
+        raise SpecError(f"cell: expected a lower-case name, got {cell!r}")
+
+    if not isinstance(top["kit"], str):
+        raise SpecError(f"kit: expected a name, got {top['kit']!r}")
+    try:
+        kit = kits.get(top["kit"])
+    except kits.KitError as error:
+        raise SpecError(str(error)) from None
+
+    # supply
+    supply = _table(top["supply"], "supply")
+    _keys(supply, "supply", ("vdd", "vdd_range", "temp_range"))
+    vdd = _number(supply, "vdd", "supply.vdd")
+    vdd_range = _pair(supply, "vdd_range", "supply.vdd_range")
+    temp_range = _pair(supply, "temp_range", "supply.temp_range")
+    if not vdd_range[0] <= vdd <= vdd_range[1]:
+        raise SpecError(f"supply.vdd: {vdd} V lies outside supply.vdd_range {list(vdd_range)}")
+
+    # devices
+    table = _table(top["devices"], "devices")
+    _keys(table, "devices", tuple(ROLES))
+    rules = kit.rules
+    devices = {}
+    for role, kind in ROLES.items():
+        path = f"devices.{role}"
+        node = _table(table[role], path)
+        _keys(node, path, ("device", "w", "l"))
+        name = node["device"]
+        if name not in kit.devices:
+            raise SpecError(f"{path}.device: '{name}' is not a device of kit {kit.name}")
+        actual = "cap" if name in kit.capacitors else kit.mos[name]
+        if actual != kind:
+            want = {"p": "a pFET", "n": "an nFET", "cap": "a capacitor"}[kind]
+            raise SpecError(f"{path}.device: '{name}' is not {want}")
+        w = _number(node, "w", f"{path}.w")
+        l = _number(node, "l", f"{path}.l")
+        if kind == "cap":
+            low, high = rules["mim_min"], rules["mim_max"]
+            for key, value in (("w", w), ("l", l)):
+                if not low <= value <= high:
+                    raise SpecError(f"{path}.{key}: {value} um lies outside {low} to {high} um")
+        else:
+            if w < rules["min_w"]:
+                raise SpecError(f"{path}.w: {w} um is below the kit's {rules['min_w']} um")
+            if l < rules["min_l"]:
+                raise SpecError(f"{path}.l: {l} um is below the kit's {rules['min_l']} um")
+        for key, value in (("w", w), ("l", l)):
+            if abs(value / rules["grid"] - round(value / rules["grid"])) > 1e-6:
+                raise SpecError(f"{path}.{key}: {value} um is off the {rules['grid']} um grid")
+        devices[role] = Device(role, name, kit.model(name), w, l)
+
+    # bias
+    node = _table(top["bias"], "bias")
+    _keys(node, "bias", BIAS)
+    bias = {key: _number(node, key, f"bias.{key}") for key in BIAS}
+    if not 0 < bias["crossover_current"] <= 1e-6:
+        raise SpecError(f"bias.crossover_current: {bias['crossover_current']} A lies outside 0 to 1 uA")
+    for key in VOLTAGES:
+        if not 0 <= bias[key] <= vdd:
+            raise SpecError(f"bias.{key}: {bias[key]} V lies outside 0 V to VDD ({vdd} V)")
+
+    return Spec(cell, kit, vdd, vdd_range, temp_range, devices, bias, source)
