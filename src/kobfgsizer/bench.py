@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# bench.py   signoff command benches of the FG bias cell
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import spec as specs
+
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATES = ROOT / "templates" / "benches"
+
+PORT_NODES = {
+    "VDD": "vdd", "VSS": "vss", "VG": "vg", "VTUN": "vtun", "PROG_S": "progs",
+    "PROG_D": "progd", "CASP": "casp", "CASN": "casn", "OUTP": "outp", "OUTN": "outn",
+}
+# PROG_S of a sink cell hangs on the replica buffer, so it is probed by current
+PROBED_PORTS = {"PROG_S"}
+SOURCES = {"VDD": "vvdd", "VSS": "vvss", "VG": "vstep", "VTUN": "vvtun", "PROG_D": "vprogd",
+           "CASP": "vcasp", "CASN": "vcasn", "OUTP": "voutp", "OUTN": "voutn"}
+DRAINS = ("xp", "xn")
+IC_TOLERANCE = 1e-3
+VG_STEP = 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# netlist
+# ============================================================================
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def fg_inputs(text, cell, fg="fg"):
+    """Ports and nets that couple to the floating gate, from a netlist."""
+    ports, body, inside = None, [], False
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = [w for w in words[2:] if "=" not in w], True
+            continue
+        if inside and head == ".ends":
+            break
+        if inside:
+            body.append(words)
+    if ports is None:
+        raise BenchError(f"netlist: no subcircuit {cell}")
+
+    nets, touched = set(), False
+    for words in body:
+        name = words[0].lower()
+        nodes = [w for w in words[1:] if "=" not in w]
+        if name.startswith("x"):
+            model, nodes = nodes[-1], nodes[:-1]
+            if "cap_mim" in model:
+                kind = "cap"
+            elif "fet" in model:
+                kind = "mos"
+            else:
+                kind = "other"
+        elif name.startswith("m"):
+            kind, nodes = "mos", nodes[:4]
+        elif name.startswith("c"):
+            kind, nodes = "cap", nodes[:2]
+        else:
+            kind = "other"
+        if fg not in nodes:
+            continue
+        touched = True
+        if kind == "cap" and len(nodes) >= 2:
+            nets.update(n for n in nodes[:2] if n != fg)
+        elif kind == "mos" and len(nodes) >= 4:
+            drain, gate, source, bulk = nodes[:4]
+            if fg in (drain, source, bulk):
+                raise BenchError(f"netlist: {words[0]} has a diffusion terminal on {fg}")
+            nets.update((drain, source, bulk))
+        else:
+            raise BenchError(f"netlist: {words[0]} on {fg} is neither a MOS gate nor a capacitor")
+    if not touched:
+        raise BenchError(f"netlist: nothing in {cell} connects to {fg}")
+    for drain in DRAINS:
+        if drain not in nets:
+            raise BenchError(f"netlist: agent drain {drain} does not couple to {fg}")
+
+    inputs = []
+    for net in sorted(nets):
+        if net in ports:
+            if net not in PORT_NODES:
+                raise BenchError(f"netlist: port {net} is unknown to the bench")
+            probe = net in PROBED_PORTS
+            inputs.append({"net": net, "node": PORT_NODES[net], "probe": probe,
+                           "source": None if probe else SOURCES[net]})
+        else:
+            inputs.append({"net": net, "node": f"xdut.{net}", "probe": True, "source": None})
+    return inputs
+
+
+# ============================================================================
+# measurements
+# ============================================================================
+
+def read_columns(path, count):
+    """wrdata file: x and value pairs for each vector, one row a point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: unparsed line {line!r}") from None
+        if len(values) != 2 * count:
+            raise BenchError(f"{path.name}:{number}: {len(values)} columns, {2 * count} expected")
+        rows.append(values[1::2])
+    if len(rows) < 2:
+        raise BenchError(f"{path.name}: fewer than two points")
+    return [list(column) for column in zip(*rows)]
+
+
+def local_slopes(reference, other, low, high, max_step=0.05):
+    """Slopes d ln(other) / d ln(reference) between neighbouring points where
+    the reference lies within low to high; the sweep must span that range."""
+    if len(reference) != len(other) or len(reference) < 2:
+        raise BenchError("slopes: sweeps of unequal or too short length")
+    if min(reference) > low or max(reference) < high:
+        raise BenchError(f"slopes: sweep covers {min(reference):.3g} A to {max(reference):.3g} A, "
+                         f"not {low:.3g} A to {high:.3g} A")
+    slopes = []
+    for index in range(len(reference) - 1):
+        a, b = reference[index], reference[index + 1]
+        c, d = other[index], other[index + 1]
+        if min(a, b) < low or max(a, b) > high:
+            continue
+        if min(a, b, c, d) <= 0:
+            raise BenchError("slopes: current not positive inside the range")
+        step = max(abs(math.log(b / a)), abs(math.log(d / c)))
+        if step > max_step:
+            raise BenchError(f"slopes: sweep step changes a current by {100 * (math.exp(step) - 1):.1f} %")
+        if a == b:
+            raise BenchError("slopes: reference current does not change between points")
+        slopes.append(math.log(d / c) / math.log(b / a))
+    if not slopes:
+        raise BenchError("slopes: no point inside the range")
+    return slopes
+
+
+def value_at(reference, other, target):
+    """other where reference crosses target, interpolated in log-log."""
+    for index in range(len(reference) - 1):
+        a, b = reference[index], reference[index + 1]
+        if min(a, b) <= target <= max(a, b) and a > 0 and b > 0 and a != b:
+            c, d = other[index], other[index + 1]
+            if c <= 0 or d <= 0:
+                raise BenchError("value_at: current not positive at the target")
+            t = math.log(target / a) / math.log(b / a)
+            return math.exp(math.log(c) + t * math.log(d / c))
+    raise BenchError(f"value_at: reference never crosses {target:.3g}")
+
+
+def drift_pct(currents, nominal):
+    """Spread of a current over an output sweep, in % of its nominal value."""
+    if not currents or nominal <= 0:
+        raise BenchError("drift: no current or a nominal current that is not positive")
+    return 100.0 * (max(currents) - min(currents)) / nominal
+
+
+# ============================================================================
+# runner
+# ============================================================================
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def signoff_env():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def context(cell, name, header, netlist, vdd):
+    text = Path(netlist).read_text()
+    prog, agent_n = cell["programmer"], cell["agent_n"]
+    return {
+        "bench": name, "cell": cell.cell, "header": header, "netlist": netlist,
+        "vdd": vdd, "bias": cell.bias,
+        "models": {"p": prog.model, "n": agent_n.model},
+        "replica": {"pw": prog.w, "pl": prog.l, "nw": agent_n.w, "nl": agent_n.l},
+        "periphery": {"copies": 16, "tail": 4e-6},
+        "inputs": fg_inputs(text, cell.cell),
+        "sweep": {"below": 0.6, "above": 0.6, "step": "0.5m"},
+        "step": {"at": "5u", "rise": "5.1u", "before": "4.9u", "stop": "15u", "size": VG_STEP},
+        "ratio_p": (cell["agent_p"].w / cell["agent_p"].l) / (prog.w / prog.l),
+    }
+
+
+def simulate(name, values, workdir):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice: not found on PATH")
+    deck = Path(workdir) / f"{name}.sp"
+    deck.write_text(environment().get_template(f"{name}.sp.j2").render(**values))
+    (Path(workdir) / ".spiceinit").write_text("set num_threads=1\n")
+    log = Path(workdir) / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, stdin=subprocess.DEVNULL,
+                                stdout=handle, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text()
+    results = {}
+    for line in text.splitlines():
+        if line.startswith("FAIL "):
+            raise BenchError(f"ngspice: {line[5:]}")
+        if re.search(r"singular matrix|timestep too small|no convergence|error", line, re.I) \
+                and "Warning" not in line:
+            raise BenchError(f"ngspice: {line.strip()} (log {log})")
+        if line.startswith("RESULT "):
+            words = line.split()
+            try:
+                results[words[1]] = float(words[2])
+            except (IndexError, ValueError):
+                raise BenchError(f"ngspice: unparsed line {line!r}") from None
+    if result.returncode != 0:
+        raise BenchError(f"ngspice: exit {result.returncode} (log {log})")
+    return results
+
+
+# ============================================================================
+# benches
+# ============================================================================
+
+def transfer_p(values, results, workdir):
+    prog, agent, fg = read_columns(Path(workdir) / "transfer_p.dat", 3)
+    slopes = local_slopes(prog, agent, 1e-9, 100e-9)
+    gain = value_at(prog, agent, 10e-9) / 10e-9 / values["ratio_p"]
+    return [("slope", min(slopes)), ("slope", max(slopes)), ("gain", gain),
+            ("c_total_ff", results["p_c_total"] * 1e15)]
+
+
+def transfer_n(values, results, workdir):
+    prog, agent, progs, vlow = read_columns(Path(workdir) / "transfer_n.dat", 4)
+    slopes = local_slopes(agent, prog, 1e-9, 100e-9)
+    # the slope of the row is ln(agent) against ln(programmer)
+    slopes = [1.0 / s if s else float("inf") for s in slopes]
+    inside = [p for p, a in zip(prog, agent) if 1e-9 <= a <= 100e-9]
+    least = min(inside)
+    if least < 100e-12:
+        raise BenchError(f"programmer carries {least:.3g} A inside the range, under 100 pA")
+    return [("slope", min(slopes)), ("slope", max(slopes)), ("prog_min_a", least),
+            ("c_total_ff", results["n_c_total"] * 1e15)]
+
+
+def _output(side, results, workdir):
+    figures = []
+    for kind, figure in (("cascode", "drift_pct"), ("bare", "drift_bare_pct")):
+        path = Path(workdir) / f"output_{side}_{kind}.dat"
+        (current,) = read_columns(path, 1)
+        rows = [float(line.split()[0]) for line in path.read_text().split("\n") if line.strip()]
+        if min(rows) > 0.8 + 1e-6 or max(rows) < 2.5 - 1e-6:
+            raise BenchError(f"{path.name}: output sweep does not span 0.8 V to 2.5 V")
+        nominal = current[min(range(len(rows)), key=lambda k: abs(rows[k] - 1.65))]
+        figures.append((figure, drift_pct(current, nominal)))
+    return figures + [("c_total_ff", results[f"{side}_c_total"] * 1e15)]
+
+
+def output_p(values, results, workdir):
+    return _output("p", results, workdir)
+
+
+def output_n(values, results, workdir):
+    return _output("n", results, workdir)
+
+
+
+
+def coupling(values, results, workdir):
+    figures = []
+    for tag in ("p", "n"):
+        start, held = results[f"{tag}_t0"], results[f"{tag}_fg"]
+        if abs(start - held) > IC_TOLERANCE:
+            raise BenchError(f"floating FG starts at {start:.4f} V, {1e3 * abs(start - held):.2f} mV "
+                             f"off its .ic of {held:.4f} V")
+        step, predicted = results[f"{tag}_step"], results[f"{tag}_pred"]
+        figures.append(("cin_ratio", step / VG_STEP))
+        figures.append(("fg_step_error_pct", step_error_pct(predicted, step)))
+        figures.append((f"c_total_ff_{tag}", results[f"{tag}_c_total"] * 1e15))
+        figures.append((f"cin_over_ct_{tag}", results[f"{tag}_c_VG"] / results[f"{tag}_c_total"]
+                        if f"{tag}_c_VG" in results else 0.0))
+    return figures
+
+
+def step_error_pct(predicted, measured):
+    """Driven model's FG step against the floating one, in % of the latter."""
+    if measured <= 0:
+        raise BenchError(f"floating FG step {measured:.4g} V is not positive")
+    return 100.0 * abs(predicted - measured) / measured
+
+
+def mismatch(values, results, workdir):
+    return [("ratio_p", results["ratio_p"]), ("ratio_n", results["ratio_n"])]
+
+
+BENCHES = {"coupling": coupling, "mismatch": mismatch, "transfer_p": transfer_p, "transfer_n": transfer_n,
+           "output_p": output_p, "output_n": output_n}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python -m kobfgsizer.bench {{{'|'.join(BENCHES)}}} [SPEC]", file=sys.stderr)
+        return 2
+    name = argv[0]
+    try:
+        env = signoff_env()
+        cell = specs.load(argv[1] if len(argv) > 1 else ROOT / "specs" / "fg_bias_cell.yaml")
+        workdir = Path(env["SIGNOFF_DIR"])
+        values = context(cell, name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                         float(env["SIGNOFF_VDD"]))
+        results = simulate(name, values, workdir)
+        figures = BENCHES[name](values, results, workdir)
+    except (BenchError, specs.SpecError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

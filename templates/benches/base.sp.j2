@@ -1,0 +1,66 @@
+* {{ bench }}: {{ cell }} testbench, rendered by kobfgsizer.bench
+{% block options %}{% endblock %}
+.include {{ header }}
+.include {{ netlist }}
+
+* ============================================================== device under test
+xdut vdd vss vg vtun progs progd casp casn outp outn {{ cell }}
+
+* ============================================================== supplies and bias
+vvdd   vdd   0    {{ vdd }} ac 0
+vvss   vss   0    0 ac 0
+vvg    vg0   0    {{ bias.vg }} ac 0
+vstep  vg    vg0  dc 0 ac 0 {% block vg_step %}{% endblock %}
+vvtun  vtun  0    {{ bias.vtun }} ac 0
+vprogd progd 0    {{ bias.v_meas }} ac 0
+vcasp  casp  0    {{ bias.casp }} ac 0
+vcasn  casn  0    0 ac 0
+voutp  outp  0    1.65 ac 0
+voutn  outn  0    1.65 ac 0
+
+* ============================================================== PROG_S
+* A source cell takes PROG_S from vprogs, a sink cell from the buffered
+* replica; the unused path is opened to 1e15 ohm by the control block.
+vprogs psrc  0    {{ vdd }}
+rpsrc  psrc  progs 1
+rpbuf  pbuf  progs 1e15
+
+* V_low replica: agent-sized nFET diodes under programmer-sized pFET diodes.
+* Each side is {{ periphery.copies }} separate devices in parallel, each at the crossover
+* current, so the periphery's own mismatch stays small beside the cell's.
+ixover vdd   vlow {{ periphery.copies * bias.crossover_current }}
+{% for index in range(periphery.copies) %}xrepp{{ index }} rmid rmid vlow vlow {{ models.p }} w={{ replica.pw }} l={{ replica.pl }}
+xrepn{{ index }} rmid rmid 0 0 {{ models.n }} w={{ replica.nw }} l={{ replica.nl }}
+{% endfor %}
+* unity buffer: pFET pair, nFET mirror load, {{ periphery.tail }} A tail
+ibias  bbias 0    {{ periphery.tail }}
+xbd    bbias bbias vdd vdd {{ models.p }} w=10 l=2
+xbt    btail bbias vdd vdd {{ models.p }} w=10 l=2
+{% for index in range(periphery.copies) %}xb1_{{ index }} bm vlow btail vdd {{ models.p }} w=20 l=4
+xb2_{{ index }} pbuf pbuf btail vdd {{ models.p }} w=20 l=4
+{% endfor %}xbm1   bm    bm   0    0   {{ models.n }} w=5 l=4
+xbm2   pbuf  bm   0    0   {{ models.n }} w=5 l=4
+
+* ============================================================== driven floating gate
+* V(fg) = Q/C_T + sum of (C_i/C_T) V_i, with Q/C_T on vq and each C_i/C_T
+* on a source that the control block sets after measuring C_i.
+vq     q     0    0
+{% for input in inputs %}vk{{ loop.index0 }}    k{{ loop.index0 }}    0    0
+{% endfor %}bfg    fgd   0    v = v(q){% for input in inputs %} + v(k{{ loop.index0 }})*v({{ input.node }}){% endfor %}
+
+vsense fgd   fgl  0
+rlink  fgl   xdut.fg 1
+
+* Holds for nets that no source drives. Each is opened to 1e15 ohm except
+* while the FG couplings are measured, when every net near the FG is held.
+{% for input in inputs %}{% if input.probe %}vh{{ loop.index0 }}    h{{ loop.index0 }}    0    dc 0 ac 0
+rh{{ loop.index0 }}    h{{ loop.index0 }}    {{ input.node }} 1e15
+{% endif %}{% endfor %}
+{% block extra %}{% endblock %}
+.control
+set num_threads=1
+set noaskquit
+{% block control %}{% endblock %}
+quit 0
+.endc
+.end

@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# test_bench.py   figures that the benches compute
+# ----------------------------------------------------------------------------
+
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, DEFAULT, ROOT
+from kobfgsizer import bench, netlist, spec
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+
+def power_law(exponent, low=0.5e-9, high=200e-9, points=400):
+    reference = [low * (high / low) ** (k / (points - 1)) for k in range(points)]
+    return reference, [r ** exponent * 10e-9 ** (1 - exponent) for r in reference]
+
+
+# ---------------------------------------------------------------- local slopes
+
+def test_slopes_of_a_power_law():
+    reference, other = power_law(1.0)
+    slopes = bench.local_slopes(reference, other, 1e-9, 100e-9)
+    assert min(slopes) == pytest.approx(1.0) and max(slopes) == pytest.approx(1.0)
+
+
+def test_slopes_worst_in_both_orders():
+    reference = [1e-9 * 1.04 ** k for k in range(130)]
+    bent = [r * (1.0 if k < 60 else 1.04 ** (0.2 * (k - 60))) for k, r in enumerate(reference)]
+    forward = bench.local_slopes(reference, bent, 1e-9, 100e-9)
+    backward = bench.local_slopes(reference[::-1], bent[::-1], 1e-9, 100e-9)
+    assert max(forward) == pytest.approx(1.2) and min(forward) == pytest.approx(1.0)
+    assert max(backward) == pytest.approx(1.2) and min(backward) == pytest.approx(1.0)
+
+
+def test_slopes_step_just_inside_and_past_5_percent():
+    inside = [1e-9 * 1.049 ** k for k in range(100)]
+    bench.local_slopes(inside, inside, 1e-9, 100e-9)
+    past = [1e-9 * 1.052 ** k for k in range(100)]
+    with pytest.raises(bench.BenchError, match="sweep step"):
+        bench.local_slopes(past, past, 1e-9, 100e-9)
+
+
+def test_slopes_sweep_must_span_the_range():
+    reference, other = power_law(1.0, low=1e-9, high=99e-9)
+    with pytest.raises(bench.BenchError, match="sweep covers"):
+        bench.local_slopes(reference, other, 1e-9, 100e-9)
+
+
+def test_slopes_negative_power_law():
+    reference, other = power_law(-1.0)
+    assert max(bench.local_slopes(reference, other, 1e-9, 100e-9)) == pytest.approx(-1.0)
+
+
+# ---------------------------------------------------------------- gain and drift
+
+def test_value_at_interpolates_in_log_log():
+    reference, other = power_law(1.0)
+    assert bench.value_at(reference, [2 * o for o in other], 10e-9) == pytest.approx(20e-9, rel=1e-6)
+    with pytest.raises(bench.BenchError, match="never crosses"):
+        bench.value_at(reference, other, 1e-6)
+
+
+def test_drift_by_hand():
+    assert bench.drift_pct([99e-9, 100e-9, 101e-9], 100e-9) == pytest.approx(2.0)
+    assert bench.drift_pct([101e-9, 100e-9, 99e-9], 100e-9) == pytest.approx(2.0)
+    with pytest.raises(bench.BenchError):
+        bench.drift_pct([], 100e-9)
+
+
+@pytest.mark.parametrize("predicted, measured, error", [(0.0102, 0.0100, 2.0), (0.0098, 0.0100, 2.0)])
+def test_step_error_in_both_senses(predicted, measured, error):
+    assert bench.step_error_pct(predicted, measured) == pytest.approx(error)
+
+
+def test_step_error_needs_a_positive_step():
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.step_error_pct(0.07, -0.001)
+
+
+# ---------------------------------------------------------------- coupling checks
+
+def coupling_results(start, held, step=0.07, predicted=0.07):
+    results = {}
+    for tag in ("p", "n"):
+        results.update({f"{tag}_t0": start, f"{tag}_fg": held, f"{tag}_step": step,
+                        f"{tag}_pred": predicted, f"{tag}_c_total": 560e-15, f"{tag}_c_VG": 400e-15})
+    return results
+
+
+def test_floating_start_just_inside_and_past_1_mv():
+    figures = dict(bench.coupling({}, coupling_results(2.00099, 2.0), None))
+    assert figures["cin_ratio"] == pytest.approx(0.7)
+    with pytest.raises(bench.BenchError, match="off its .ic"):
+        bench.coupling({}, coupling_results(2.00101, 2.0), None)
+    with pytest.raises(bench.BenchError, match="off its .ic"):
+        bench.coupling({}, coupling_results(1.99899, 2.0), None)
+
+
+# ---------------------------------------------------------------- data files
+
+def test_missing_and_garbled_data(tmp_path):
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.read_columns(tmp_path / "absent.dat", 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("1.0 2.0 1.0 3.0\n1.1 2.1 1.1 nonsense\n")
+    with pytest.raises(bench.BenchError, match="unparsed"):
+        bench.read_columns(garbled, 2)
+    short = tmp_path / "short.dat"
+    short.write_text("1.0 2.0 1.0\n1.1 2.1 1.1\n")
+    with pytest.raises(bench.BenchError, match="columns"):
+        bench.read_columns(short, 2)
+
+
+# ---------------------------------------------------------------- FG inputs
+
+def test_inputs_of_the_schematic():
+    text = netlist.render(spec.load(DEFAULT))
+    nets = {item["net"]: item for item in bench.fg_inputs(text, "fg_bias_cell")}
+    assert {"VG", "VDD", "VSS", "VTUN", "PROG_S", "PROG_D", "xp", "xn"} == set(nets)
+    assert nets["xp"]["node"] == "xdut.xp" and nets["xp"]["probe"]
+    assert nets["VG"]["source"] == "vstep" and not nets["VG"]["probe"]
+
+
+def test_netlist_without_xp_fails():
+    with pytest.raises(bench.BenchError, match="xp does not couple"):
+        bench.fg_inputs((CASES / "no_xp.spice").read_text(), "fg_bias_cell")
+
+
+def test_fg_on_a_diffusion_fails():
+    with pytest.raises(bench.BenchError, match="diffusion terminal"):
+        bench.fg_inputs((CASES / "fg_on_diffusion.spice").read_text(), "fg_bias_cell")
+
+
+def test_wrong_cell_name_fails():
+    with pytest.raises(bench.BenchError, match="no subcircuit"):
+        bench.fg_inputs((CASES / "no_xp.spice").read_text(), "nocell")
+
+
+def test_coupling_bench_exits_non_zero_without_xp(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_xp.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert bench.main(["coupling"]) == 1
+    assert "xp does not couple" in capsys.readouterr().err
+
+
+def test_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["transfer_p"]) == 1
+    assert "not set" in capsys.readouterr().err
