@@ -20,16 +20,13 @@ eased.
 ===========
 
 The fixes below are part of the kobfgsizer architecture, and the sections
-given are those of that document. At this landing the cell's netlist, its
-Magic layout and the sign-off configuration exist, with DRC, LVS and
-extraction. Of the fixes, the FG on the MiM top plate and the ``fg``, ``xp``
-and ``xn`` labels are in the netlist and layout, and the cell's YAML
-specification carries the 5/5 um nFET agent and the 10 nA crossover current.
-The specification sizes the programmer and the pFET agent at 6/6 um, the
-cascodes at 2/2 um, the tunnelling device at 1/0.5 um and Cin at 14 x 14 um.
-No testbench has been built yet, so every bench and test in the last column is
-planned, and the pending keys named there stand in the pending list that CI
-prints.
+given are those of that document. The cell's netlist, layout, sign-off
+configuration and benches (transfer_p, transfer_n, output_p, output_n,
+coupling, mismatch and mode) now exist. Figures marked "sign-off" come from
+``signoff run signoff/fg_bias_cell.toml`` on the extracted netlist at typical,
+slow_hot and fast_cold with 40 mismatch samples. Figures marked "pytest" come
+from ``tests/test_review.py``, which runs the benches on the schematic with
+the PDK's own corner sections.
 
 Findings that share one root (L1 and O1, B1 with L2 and O2, B4 and O3) keep
 their own rows, and a shared fix is written as such. The findings are listed
@@ -48,12 +45,12 @@ in the table below.
      - high
      - Programmer 6/6, pFET agent 6/6, nFET agent 4/4, Cin 200 fF. A floating .tran starts at the transfer_n point (PROG_S 1.5 V, PROG_D 0 V, V_FG 0.63 V, 7.8 nA) and PROG_S and PROG_D are ramped to 3.3 V. V_FG rises 371 mV and the sink current becomes 1.6 uA (205x at tt, 2,500x at ff/-40, 12x at ss/125), because the programmer's gate capacitance goes from 41 fF to 102 fF once inverted. A source cell loses 16 % to 20 % when PROG_D goes from V_meas to VDD.
      - In place as the design's port rule (kobfgsizer architecture, section 1.2). Run mode keeps PROG_S and PROG_D at their measurement values.
-     - Mode bench, floating .tran from the 10 nA measurement point with every differing port stepped to run, run_over_measured held to 0.8 to 1.25 at three corners and the crossings. A schematic case that steps PROG_S to VDD must fail it. Not built yet.
+     - Mode bench (pytest, schematic): run_over_measured 0.997 to 1.005 at the three corners with the outputs stepped to 2.5 V and 0.8 V. Stepping PROG_S to VDD after measuring a sink cell breaks it, as the pytest requires. The crossings are not run yet (kobfgsizer:study:crossings).
    * - B2
      - medium
      - At 10 nA of sink current the programmer carries 2.4 nA, where n.UT is 41.5 mV rather than the 53 mV to 57 mV average. A 40-seed Monte Carlo gave ratio_n of 10.9 % (2x2 agent), 8.2 % (3x3) and 7.0 % (4x4), so the screen would let the area search pick the edge.
      - n is taken from an .op at the real current, the screen passes only below 7 %, the nFET agent has at least 16 um2 of gate, and each passing trial is confirmed with the 40 CI seeds (sections 5 and 10). The specification's nFET agent is 5/5 um (25 um2). The screen belongs to the search, which is not built yet.
-     - Pelgrom estimate against a 40-seed Monte Carlo at 2x2, 3x3 and 4x4 nFET agents, within 10 %. Not built yet (pending key kobfgsizer:analysis:hand).
+     - Mismatch bench (sign-off, 40 samples): nfet_ratio_sigma 4.5 % and pfet_ratio_sigma 4.8 %. The replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. The Pelgrom comparison is not built yet (kobfgsizer:analysis:hand).
    * - B3
      - medium
      - A mirror's ratio holds two agent/programmer pairs. Four 6x6 pFETs gave 8.72 % and four 8x8 gave 6.51 %. The nFET mirror gave 8.71 % with 4x4 agents and 7.33 % with 6x6 agents.
@@ -63,49 +60,80 @@ in the table below.
      - medium
      - Row 3 allows only about 0.2 fF from an output to the FG. With C_T at 340 fF and OUTP swept 0.8 V to 2.5 V at 143 nA, the drift is 0.14 % with no added coupling, but 2.32 % (tt) and 2.79 % (ff/-40) with 0.3 fF from OUTP to the FG. That is about 3 um of met1 under a met3 plate, and the FG was on the bottom plate over the devices.
      - The FG is on the top plate of cap_mim_m3_1, so the driven VG bottom plate under it shields the FG. This is in the layout and netlist. No output or drain route may run under FG metal, and the search carries output-to-FG capacitance as a coupling term of its own (sections 1 and 1.4).
-     - output_p and output_n on the extracted netlist at three corners, and a schematic case with 0.3 fF from OUTP to the FG that must fail pfet_drift. Not built yet.
+     - output_p and output_n (sign-off): drift at most 0.064 % and 0.17 %. The extracted coupling from OUTP and OUTN to the FG is below 0.003 fF. The pytest case with 0.3 fF from OUTP gave 1.79 % at fast_cold and does not fail row 3, because C_T is near 600 fF here. It stays as a listed miss.
    * - L1
      - high
      - With PROG_S at 1.5 V, tt gives slopes of -0.86 to -0.97, but ss/125 reaches -2.52 (programmer above threshold at 1.13 uA) and ff/-40 reaches -2.87 (programmer at 0.62 pA, under the 1.5 pA of gmin). ss passes only below about 1.43 V and ff only above about 1.55 V. The crossings are worse (-67 at ss/-40, -3.7 at ff/125).
      - V_low comes from a replica, a diode-connected nFET under a diode-connected pFET fed with the crossover current, so that it tracks process and temperature (section 1.3). The YAML specification gives the crossover current (10 nA) rather than a fixed V_low.
-     - transfer_n with the replica at three corners and both crossings, slopes of -0.88 to -1.25 expected and the programmer at 100 pA or more. A pytest that shows a fixed V_low of 1.5 V failing at slow_hot. Not built yet.
+     - transfer_n with the buffered replica (sign-off): local slopes -0.877 to -1.194, the programmer at 0.73 nA or more. The pytest shows a fixed V_low of 1.5 V failing row 2 at slow_hot. The crossings are not run yet.
    * - L2
      - high
      - Going from nFET measurement to run mode moved the FG by 238 mV (58x at tt, 41x at ss/125, 80x at ff/-40). The driven model with fixed C_i misjudges the shift by about 120 mV, which the 0.1 V VG agreement check cannot see. Raising PROG_D before PROG_S forward-biases the programmer's drain junction (12 mA).
      - As B1. PROG_S also rises before PROG_D, and PROG_D falls before PROG_S (sections 1.2 and 1.3).
-     - Mode bench at 1, 10 and 100 nA, three corners and both modes, with the Verilog-A model compared against it within its stated error. Not built yet.
+     - Mode bench at 1, 10 and 100 nA, three corners and both modes (pytest, as B1). The Verilog-A comparison is not built yet (kobfgsizer:view:veriloga).
    * - L3
      - medium
      - Under the cin_top_plate_open fault a B source naming an unlabelled xdut.xp stops ngspice on a singular matrix (exit 1). With xp labelled, the opened plate is a capacitor-only node, gmin and source stepping fail, and the .tran starts with the FG at 3.235 V instead of 2.37 V, yet ngspice exits 0. A cin_ratio read from the MiM device's value would not see the fault.
      - The fg, xp and xn labels are placed in the top cell of the layout. The floating decks set ``.option rshunt=1e12``, cin_ratio is the .tran FG step over the VG step, and the bench fails if v(fg) at t = 0 is more than 1 mV off its .ic or the log reports a singular matrix (sections 4 and 6). Only the labels exist so far.
-     - Coupling bench with rshunt and the v(fg) start check, expected to print a coupling of 0.010 under the fault and fail spec:cin_ratio. A pytest in which a netlist without xp makes the bench exit non-zero. Not built yet.
+     - Coupling bench with rshunt and the 1 mV start check. Under cin_top_plate_open it printed cin_ratio 0.016 to 0.019 and failed spec:cin_ratio (sign-off faults). A pytest runs the bench on a netlist without xp and requires a non-zero exit.
    * - L4
      - low
      - Row 4 was held only at nominal MiM. A 12.5 um Cin gives cin_ratio of 0.523 to 0.535 at the three corners, but the PDK's cap-low section (12 % less) gives 0.487 to 0.502.
      - The search requires cin_ratio of at least 0.535 at nominal MiM, and the crossing study runs cap-low (sections 4 and 7).
-     - Coupling bench at cap-low against ss/125 and ff/-40 transistors in the crossing study, at least 0.5 expected. Not built yet (pending key kobfgsizer:study:crossings).
+     - Coupling bench at cap-low against ss/125 and ff/-40 transistors in the crossing study, at least 0.5 expected. Not run yet (kobfgsizer:study:crossings). At nominal MiM sign-off gave 0.657 to 0.712.
    * - O1
      - high
      - Same fault as L1, found on its own. Six size pairings with V_low swept from 1.00 V to 2.00 V in 50 mV steps, and none passes all three corners. With gmin at 1e-15 a window of 1.35 V to 1.40 V passes, but the programmer then carries 20 fA to 50 fA at ff/-40. A replica V_low (1.49 V, 1.33 V and 1.59 V at tt, ss and ff) gave slopes of -0.96 to -0.83 with the programmer at 9 pA or more.
      - As L1.
-     - As L1. Not built yet.
+     - As L1.
    * - O2
      - high
      - Same root as B1 and L2. The source cell's gain depends on V_meas. With PROG_D at VSS the gain at 10 nA is 0.815 (tt), 0.856 (ss) and 0.773 (ff, which fails row 1). With V_meas at 2.9 V, near XP, it is 1.00 to 1.01.
      - As B1, with V_meas placed near XP (sections 1 and 1.2).
-     - Mode bench at three corners in both modes, agent current unchanged within 2 %, and transfer_p gain at three corners. Not built yet (pending key fg_bias_cell:spec:pfet_gain).
+     - transfer_p gain (sign-off) 0.999 to 1.013 at the three corners with V_meas at 2.9 V, and the mode bench as B1.
    * - O3
      - medium
      - Same fault as B4. At 100 nA gm/I is 16.6 /V to 22.9 /V, so C(OUT, FG)/C_T may be at most 5.1e-4 (0.23 fF at a C_T of 440 fF, about 2.3 um of met2 or 4 um of met1 under the plate). 0.25 fF from OUTN to the FG gives 2.2 % at ff/-40 with the cascode in place.
      - As B4.
-     - C(OUTP, FG) and C(OUTN, FG) read from the extracted netlist and held under 5e-4 x C_T. A pytest that adds 0.25 fF from OUTN to the FG in the schematic and must fail row 3. Not built yet.
+     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.74 % at fast_cold and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. Reading C(OUT, FG)/C_T from the extracted netlist in the coupling bench is not built yet.
    * - O4
      - low
      - The budgets assumed 1 s an ngspice run, but loading the PDK's models alone costs about 9.5 s (9.0 s to 9.7 s for a deck with one resistor and the tt section). The 300-trial search would take about 53 minutes a cell, and CI about 40 minutes rather than 28.
      - Batch decks loop over trials with alterparam and reset, so the models load once per batch and corner, and the budgets are reset from measured times (sections 5 and 10).
-     - Timing of one transfer_p bench run and one Monte Carlo sample on the CI machine, and section 10 recomputed from it. Not built yet.
+     - Loading the models through the combined corner files took 0.84 s here, one transfer_p bench about 4 s and one mismatch sample 1.3 s. A whole sign-off run took 43 s on 8 cores. Section 10 is not recomputed yet.
 
-2  Checked and not changed
+2  Second review
+================
+
+A second reading of the plan and the specification gave three more cases,
+listed in the table below with the shortest simulation that was run for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 28 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - At VDD = 3.0 V and -40 C on ss transistors, a fixed CASP of 1.8 V puts XP so close to VDD that the pFET agent leaves saturation. transfer_p on the schematic at that crossing gave a worst local slope of 0.47, which fails row 1. Every row of the specification runs at 3.3 V, so sign-off cannot see it.
+     - Not fixed yet. CASP needs a replica that holds XP about 0.25 V below VDD, with V_meas referred to VDD in the same way.
+     - Listed under kobfgsizer:study:crossings, which must include ss at -40 C and 3.0 V.
+   * - R2
+     - medium
+     - A mirror's control-gate net has no driver while its T-gate is open, so switch leakage moves it and both floating gates with it between the two programmer measurements.
+     - Not built yet. The mirrors must bring the net out as a port, held at a stated mid-supply voltage while the T-gate is open.
+     - Listed under fg_mirror_p and fg_mirror_n, with a floating .tran bench of the sequence.
+   * - R3
+     - high
+     - The replica fed with 10 nA cannot supply the programmer of a sink cell, which carries about 80 nA when the agent is at 1 nA. With PROG_S on the replica node, transfer_n at fast_cold gave a worst local slope of -6.4 and a programmer that levels off at 7.5 nA.
+     - Fixed in the benches. A transistor-level unity buffer (pFET pair, nFET mirror load, 4 uA tail) drives PROG_S from the replica, and the port table states the PROG_S load.
+     - transfer_n in sign-off, -0.877 to -1.194 at the three corners with the buffer.
+
+3  Checked and not changed
 ==========================
 
 The review also worked the following cases and found that they held, so the

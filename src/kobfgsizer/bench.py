@@ -27,6 +27,15 @@ SOURCES = {"VDD": "vvdd", "VSS": "vvss", "VG": "vstep", "VTUN": "vvtun", "PROG_D
            "CASP": "vcasp", "CASN": "vcasn", "OUTP": "voutp", "OUTN": "voutn"}
 DRAINS = ("xp", "xn")
 IC_TOLERANCE = 1e-3
+
+# Mode bench: the output is stepped from its measurement value (1.65 V) to
+# both ends of its run range, a step every 10 us, each read 0.1 us before the next.
+RUN = {
+    "currents": ("1n", "10n", "100n"),
+    "times": ("4.9u", "14.9u", "24.9u"),
+    "stop": "25u",
+    "outputs": "pwl(0 1.65 5u 1.65 5.1u 2.5 15u 2.5 15.1u 0.8)",
+}
 VG_STEP = 0.1
 
 
@@ -218,6 +227,9 @@ def context(cell, name, header, netlist, vdd):
         "sweep": {"below": 0.6, "above": 0.6, "step": "0.5m"},
         "step": {"at": "5u", "rise": "5.1u", "before": "4.9u", "stop": "15u", "size": VG_STEP},
         "ratio_p": (cell["agent_p"].w / cell["agent_p"].l) / (prog.w / prog.l),
+        "waves": {"voutp": RUN["outputs"], "voutn": RUN["outputs"]} if name == "mode" else {},
+        "run": RUN,
+        "vlow_fixed": None,
     }
 
 
@@ -323,11 +335,29 @@ def step_error_pct(predicted, measured):
     return 100.0 * abs(predicted - measured) / measured
 
 
+def mode(values, results, workdir):
+    figures = []
+    for side in ("p", "n"):
+        for current in values["run"]["currents"]:
+            tag = f"{side}{current}"
+            for key in (f"{tag}_t0", f"{tag}_fg", f"{tag}_i0", f"{tag}_i1", f"{tag}_i2"):
+                if key not in results:
+                    raise BenchError(f"mode: {key} missing from the log")
+            if abs(results[f"{tag}_t0"] - results[f"{tag}_fg"]) > IC_TOLERANCE:
+                raise BenchError(f"mode: floating FG of {tag} starts off its .ic")
+            measured = results[f"{tag}_i0"]
+            if measured <= 0:
+                raise BenchError(f"mode: agent current of {tag} is not positive")
+            for step in ("i1", "i2"):
+                figures.append(("run_over_measured", results[f"{tag}_{step}"] / measured))
+    return figures
+
+
 def mismatch(values, results, workdir):
     return [("ratio_p", results["ratio_p"]), ("ratio_n", results["ratio_n"])]
 
 
-BENCHES = {"coupling": coupling, "mismatch": mismatch, "transfer_p": transfer_p, "transfer_n": transfer_n,
+BENCHES = {"coupling": coupling, "mismatch": mismatch, "mode": mode, "transfer_p": transfer_p, "transfer_n": transfer_n,
            "output_p": output_p, "output_n": output_n}
 
 

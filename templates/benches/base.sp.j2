@@ -12,18 +12,19 @@ vvss   vss   0    0 ac 0
 vvg    vg0   0    {{ bias.vg }} ac 0
 vstep  vg    vg0  dc 0 ac 0 {% block vg_step %}{% endblock %}
 vvtun  vtun  0    {{ bias.vtun }} ac 0
-vprogd progd 0    {{ bias.v_meas }} ac 0
+vprogd progd 0    dc {{ bias.v_meas }} ac 0 {{ waves.get("vprogd", "") }}
 vcasp  casp  0    {{ bias.casp }} ac 0
 vcasn  casn  0    0 ac 0
-voutp  outp  0    1.65 ac 0
-voutn  outn  0    1.65 ac 0
+voutp  outp  0    dc 1.65 ac 0 {{ waves.get("voutp", "") }}
+voutn  outn  0    dc 1.65 ac 0 {{ waves.get("voutn", "") }}
 
 * ============================================================== PROG_S
 * A source cell takes PROG_S from vprogs, a sink cell from the buffered
 * replica; the unused path is opened to 1e15 ohm by the control block.
 vprogs psrc  0    {{ vdd }}
 rpsrc  psrc  progs 1
-rpbuf  pbuf  progs 1e15
+vpstep pbufs pbuf dc 0 {{ waves.get("vpstep", "") }}
+rpbuf  pbufs progs 1e15
 
 * V_low replica: agent-sized nFET diodes under programmer-sized pFET diodes.
 * Each side is {{ periphery.copies }} separate devices in parallel, each at the crossover

@@ -2,21 +2,26 @@
 {% macro source_mode() -%}
 alter rpsrc = 1
 alter rpbuf = 1e15
+alter vprogs dc = {{ vdd }}
 alter vprogd dc = {{ bias.v_meas }}
 alter vcasp dc = {{ bias.casp }}
 alter vcasn dc = 0
 {%- endmacro %}
 
 {% macro sink_mode() -%}
-alter rpsrc = 1e15
+{% if vlow_fixed is none %}alter rpsrc = 1e15
 alter rpbuf = 1
-alter vprogd dc = 0
+{% else %}alter rpsrc = 1
+alter rpbuf = 1e15
+alter vprogs dc = {{ vlow_fixed }}
+{% endif %}alter vprogd dc = 0
 alter vcasp dc = {{ vdd }}
 alter vcasn dc = {{ bias.casn }}
 {%- endmacro %}
 
 {# ---------------------------------------------------------------- held FG #}
 {% macro hold() -%}
+alter rlink = 1
 {% for input in inputs %}alter vk{{ loop.index0 }} dc = 0
 {% endfor -%}
 {%- endmacro %}
