@@ -95,7 +95,7 @@ in the table below.
      - medium
      - Same fault as B4. At 100 nA gm/I is 16.6 /V to 22.9 /V, so C(OUT, FG)/C_T may be at most 5.1e-4 (0.23 fF at a C_T of 440 fF, about 2.3 um of met2 or 4 um of met1 under the plate). 0.25 fF from OUTN to the FG gives 2.2 % at ff/-40 with the cascode in place.
      - As B4.
-     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.74 % at fast_cold and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. Reading C(OUT, FG)/C_T from the extracted netlist in the coupling bench is not built yet.
+     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.74 % at fast_cold and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. The coupling bench prints C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio), at most 4.0e-6 on the extracted netlist at typical and fast_cold (``signoff sim``). No row or test holds it under 5e-4 yet, because sign-off goals read only row figures.
    * - O4
      - low
      - The budgets assumed 1 s an ngspice run, but loading the PDK's models alone costs about 9.5 s (9.0 s to 9.7 s for a deck with one resistor and the tt section). The 300-trial search would take about 53 minutes a cell, and CI about 40 minutes rather than 28.

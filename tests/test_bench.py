@@ -100,6 +100,13 @@ def test_floating_start_just_inside_and_past_1_mv():
         bench.coupling({}, coupling_results(1.99899, 2.0), None)
 
 
+def test_output_coupling_over_c_total():
+    results = coupling_results(2.0, 2.0)
+    results["n_c_OUTN"] = 0.28e-15
+    ratios = [value for name, value in bench.coupling({}, results, None) if name == "out_fg_ratio"]
+    assert ratios == [0.0, 0.0, 0.0, pytest.approx(5e-4)]
+
+
 # ---------------------------------------------------------------- data files
 
 def test_missing_and_garbled_data(tmp_path):

@@ -325,6 +325,10 @@ def coupling(values, results, workdir):
         figures.append((f"c_total_ff_{tag}", results[f"{tag}_c_total"] * 1e15))
         figures.append((f"cin_over_ct_{tag}", results[f"{tag}_c_VG"] / results[f"{tag}_c_total"]
                         if f"{tag}_c_VG" in results else 0.0))
+        # an output that does not touch the FG has no coupling of its own
+        for output in ("OUTP", "OUTN"):
+            coupled = results.get(f"{tag}_c_{output}", 0.0)
+            figures.append(("out_fg_ratio", coupled / results[f"{tag}_c_total"]))
     return figures
 
 

@@ -67,7 +67,7 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 | transfer_p | least and greatest local slope of the pFET agent against the programmer (1 nA to 100 nA), gain at 10 nA |
 | transfer_n | least and greatest local slope of the nFET agent (1 nA to 100 nA), least programmer current |
 | output_p, output_n | drift over OUTP or OUTN 0.8 V to 2.5 V at 100 nA, with and without the cascode |
-| coupling | FG step over a 0.1 V VG step in the floating model (cin_ratio), and its error against the driven model |
+| coupling | FG step over a 0.1 V VG step in the floating model (cin_ratio), its error against the driven model, and C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio) |
 | mismatch | agent/programmer ratio at 10 nA for one mismatch sample |
 | mode | agent current after the outputs step to their run range, over its measured value (held to 0.8 to 1.25 by the tests, not by a row) |
 
