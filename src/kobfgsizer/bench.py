@@ -129,8 +129,9 @@ def fg_inputs(text, cell, fg="fg"):
 # measurements
 # ============================================================================
 
-def read_columns(path, count):
-    """wrdata file: x and value pairs for each vector, one row a point."""
+def read_columns(path, count, sweep=False):
+    """wrdata file: x and value pairs for each vector, one row a point; with
+    sweep, the swept value comes first."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name}: not written")
@@ -144,25 +145,27 @@ def read_columns(path, count):
             raise BenchError(f"{path.name}:{number}: unparsed line {line!r}") from None
         if len(values) != 2 * count:
             raise BenchError(f"{path.name}:{number}: {len(values)} columns, {2 * count} expected")
-        rows.append(values[1::2])
+        rows.append(values[:1] + values[1::2] if sweep else values[1::2])
     if len(rows) < 2:
         raise BenchError(f"{path.name}: fewer than two points")
     return [list(column) for column in zip(*rows)]
 
 
-def local_slopes(reference, other, low, high, max_step=0.05):
+def local_slopes(reference, other, low, high, max_step=0.05, window=None):
     """Slopes d ln(other) / d ln(reference) between neighbouring points where
-    the reference lies within low to high; the sweep must span that range."""
-    if len(reference) != len(other) or len(reference) < 2:
+    the window current (the reference unless given) lies within low to high;
+    the sweep must span that range."""
+    window = reference if window is None else window
+    if not len(reference) == len(other) == len(window) or len(reference) < 2:
         raise BenchError("slopes: sweeps of unequal or too short length")
-    if min(reference) > low or max(reference) < high:
-        raise BenchError(f"slopes: sweep covers {min(reference):.3g} A to {max(reference):.3g} A, "
+    if min(window) > low or max(window) < high:
+        raise BenchError(f"slopes: sweep covers {min(window):.3g} A to {max(window):.3g} A, "
                          f"not {low:.3g} A to {high:.3g} A")
     slopes = []
     for index in range(len(reference) - 1):
         a, b = reference[index], reference[index + 1]
         c, d = other[index], other[index + 1]
-        if min(a, b) < low or max(a, b) > high:
+        if min(window[index], window[index + 1]) < low or max(window[index], window[index + 1]) > high:
             continue
         if min(a, b, c, d) <= 0:
             raise BenchError("slopes: current not positive inside the range")
@@ -269,7 +272,7 @@ def simulate(name, values, workdir):
 # ============================================================================
 
 def transfer_p(values, results, workdir):
-    prog, agent, fg = read_columns(Path(workdir) / "transfer_p.dat", 3)
+    prog, agent, _ = read_columns(Path(workdir) / "transfer_p.dat", 3)
     slopes = local_slopes(prog, agent, 1e-9, 100e-9)
     gain = value_at(prog, agent, 10e-9) / 10e-9 / values["ratio_p"]
     return [("slope", min(slopes)), ("slope", max(slopes)), ("gain", gain),
@@ -277,10 +280,8 @@ def transfer_p(values, results, workdir):
 
 
 def transfer_n(values, results, workdir):
-    prog, agent, progs, vlow = read_columns(Path(workdir) / "transfer_n.dat", 4)
-    slopes = local_slopes(agent, prog, 1e-9, 100e-9)
-    # the slope of the row is ln(agent) against ln(programmer)
-    slopes = [1.0 / s if s else float("inf") for s in slopes]
+    prog, agent, _, _ = read_columns(Path(workdir) / "transfer_n.dat", 4)
+    slopes = local_slopes(prog, agent, 1e-9, 100e-9, window=agent)
     inside = [p for p, a in zip(prog, agent) if 1e-9 <= a <= 100e-9]
     least = min(inside)
     if least < 100e-12:
@@ -293,11 +294,10 @@ def _output(side, results, workdir):
     figures = []
     for kind, figure in (("cascode", "drift_pct"), ("bare", "drift_bare_pct")):
         path = Path(workdir) / f"output_{side}_{kind}.dat"
-        (current,) = read_columns(path, 1)
-        rows = [float(line.split()[0]) for line in path.read_text().split("\n") if line.strip()]
-        if min(rows) > 0.8 + 1e-6 or max(rows) < 2.5 - 1e-6:
+        output, current = read_columns(path, 1, sweep=True)
+        if min(output) > 0.8 + 1e-6 or max(output) < 2.5 - 1e-6:
             raise BenchError(f"{path.name}: output sweep does not span 0.8 V to 2.5 V")
-        nominal = current[min(range(len(rows)), key=lambda k: abs(rows[k] - 1.65))]
+        nominal = current[min(range(len(output)), key=lambda k: abs(output[k] - 1.65))]
         figures.append((figure, drift_pct(current, nominal)))
     return figures + [("c_total_ff", results[f"{side}_c_total"] * 1e15)]
 
@@ -310,15 +310,18 @@ def output_n(values, results, workdir):
     return _output("n", results, workdir)
 
 
+def check_start(results, tag):
+    """The floating FG must start within IC_TOLERANCE of its .ic."""
+    start, held = results[f"{tag}_t0"], results[f"{tag}_fg"]
+    if abs(start - held) > IC_TOLERANCE:
+        raise BenchError(f"floating FG of {tag} starts at {start:.4f} V, "
+                         f"{1e3 * abs(start - held):.2f} mV off its .ic of {held:.4f} V")
 
 
 def coupling(values, results, workdir):
     figures = []
     for tag in ("p", "n"):
-        start, held = results[f"{tag}_t0"], results[f"{tag}_fg"]
-        if abs(start - held) > IC_TOLERANCE:
-            raise BenchError(f"floating FG starts at {start:.4f} V, {1e3 * abs(start - held):.2f} mV "
-                             f"off its .ic of {held:.4f} V")
+        check_start(results, tag)
         step, predicted = results[f"{tag}_step"], results[f"{tag}_pred"]
         figures.append(("cin_ratio", step / VG_STEP))
         figures.append(("fg_step_error_pct", step_error_pct(predicted, step)))
@@ -347,8 +350,7 @@ def mode(values, results, workdir):
             for key in (f"{tag}_t0", f"{tag}_fg", f"{tag}_i0", f"{tag}_i1", f"{tag}_i2"):
                 if key not in results:
                     raise BenchError(f"mode: {key} missing from the log")
-            if abs(results[f"{tag}_t0"] - results[f"{tag}_fg"]) > IC_TOLERANCE:
-                raise BenchError(f"mode: floating FG of {tag} starts off its .ic")
+            check_start(results, tag)
             measured = results[f"{tag}_i0"]
             if measured <= 0:
                 raise BenchError(f"mode: agent current of {tag} is not positive")

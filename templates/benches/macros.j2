@@ -26,9 +26,8 @@ alter rlink = 1
 {% endfor -%}
 {%- endmacro %}
 
-{# Find the held V_FG at which a current reaches a target; stop if none. #}
-{% macro find_vfg(name, current, target, start, stop, step) -%}
-dc vq {{ start }} {{ stop }} {{ step }}
+{# The VQ at which a current reaches a target in the last .dc; stop if none. #}
+{% macro crossing(name, current, target) -%}
 let {{ name }} = -999
 meas dc {{ name }} find v(q) when {{ current }}={{ target }}
 if {{ name }} < -900
@@ -37,6 +36,12 @@ if {{ name }} < -900
 end
 set {{ name }} = "$&{{ name }}"
 echo "RESULT {{ name }} $&{{ name }}"
+{%- endmacro %}
+
+{# Find the held V_FG at which a current reaches a target. #}
+{% macro find_vfg(name, current, target, start, stop, step) -%}
+dc vq {{ start }} {{ stop }} {{ step }}
+{{ crossing(name, current, target) }}
 {%- endmacro %}
 
 {# ---------------------------------------------------------------- couplings #}
@@ -81,14 +86,7 @@ let centre = $vfg - $vsum
 let low = centre - {{ span }}
 let high = centre + {{ span }}
 dc vq $&low $&high 0.2m
-let {{ name }} = -999
-meas dc {{ name }} find v(q) when {{ current }}={{ target }}
-if {{ name }} < -900
-  echo "FAIL {{ name }}: {{ current }} never reaches {{ target }} with the FG driven"
-  quit 1
-end
-set {{ name }} = "$&{{ name }}"
-echo "RESULT {{ name }} $&{{ name }}"
+{{ crossing(name, current, target) }}
 alter vq dc = ${{ name }}
 {%- endmacro %}
 
