@@ -6,9 +6,10 @@ SPEC   ?= specs/fg_bias_cell.yaml
 CELL   := $(basename $(notdir $(SPEC)))
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
-RUN    := PYTHONPATH=src $(PYTHON) -m kobfgsizer
+MODULE := PYTHONPATH=src $(PYTHON) -m
+RUN    := $(MODULE) kobfgsizer
 
-.PHONY: all setup netlist layout views test pytest signoff clean
+.PHONY: all setup netlist layout views test pytest signoff crossings mc clean
 
 all: netlist layout
 
@@ -39,6 +40,30 @@ pytest: setup
 
 signoff: all
 	signoff run signoff/$(CELL).toml
+
+# ---------------------------------------------------------------- studies (outside CI)
+CROSSINGS := ss_cold_3v0 ss_cold_3v6 ff_hot_3v0 ff_hot_3v6 ff_cold_3v0 ss_hot_3v0 sf_27 fs_27 \
+	cap_high_ss_hot cap_low_ff_cold
+CROSSING_BENCHES := transfer_p transfer_n output_p output_n coupling mode
+CROSSING_SIM := signoff sim signoff/$(CELL)_crossings.toml $(CROSSING_BENCHES) --samples 0
+MC_SIM := signoff sim signoff/$(CELL).toml mismatch --samples 500 --out build/mc
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for case in $(CROSSINGS); do \
+		$(CROSSING_SIM) --corner $$case --out build/crossings/$$case > build/crossings/$$case.out 2>&1 \
+			|| { cat build/crossings/$$case.out; exit 1; }; \
+	done
+	$(MODULE) kobfgsizer.crossings build/crossings --config signoff/$(CELL)_crossings.toml \
+		--cell $(CELL) --cases "$(shell echo $(CROSSINGS) | tr ' ' ,)" \
+		--benches "$(shell echo $(CROSSING_BENCHES) | tr ' ' ,)" \
+		--command "$(CROSSING_SIM) --corner CASE --out build/crossings/CASE" -o doc/crossings.rst
+
+mc: all
+	$(MC_SIM)
+	$(MODULE) kobfgsizer.montecarlo build/mc --samples 500 --command "$(MC_SIM)" \
+		--limits signoff/$(CELL).limits.toml -o doc/$(CELL)_mc.rst --plot doc/$(CELL)_mc.png
 
 clean:
 	rm -rf build

@@ -81,6 +81,38 @@ def test_step_error_needs_a_positive_step():
         bench.step_error_pct(0.07, -0.001)
 
 
+# ---------------------------------------------------------------- headroom
+
+def test_thermal_voltage_by_hand():
+    assert bench.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+    assert bench.thermal_voltage(-40) == pytest.approx(0.020092, rel=1e-4)
+
+
+def test_headroom_of_xp_at_the_sweep_ends():
+    output = [0.8, 1.65, 2.5]
+    drain = [3.05, 3.0, 2.75]
+    assert bench.headroom("p", output, drain, 3.3) == pytest.approx((0.25, 0.25))
+    assert bench.headroom("p", output[::-1], drain[::-1], 3.3) == pytest.approx((0.25, 0.25))
+
+
+def test_headroom_of_xn_at_the_sweep_ends():
+    output = [0.8, 1.65, 2.5]
+    drain = [0.65, 0.2, 0.3]
+    assert bench.headroom("n", output, drain, 3.3) == pytest.approx((0.3, 0.15))
+    assert bench.headroom("n", output[::-1], drain[::-1], 3.3) == pytest.approx((0.3, 0.15))
+
+
+def test_headroom_reads_only_the_ends():
+    assert bench.headroom("p", [0.8, 1.65, 2.5], [3.2, 3.29, 3.2], 3.3) == pytest.approx((0.1, 0.7))
+
+
+def test_headroom_bad_input():
+    with pytest.raises(bench.BenchError, match="unequal"):
+        bench.headroom("p", [0.8, 2.5], [3.0], 3.3)
+    with pytest.raises(bench.BenchError, match="unknown side"):
+        bench.headroom("q", [0.8, 2.5], [3.0, 3.0], 3.3)
+
+
 # ---------------------------------------------------------------- coupling checks
 
 def coupling_results(start, held, step=0.07, predicted=0.07):
@@ -152,12 +184,13 @@ def test_coupling_bench_exits_non_zero_without_xp(tmp_path, monkeypatch, capsys)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_xp.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert bench.main(["coupling"]) == 1
     assert "xp does not couple" in capsys.readouterr().err
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main(["transfer_p"]) == 1
     assert "not set" in capsys.readouterr().err

@@ -15,22 +15,28 @@ CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 125), "fast_cold": ("ff", -
 COX = 3.9 * 8.854e-12 / 11.6e-9 * 1e3     # fF/um2, toxe of the 5 V devices
 
 
-def run(tmp_path, name, corner, extra="", **overrides):
-    """One bench on the schematic, with the kit's own corner library."""
-    process, temp = CORNERS[corner]
+def run(tmp_path, name, corner, extra="", vdd=3.3, temp=None, edit=None, cell=None, **overrides):
+    """One bench on the schematic, with the kit's own corner library; temp
+    overrides the corner's temperature and edit changes the rendered deck."""
+    process, corner_temp = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
+    tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text(f"* {corner}\n.lib {PDK}/libs.tech/combined/sky130.lib.spice {process}\n"
-                      f".temp {temp}\n.param vdd=3.3\n")
-    cell = spec.load(DEFAULT)
+                      f".temp {temp}\n.param vdd={vdd}\n")
+    cell = spec.load(DEFAULT) if cell is None else cell
     cells = tmp_path / "cells.spice"
     cells.write_text(netlist.render(cell).replace(".ends", extra + ".ends"))
-    values = bench.context(cell, name, str(header), str(cells), 3.3)
+    values = bench.context(cell, name, str(header), str(cells), vdd, temp)
     for key, value in overrides.items():
         if isinstance(value, dict):
             values[key] = {**values[key], **value}
         else:
             values[key] = value
-    results = bench.simulate(name, values, tmp_path)
+    text = bench.render(name, values)
+    if edit is not None:
+        text = edit(text)
+    results = bench.simulate(name, values, tmp_path, text)
     return values, dict_of(bench.BENCHES[name](values, results, tmp_path)), results
 
 
@@ -102,3 +108,78 @@ def test_cin_ratio_against_a_hand_calculation(tmp_path):
     simulated = results["p_c_VG"] / results["p_c_total"]
     assert simulated == pytest.approx(hand, rel=0.1)
     assert figures["cin_ratio"][0] == pytest.approx(simulated, rel=0.02)
+
+
+# ---------------------------------------------------------------- R1, S1, S2: cascode biases
+
+def swap(text, old, new):
+    """Replace a line group of a rendered deck, which must be there."""
+    assert old in text, f"deck has no {old!r}"
+    return text.replace(old, new)
+
+
+def fixed_biases(text):
+    """The first signed-off cell's biases: CASP at 1.8 V, PROG_D at 2.9 V."""
+    text = swap(text, "alter rcaspr = 1\nalter rcaspx = 1e15\n",
+                "alter rcaspr = 1e15\nalter rcaspx = 1\nalter vcaspx dc = 1.8\n")
+    return swap(text, "alter rpdr = 1\nalter rpdx = 1e15\n",
+                "alter rpdr = 1e15\nalter rpdx = 1\nalter vpdx dc = 2.9\n")
+
+
+def prog_d_on_casp(text):
+    return swap(text, "rpdr  pdr  progm 1\n", "rpdr  caspr  progm 1\n")
+
+
+def test_fixed_casp_fails_row_1_cold_at_low_supply(tmp_path):
+    _, figures, _ = run(tmp_path, "transfer_p", "slow_hot", vdd=3.0, temp=-40, edit=fixed_biases)
+    assert min(figures["slope"]) < 0.9
+
+
+def test_replica_casp_meets_row_1_cold_at_low_supply(tmp_path):
+    _, figures, _ = run(tmp_path, "transfer_p", "slow_hot", vdd=3.0, temp=-40)
+    assert 0.9 <= min(figures["slope"]) and max(figures["slope"]) <= 1.1
+    assert 0.8 <= figures["gain"][0] <= 1.25
+
+
+# Listed miss: with the CASP replica at 2 uA the programmer's current no longer
+# starves it, so PROG_D on the CASP node only costs gain (0.923 at typical,
+# 0.893 at ss, -40 C, 3.0 V) and row 1 still holds.
+@pytest.mark.xfail(reason="listed miss: PROG_D on a 2 uA CASP replica gives gain 0.89 to 0.95, inside row 1",
+                   strict=False)
+def test_prog_d_on_the_casp_node_fails_row_1(tmp_path):
+    _, figures, _ = run(tmp_path, "transfer_p", "typical", edit=prog_d_on_casp)
+    slopes, gain = figures["slope"], figures["gain"][0]
+    assert min(slopes) < 0.9 or max(slopes) > 1.1 or not 0.8 <= gain <= 1.25
+
+
+# A CASP replica at 0.55 uA leaves XP 3.96 U_T below VDD at ff, -40 C, 3.0 V,
+# and 0.58 uA leaves 4.13 U_T.
+@pytest.mark.parametrize("current, past", [(0.55e-6, True), (0.58e-6, False)])
+def test_starved_casp_replica_fails_the_headroom(tmp_path, raw, current, past):
+    raw["replicas"]["casp"]["current"] = current
+    cell = spec.parse(raw, str(DEFAULT))
+    _, figures, _ = run(tmp_path, "output_p", "fast_cold", vdd=3.0, temp=-40, cell=cell)
+    assert (min(figures["headroom_ut"]) < 4.0) == past
+
+
+# ---------------------------------------------------------------- replica mismatch
+# The kit gives a 5 V pFET 12 mV um and a 5 V nFET 8.2 mV um of threshold
+# mismatch, so one 3/3 um CASP diode spreads by 4 mV and one 2/2 um CASN
+# diode by 4.1 mV. Each replica's output is moved by 12 mV, three sigma of a
+# single device, and the cell's ratios must move by under a tenth of their
+# own 40-sample sigma (about 5 %).
+
+def offset(port, node, volts):
+    def edit(text):
+        return swap(text, f"r{port}r  {port}r  {node} 1\n",
+                    f"r{port}r  {port}o  {node} 1\nvoff{port}  {port}o  {port}r  {volts}\n")
+    return edit
+
+
+@pytest.mark.parametrize("port, node, ratio", [("casp", "casp", "ratio_p"), ("pd", "progm", "ratio_p"),
+                                               ("casn", "casn", "ratio_n")])
+def test_replica_offset_moves_the_ratios_little(tmp_path, port, node, ratio):
+    _, nominal, _ = run(tmp_path / "nominal", "mismatch", "typical")
+    _, moved, _ = run(tmp_path / "moved", "mismatch", "typical", edit=offset(port, node, 0.012))
+    assert moved[ratio][0] != nominal[ratio][0]
+    assert abs(moved[ratio][0] / nominal[ratio][0] - 1) < 0.005

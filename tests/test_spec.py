@@ -30,6 +30,8 @@ def test_default_loads():
     ("missing_agent_n",   ["devices.agent_n", "missing"]),
     ("missing_crossover", ["bias.crossover_current", "missing"]),
     ("unknown_device",    ["devices.tunnel.device", "pfet_nodevice"]),
+    ("missing_casp_replica", ["replicas.casp", "missing"]),
+    ("voltage_for_casp",  ["bias.casp", "unknown key"]),
 ])
 def test_bad_case_names_the_key(case, words):
     with pytest.raises(spec.SpecError) as error:
@@ -93,8 +95,7 @@ def test_off_grid_size(raw):
 @pytest.mark.parametrize("vdd, good", [(3.6, True), (3.61, False), (3.0, True), (2.99, False)])
 def test_supply_inside_its_range(raw, vdd, good):
     raw["supply"]["vdd"] = vdd
-    for key in ("v_meas", "vtun", "casp"):
-        raw["bias"][key] = min(raw["bias"][key], vdd)
+    raw["bias"]["vtun"] = min(raw["bias"]["vtun"], vdd)
     if good:
         spec.parse(raw)
     else:
@@ -136,4 +137,53 @@ def test_size_not_a_number(raw, value):
 def test_reversed_range(raw):
     raw["supply"]["temp_range"] = [125, -40]
     with pytest.raises(spec.SpecError, match=r"supply\.temp_range"):
+        spec.parse(raw)
+
+
+# ---------------------------------------------------------------- replicas
+
+def test_replicas_of_the_default():
+    cell = spec.load(DEFAULT)
+    casp, v_meas = cell.replicas["casp"], cell.replicas["v_meas"]
+    assert (casp.w, casp.l) == (cell["cascode_p"].w, cell["cascode_p"].l)
+    assert casp.per_copy == pytest.approx(2e-6)
+    assert v_meas.per_copy == pytest.approx(v_meas.current / v_meas.copies)
+
+
+@pytest.mark.parametrize("current, good", [(1.0e-6, True), (0.99e-6, False)])
+def test_v_meas_current_ten_times_the_programmer(raw, current, good):
+    raw["replicas"]["v_meas"]["current"] = current
+    if good:
+        spec.parse(raw)
+    else:
+        with pytest.raises(spec.SpecError, match=r"replicas\.v_meas\.current.*ten times"):
+            spec.parse(raw)
+
+
+@pytest.mark.parametrize("current, good", [(100e-6, True), (100.1e-6, False), (0.0, False)])
+def test_replica_current_range(raw, current, good):
+    raw["replicas"]["casn"]["current"] = current
+    if good:
+        spec.parse(raw)
+    else:
+        with pytest.raises(spec.SpecError, match=r"replicas\.casn\.current"):
+            spec.parse(raw)
+
+
+@pytest.mark.parametrize("copies", [0, 65, 2.5, True, "four"])
+def test_replica_copies_must_be_a_count(raw, copies):
+    raw["replicas"]["casp"]["copies"] = copies
+    with pytest.raises(spec.SpecError, match=r"replicas\.casp\.copies"):
+        spec.parse(raw)
+
+
+def test_nfet_replica_for_casp(raw):
+    raw["replicas"]["casp"]["device"] = "nfet_g5v0d10v5"
+    with pytest.raises(spec.SpecError, match=r"replicas\.casp\.device.*pFET"):
+        spec.parse(raw)
+
+
+def test_replica_under_the_kit_minimum(raw):
+    raw["replicas"]["casn"]["w"] = 0.415
+    with pytest.raises(spec.SpecError, match=r"replicas\.casn\.w"):
         spec.parse(raw)

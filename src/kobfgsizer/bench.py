@@ -21,10 +21,11 @@ PORT_NODES = {
     "VDD": "vdd", "VSS": "vss", "VG": "vg", "VTUN": "vtun", "PROG_S": "progs",
     "PROG_D": "progd", "CASP": "casp", "CASN": "casn", "OUTP": "outp", "OUTN": "outn",
 }
-# PROG_S of a sink cell hangs on the replica buffer, so it is probed by current
-PROBED_PORTS = {"PROG_S"}
-SOURCES = {"VDD": "vvdd", "VSS": "vvss", "VG": "vstep", "VTUN": "vvtun", "PROG_D": "vprogd",
-           "CASP": "vcasp", "CASN": "vcasn", "OUTP": "voutp", "OUTN": "voutn"}
+# Ports that the bench periphery drives through switches (replicas, buffer)
+# are held through their own sources while the couplings are measured.
+PROBED_PORTS = {"PROG_S", "PROG_D", "CASP", "CASN"}
+SOURCES = {"VDD": "vvdd", "VSS": "vvss", "VG": "vstep", "VTUN": "vvtun",
+           "OUTP": "voutp", "OUTN": "voutn"}
 DRAINS = ("xp", "xn")
 IC_TOLERANCE = 1e-3
 
@@ -37,6 +38,7 @@ RUN = {
     "outputs": "pwl(0 1.65 5u 1.65 5.1u 2.5 15u 2.5 15.1u 0.8)",
 }
 VG_STEP = 0.1
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 
 class BenchError(Exception):
@@ -210,19 +212,19 @@ def environment():
 
 
 def signoff_env():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"environment: {', '.join(missing)} not set")
     return {name: os.environ[name] for name in names}
 
 
-def context(cell, name, header, netlist, vdd):
+def context(cell, name, header, netlist, vdd, temp):
     text = Path(netlist).read_text()
     prog, agent_n = cell["programmer"], cell["agent_n"]
     return {
         "bench": name, "cell": cell.cell, "header": header, "netlist": netlist,
-        "vdd": vdd, "bias": cell.bias,
+        "vdd": vdd, "temp": temp, "bias": cell.bias, "replicas": cell.replicas,
         "models": {"p": prog.model, "n": agent_n.model},
         "replica": {"pw": prog.w, "pl": prog.l, "nw": agent_n.w, "nl": agent_n.l},
         "periphery": {"copies": 16, "tail": 4e-6},
@@ -236,12 +238,17 @@ def context(cell, name, header, netlist, vdd):
     }
 
 
-def simulate(name, values, workdir):
+def render(name, values):
+    return environment().get_template(f"{name}.sp.j2").render(**values)
+
+
+def simulate(name, values, workdir, text=None):
+    """Run one bench deck, rendered here unless its text is given."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice: not found on PATH")
     deck = Path(workdir) / f"{name}.sp"
-    deck.write_text(environment().get_template(f"{name}.sp.j2").render(**values))
+    deck.write_text(render(name, values) if text is None else text)
     (Path(workdir) / ".spiceinit").write_text("set num_threads=1\n")
     log = Path(workdir) / f"{name}.log"
     with open(log, "w") as handle:
@@ -290,24 +297,52 @@ def transfer_n(values, results, workdir):
             ("c_total_ff", results["n_c_total"] * 1e15)]
 
 
-def _output(side, results, workdir):
+def thermal_voltage(temp):
+    """kT/q at a temperature in C."""
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
+def headroom(side, output, drain, vdd):
+    """Least headroom of the agent's drain at the two ends of an output sweep:
+    to its own rail, and to the output across the cascode (V)."""
+    if not len(output) == len(drain) >= 2:
+        raise BenchError("headroom: sweeps of unequal or too short length")
+    ends = [min(range(len(output)), key=output.__getitem__),
+            max(range(len(output)), key=output.__getitem__)]
+    if side == "p":
+        rail = min(vdd - drain[k] for k in ends)
+        across = min(drain[k] - output[k] for k in ends)
+    elif side == "n":
+        rail = min(drain[k] for k in ends)
+        across = min(output[k] - drain[k] for k in ends)
+    else:
+        raise BenchError(f"headroom: unknown side {side!r}")
+    return rail, across
+
+
+def _output(side, values, results, workdir):
     figures = []
     for kind, figure in (("cascode", "drift_pct"), ("bare", "drift_bare_pct")):
         path = Path(workdir) / f"output_{side}_{kind}.dat"
-        output, current = read_columns(path, 1, sweep=True)
+        output, current, drain = read_columns(path, 2, sweep=True)
         if min(output) > 0.8 + 1e-6 or max(output) < 2.5 - 1e-6:
             raise BenchError(f"{path.name}: output sweep does not span 0.8 V to 2.5 V")
         nominal = current[min(range(len(output)), key=lambda k: abs(output[k] - 1.65))]
         figures.append((figure, drift_pct(current, nominal)))
-    return figures + [("c_total_ff", results[f"{side}_c_total"] * 1e15)]
+        if kind == "cascode":
+            rail, across = headroom(side, output, drain, values["vdd"])
+            thermal = thermal_voltage(values["temp"])
+            figures += [("headroom_rail_v", rail), ("headroom_out_v", across),
+                        ("headroom_ut", rail / thermal), ("headroom_ut", across / thermal)]
+    return figures + [("c_total_ff", results["cascode_c_total"] * 1e15)]
 
 
 def output_p(values, results, workdir):
-    return _output("p", results, workdir)
+    return _output("p", values, results, workdir)
 
 
 def output_n(values, results, workdir):
-    return _output("n", results, workdir)
+    return _output("n", values, results, workdir)
 
 
 def check_start(results, tag):
@@ -378,7 +413,7 @@ def main(argv=None):
         cell = specs.load(argv[1] if len(argv) > 1 else ROOT / "specs" / "fg_bias_cell.yaml")
         workdir = Path(env["SIGNOFF_DIR"])
         values = context(cell, name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         float(env["SIGNOFF_VDD"]))
+                         float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
         results = simulate(name, values, workdir)
         figures = BENCHES[name](values, results, workdir)
     except (BenchError, specs.SpecError, OSError) as error:

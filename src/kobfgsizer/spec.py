@@ -28,8 +28,18 @@ ROLES = {
     "cin":        "cap",
 }
 
-BIAS = ("crossover_current", "v_meas", "casp", "casn", "vtun", "vg")
-VOLTAGES = ("v_meas", "casp", "casn", "vtun", "vg")
+BIAS = ("crossover_current", "vtun", "vg")
+VOLTAGES = ("vtun", "vg")
+
+# Bench-periphery replicas: kind of device and the least total current. The
+# V_meas follower takes the programmer's current (up to 100 nA), so it must
+# run at ten times that.
+REPLICAS = {
+    "casp":   ("p", 0.0),
+    "casn":   ("n", 0.0),
+    "v_meas": ("p", 10 * 100e-9),
+}
+REPLICA_MAX_CURRENT = 100e-6
 
 
 @dataclass(frozen=True)
@@ -42,6 +52,21 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Replica:
+    role: str
+    device: str
+    model: str
+    w: float
+    l: float
+    copies: int
+    current: float          # total, shared by the copies
+
+    @property
+    def per_copy(self):
+        return self.current / self.copies
+
+
+@dataclass(frozen=True)
 class Spec:
     cell: str
     kit: kits.Kit
@@ -50,6 +75,7 @@ class Spec:
     temp_range: tuple
     devices: dict
     bias: dict
+    replicas: dict
     source: str
 
     def __getitem__(self, role):
@@ -90,6 +116,34 @@ def _pair(node, key, path):
     return low, high
 
 
+def _device(node, path, kind, kit):
+    """Kit device name, W and L of one entry, checked against the kit."""
+    rules = kit.rules
+    name = node["device"]
+    if name not in kit.devices:
+        raise SpecError(f"{path}.device: '{name}' is not a device of kit {kit.name}")
+    actual = "cap" if name in kit.capacitors else kit.mos[name]
+    if actual != kind:
+        want = {"p": "a pFET", "n": "an nFET", "cap": "a capacitor"}[kind]
+        raise SpecError(f"{path}.device: '{name}' is not {want}")
+    w = _number(node, "w", f"{path}.w")
+    l = _number(node, "l", f"{path}.l")
+    if kind == "cap":
+        low, high = rules["mim_min"], rules["mim_max"]
+        for key, value in (("w", w), ("l", l)):
+            if not low <= value <= high:
+                raise SpecError(f"{path}.{key}: {value} um lies outside {low} to {high} um")
+    else:
+        if w < rules["min_w"]:
+            raise SpecError(f"{path}.w: {w} um is below the kit's {rules['min_w']} um")
+        if l < rules["min_l"]:
+            raise SpecError(f"{path}.l: {l} um is below the kit's {rules['min_l']} um")
+    for key, value in (("w", w), ("l", l)):
+        if abs(value / rules["grid"] - round(value / rules["grid"])) > 1e-6:
+            raise SpecError(f"{path}.{key}: {value} um is off the {rules['grid']} um grid")
+    return name, w, l
+
+
 # ---------------------------------------------------------------- load
 
 def load(path):
@@ -107,7 +161,7 @@ def load(path):
 
 def parse(data, source="<spec>"):
     top = _table(data, "spec")
-    _keys(top, "", ("cell", "kit", "supply", "devices", "bias"))
+    _keys(top, "", ("cell", "kit", "supply", "devices", "bias", "replicas"))
 
     cell = top["cell"]
     if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
@@ -132,34 +186,12 @@ def parse(data, source="<spec>"):
     # devices
     table = _table(top["devices"], "devices")
     _keys(table, "devices", tuple(ROLES))
-    rules = kit.rules
     devices = {}
     for role, kind in ROLES.items():
         path = f"devices.{role}"
         node = _table(table[role], path)
         _keys(node, path, ("device", "w", "l"))
-        name = node["device"]
-        if name not in kit.devices:
-            raise SpecError(f"{path}.device: '{name}' is not a device of kit {kit.name}")
-        actual = "cap" if name in kit.capacitors else kit.mos[name]
-        if actual != kind:
-            want = {"p": "a pFET", "n": "an nFET", "cap": "a capacitor"}[kind]
-            raise SpecError(f"{path}.device: '{name}' is not {want}")
-        w = _number(node, "w", f"{path}.w")
-        l = _number(node, "l", f"{path}.l")
-        if kind == "cap":
-            low, high = rules["mim_min"], rules["mim_max"]
-            for key, value in (("w", w), ("l", l)):
-                if not low <= value <= high:
-                    raise SpecError(f"{path}.{key}: {value} um lies outside {low} to {high} um")
-        else:
-            if w < rules["min_w"]:
-                raise SpecError(f"{path}.w: {w} um is below the kit's {rules['min_w']} um")
-            if l < rules["min_l"]:
-                raise SpecError(f"{path}.l: {l} um is below the kit's {rules['min_l']} um")
-        for key, value in (("w", w), ("l", l)):
-            if abs(value / rules["grid"] - round(value / rules["grid"])) > 1e-6:
-                raise SpecError(f"{path}.{key}: {value} um is off the {rules['grid']} um grid")
+        name, w, l = _device(node, path, kind, kit)
         devices[role] = Device(role, name, kit.model(name), w, l)
 
     # bias
@@ -172,4 +204,24 @@ def parse(data, source="<spec>"):
         if not 0 <= bias[key] <= vdd:
             raise SpecError(f"bias.{key}: {bias[key]} V lies outside 0 V to VDD ({vdd} V)")
 
-    return Spec(cell, kit, vdd, vdd_range, temp_range, devices, bias, source)
+    # replicas
+    table = _table(top["replicas"], "replicas")
+    _keys(table, "replicas", tuple(REPLICAS))
+    replicas = {}
+    for role, (kind, least) in REPLICAS.items():
+        path = f"replicas.{role}"
+        node = _table(table[role], path)
+        _keys(node, path, ("device", "w", "l", "copies", "current"))
+        name, w, l = _device(node, path, kind, kit)
+        copies = node["copies"]
+        if isinstance(copies, bool) or not isinstance(copies, int) or not 1 <= copies <= 64:
+            raise SpecError(f"{path}.copies: expected a whole number from 1 to 64, got {copies!r}")
+        current = _number(node, "current", f"{path}.current")
+        if not 0 < current <= REPLICA_MAX_CURRENT:
+            raise SpecError(f"{path}.current: {current} A lies outside 0 to {REPLICA_MAX_CURRENT} A")
+        if current < least:
+            raise SpecError(f"{path}.current: {current} A is under {least:.3g} A, "
+                            f"ten times the 100 nA programmer current that it takes")
+        replicas[role] = Replica(role, name, kit.model(name), w, l, copies, current)
+
+    return Spec(cell, kit, vdd, vdd_range, temp_range, devices, bias, replicas, source)

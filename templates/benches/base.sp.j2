@@ -12,20 +12,36 @@ vvss   vss   0    0 ac 0
 vvg    vg0   0    {{ bias.vg }} ac 0
 vstep  vg    vg0  dc 0 ac 0 {% block vg_step %}{% endblock %}
 vvtun  vtun  0    {{ bias.vtun }} ac 0
-vprogd progd 0    dc {{ bias.v_meas }} ac 0 {{ waves.get("vprogd", "") }}
-vcasp  casp  0    {{ bias.casp }} ac 0
-vcasn  casn  0    0 ac 0
 voutp  outp  0    dc 1.65 ac 0 {{ waves.get("voutp", "") }}
 voutn  outn  0    dc 1.65 ac 0 {{ waves.get("voutn", "") }}
 
-* ============================================================== PROG_S
-* A source cell takes PROG_S from vprogs, a sink cell from the buffered
-* replica; the unused path is opened to 1e15 ohm by the control block.
-vprogs psrc  0    {{ vdd }}
-rpsrc  psrc  progs 1
-vpstep pbufs pbuf dc 0 {{ waves.get("vpstep", "") }}
-rpbuf  pbufs progs 1e15
+* ============================================================== port switches
+* Each switched port has a path from its replica (rX...r) and a path from a
+* forcing source (vX...x); the control block opens one of them to 1e15 ohm.
+{% for port, node in [("ps", "progs"), ("pd", "progm"), ("casp", "casp"), ("casn", "casn")] %}r{{ port }}r  {{ port }}r  {{ node }} 1
+v{{ port }}x  {{ port }}x  0    0
+r{{ port }}x  {{ port }}x  {{ node }} 1e15
+{% endfor %}
+* programmer current, out of PROG_D
+vprogd progd progm 0
 
+* PROG_S of a sink cell: the buffered V_low replica, with a step for the mode
+* bench's review case
+vpstep psr   pbuf dc 0 {{ waves.get("vpstep", "") }}
+
+* CASP replica: cascode-sized pFET diodes from VDD
+icasp  caspr 0    {{ replicas.casp.current }}
+{% for index in range(replicas.casp.copies) %}xrcp{{ index }} caspr caspr vdd vdd {{ replicas.casp.model }} w={{ replicas.casp.w }} l={{ replicas.casp.l }}
+{% endfor %}
+* CASN replica: cascode-sized nFET diodes to VSS
+icasn  vdd   casnr {{ replicas.casn.current }}
+{% for index in range(replicas.casn.copies) %}xrcn{{ index }} casnr casnr 0 0 {{ replicas.casn.model }} w={{ replicas.casn.w }} l={{ replicas.casn.l }}
+{% endfor %}
+* V_meas: pFET followers with their gates on CASP, so that PROG_D sits at
+* the level of XP; the CASP node itself carries no DC load
+imeas  vdd   pdr  {{ replicas.v_meas.current }}
+{% for index in range(replicas.v_meas.copies) %}xrvm{{ index }} 0 caspr pdr vdd {{ replicas.v_meas.model }} w={{ replicas.v_meas.w }} l={{ replicas.v_meas.l }}
+{% endfor %}
 * V_low replica: agent-sized nFET diodes under programmer-sized pFET diodes.
 * Each side is {{ periphery.copies }} separate devices in parallel, each at the crossover
 * current, so the periphery's own mismatch stays small beside the cell's.

@@ -1,22 +1,27 @@
+{# ---------------------------------------------------------------- ports #}
+{# A switched port from its replica, or forced to a value. #}
+{% macro port(name, value=none) -%}
+{% if value is none %}alter r{{ name }}r = 1
+alter r{{ name }}x = 1e15
+{% else %}alter r{{ name }}r = 1e15
+alter r{{ name }}x = 1
+alter v{{ name }}x dc = {{ value }}
+{% endif %}
+{%- endmacro %}
+
 {# ---------------------------------------------------------------- modes #}
 {% macro source_mode() -%}
-alter rpsrc = 1
-alter rpbuf = 1e15
-alter vprogs dc = {{ vdd }}
-alter vprogd dc = {{ bias.v_meas }}
-alter vcasp dc = {{ bias.casp }}
-alter vcasn dc = 0
+{{ port("ps", vdd) }}
+{{ port("pd") }}
+{{ port("casp") }}
+{{ port("casn", 0) }}
 {%- endmacro %}
 
 {% macro sink_mode() -%}
-{% if vlow_fixed is none %}alter rpsrc = 1e15
-alter rpbuf = 1
-{% else %}alter rpsrc = 1
-alter rpbuf = 1e15
-alter vprogs dc = {{ vlow_fixed }}
-{% endif %}alter vprogd dc = 0
-alter vcasp dc = {{ vdd }}
-alter vcasn dc = {{ bias.casn }}
+{{ port("ps", vlow_fixed) }}
+{{ port("pd", 0) }}
+{{ port("casp", vdd) }}
+{{ port("casn") }}
 {%- endmacro %}
 
 {# ---------------------------------------------------------------- held FG #}
@@ -90,12 +95,23 @@ dc vq $&low $&high 0.2m
 alter vq dc = ${{ name }}
 {%- endmacro %}
 
-{# Output sweep at the set charge, written to a file. #}
-{% macro output_sweep(source, current, sign, file) -%}
+{# Charge for a target current at OUTP and OUTN of 1.65 V: the held FG
+   that gives it, the couplings there, then Q/C_T with the FG driven. #}
+{% macro output_point(tag, current, target, start, stop) -%}
+{{ hold() }}
+{{ find_vfg("vfg", current, target, start, stop, 0.002) }}
+alter vq dc = $vfg
+{{ couplings(tag) }}
+{{ drive() }}
+{{ find_vq("vq_" ~ tag, current, target, 0.1) }}
+{%- endmacro %}
+
+{# Output sweep at the set charge, written to a file with the agent's drain. #}
+{% macro output_sweep(source, current, sign, drain, file) -%}
 alter {{ source }} dc = 1.65
 dc {{ source }} 0.8 2.5 0.01
 let i_out = {{ sign }}{{ current }}
-wrdata {{ file }} i_out
+wrdata {{ file }} i_out v({{ drain }})
 alter {{ source }} dc = 1.65
 {%- endmacro %}
 

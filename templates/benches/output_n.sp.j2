@@ -3,18 +3,12 @@
 {% block control %}
 * sink cell, agent at 100 nA with OUTN at 1.65 V
 {{ m.sink_mode() }}
-{{ m.hold() }}
-{{ m.find_vfg("vfg", "i(voutn)", "-100n", 0, 2, 0.002) }}
-alter vq dc = $vfg
-{{ m.couplings("n") }}
-{{ m.drive() }}
+{{ m.output_point("cascode", "i(voutn)", "-100n", 0, 2) }}
+{{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", "output_n_cascode.dat") }}
 
-* cascoded
-{{ m.find_vq("vq_cascode", "i(voutn)", "-100n", 0.1) }}
-{{ m.output_sweep("voutn", "i(voutn)", "-", "output_n_cascode.dat") }}
-
-* bare: cascode gate at VDD, so the cascode is a closed switch
-alter vcasn dc = {{ vdd }}
-{{ m.find_vq("vq_bare", "i(voutn)", "-100n", 0.1) }}
-{{ m.output_sweep("voutn", "i(voutn)", "-", "output_n_bare.dat") }}
+* bare: cascode gate at VDD, so the cascode is a closed switch; the
+* couplings are measured again, since XN now follows OUTN
+{{ m.port("casn", vdd) }}
+{{ m.output_point("bare", "i(voutn)", "-100n", 0, 2) }}
+{{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", "output_n_bare.dat") }}
 {% endblock %}

@@ -20,8 +20,8 @@ devices:
     l: 6.0
   cascode_p:
     device: pfet_g5v0d10v5
-    w: 2.0
-    l: 2.0
+    w: 3.0
+    l: 3.0
   agent_n:
     device: nfet_g5v0d10v5
     w: 5.0
@@ -40,8 +40,24 @@ devices:
     l: 14.0
 bias:
   crossover_current: 1.0e-08
-  v_meas: 2.9
-  casp: 1.8
-  casn: 1.1
   vtun: 3.3
   vg: 1.65
+replicas:
+  casp:
+    device: pfet_g5v0d10v5
+    w: 3.0
+    l: 3.0
+    copies: 1
+    current: 2.0e-06
+  casn:
+    device: nfet_g5v0d10v5
+    w: 2.0
+    l: 2.0
+    copies: 1
+    current: 2.0e-06
+  v_meas:
+    device: pfet_g5v0d10v5
+    w: 3.0
+    l: 3.0
+    copies: 10
+    current: 1.0e-06

@@ -1,0 +1,373 @@
+# ----------------------------------------------------------------------------
+# montecarlo.py   mismatch Monte Carlo datasheet of the FG bias cell
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import shlex
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
+
+BENCH = "mismatch"
+FIGURES = ("ratio_p", "ratio_n")
+STATISTIC = "sigma/mean"
+PLOT_BYTES = 200_000
+
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+)_sample_\d+$")
+SEED_LINE = re.compile(r"^\s*\.option\s+seed\s*=\s*(?P<seed>\d+)\s*$", re.IGNORECASE | re.MULTILINE)
+FIGURE_NAME = re.compile(r"^\s*(?P<name>\w+)")
+
+
+class MonteCarloError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sample:
+    folder: Path
+    corner: str
+    seed: int
+    figures: dict
+
+
+@dataclass(frozen=True)
+class Summary:
+    figure: str
+    count: int
+    mean: float
+    sigma: float
+
+    @property
+    def spread(self):
+        return self.sigma / self.mean
+
+
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    figure: str
+    maximum: float
+    samples: int
+    about: str
+
+    def margin(self, summary):
+        return self.maximum - summary.spread
+
+    def met(self, summary):
+        return summary.spread <= self.maximum
+
+
+# ---------------------------------------------------------------- run folder
+
+def read_figures(log):
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise MonteCarloError(f"{log} cannot be read ({error.strerror})") from None
+
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        head = FIGURE_NAME.match(line)
+        if not head or head["name"] not in FIGURES:
+            continue
+        name = head["name"]
+        where = f"{log} line {number}"
+        if name in figures:
+            raise MonteCarloError(f"{where}: {name} is printed twice")
+        value = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
+        try:
+            figures[name] = float(value[1]) if value else math.nan
+        except ValueError:
+            figures[name] = math.nan
+        if not math.isfinite(figures[name]):
+            raise MonteCarloError(f"{where}: garbled {name} line {line.strip()!r}")
+
+    for name in FIGURES:
+        if name not in figures:
+            raise MonteCarloError(f"{log}: no {name} line")
+    return figures
+
+
+def read_seed(header):
+    try:
+        text = header.read_text()
+    except OSError as error:
+        raise MonteCarloError(f"{header} cannot be read ({error.strerror})") from None
+    seeds = SEED_LINE.findall(text)
+    if len(seeds) != 1:
+        raise MonteCarloError(f"{header}: {len(seeds)} .option seed lines, not one")
+    return int(seeds[0])
+
+
+def read_run(run, samples):
+    folder = Path(run) / "spec" / BENCH
+    if not folder.is_dir():
+        raise MonteCarloError(f"{folder} does not exist, so {run} holds no {BENCH} run")
+
+    # sample folders
+    found = []
+    for entry in sorted(folder.iterdir()):
+        if not entry.is_dir():
+            continue
+        name = SAMPLE_FOLDER.match(entry.name)
+        if not name:
+            raise MonteCarloError(f"{entry} is not a sample folder (CORNER_sample_N)")
+        found.append((entry, name["corner"]))
+    if len(found) != samples:
+        raise MonteCarloError(f"{folder} holds {len(found)} samples, not the {samples} expected")
+
+    # figures and seeds
+    read = [Sample(entry, corner, read_seed(entry / "header.spice"), read_figures(entry / "command.log"))
+            for entry, corner in found]
+
+    # one corner, one draw
+    corners = sorted({sample.corner for sample in read})
+    if len(corners) != 1:
+        raise MonteCarloError(f"{folder} mixes the corners {', '.join(corners)}")
+    seeds = sorted(sample.seed for sample in read)
+    for previous, seed in zip(seeds, seeds[1:]):
+        if seed != previous + 1:
+            raise MonteCarloError(f"{folder}: seeds are not consecutive ({previous} then {seed})")
+    return sorted(read, key=lambda sample: sample.seed)
+
+
+def summarize(samples):
+    summaries = {}
+    for name in FIGURES:
+        values = [sample.figures[name] for sample in samples]
+
+        # Sigma divides by n-1, as in signoff's sigma/mean rows.
+        summary = Summary(name, len(values), statistics.fmean(values), statistics.stdev(values))
+        if summary.mean <= 0:
+            raise MonteCarloError(f"{name}: mean {summary.mean:.6g} is not positive, so sigma/mean has no meaning")
+        summaries[name] = summary
+    return summaries
+
+
+# ---------------------------------------------------------------- limits
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except OSError as error:
+        raise MonteCarloError(f"limits {path} cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MonteCarloError(f"limits {path} is not valid TOML ({error})") from None
+
+    limits = {}
+    for name in FIGURES:
+        figure = f"{BENCH}.{name}"
+        matching = [row for row in rows if row.get("figure") == figure and row.get("statistic") == STATISTIC]
+        if len(matching) != 1:
+            raise MonteCarloError(f"limits {path}: {len(matching)} {STATISTIC} rows of {figure}, not one")
+        row = matching[0]
+        maximum = row.get("max")
+        if isinstance(maximum, bool) or not isinstance(maximum, (int, float)):
+            raise MonteCarloError(f"limits {path}: row {row.get('name')} has no numeric max")
+        samples = row.get("samples")
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
+            raise MonteCarloError(f"limits {path}: row {row.get('name')} has no sample count")
+        limits[name] = Limit(row.get("name", figure), figure, float(maximum), samples, row.get("about", ""))
+    return limits
+
+
+# ---------------------------------------------------------------- provenance
+
+def commit():
+    def git(*words):
+        try:
+            return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        except (OSError, subprocess.CalledProcessError) as error:
+            raise MonteCarloError(f"git {' '.join(words)} failed in {ROOT} ({error})") from None
+
+    head = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--untracked-files=no").strip()
+    return f"{head} plus uncommitted changes" if changed else head
+
+
+# ---------------------------------------------------------------- document
+
+def table(header, rows):
+    columns = list(zip(header, *rows))
+    widths = [max(len(cell) for cell in column) for column in columns]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
+
+
+def heading(title, underline):
+    return f"{title}\n{underline * len(title)}"
+
+
+def render(name, run, samples, summaries, limits, seed, command, module_command, revision, plot):
+    count = len(samples)
+    low, high = samples[0].seed, samples[-1].seed
+    rows = [limits[figure].row for figure in FIGURES]
+    title = "FG bias cell mismatch Monte Carlo"
+
+    # banner and title
+    parts = [
+        ".. " + "=" * 69 + f"\n.. {name}   generated mismatch Monte Carlo datasheet\n.. " + "=" * 69,
+        "=" * len(title) + "\n" + title + "\n" + "=" * len(title),
+        f"This document is generated by the kobfgsizer.montecarlo module from the {count} runs of the "
+        f"{BENCH} bench in {run}. ``make mc`` writes it again, so it is not edited by hand.",
+    ]
+
+    # summary
+    lines = []
+    for figure in FIGURES:
+        summary, limit = summaries[figure], limits[figure]
+        share = 100 * limit.margin(summary) / limit.maximum
+        lines.append([figure, f"{summary.spread:.4f}", f"{limit.maximum:g}",
+                      f"{limit.margin(summary):.4f} ({share:.1f} %)", "met" if limit.met(summary) else "missed"])
+    about = " ".join(f"{figure} is the {limits[figure].about}." for figure in FIGURES if limits[figure].about)
+    parts += [
+        heading("1  Summary", "="),
+        f"The {BENCH} bench measures the agent/programmer current ratio of both agents at 10 nA. {about}".strip(),
+        f"The table below gives sigma/mean of both ratios over {count} samples against the limits of row 5 "
+        f"of the locked specification of the FG bias cell, rows {rows[0]} and {rows[1]}. The margin is the "
+        "limit less sigma/mean, and its share of the limit is given in brackets.",
+        table(["Figure", "sigma/mean", "At most", "Margin", "Status"], lines),
+    ]
+
+    # statistics
+    lines = [[figure, str(summary.count), f"{summary.mean:.5f}", f"{summary.sigma:.5f}", f"{summary.spread:.5f}"]
+             for figure, summary in summaries.items()]
+    parts += [
+        heading("2  Statistics", "="),
+        "The mean and sigma of each ratio are given below. Sigma is the sample standard deviation, which "
+        "divides by n-1, as signoff does for its sigma/mean rows.",
+        table(["Figure", "Samples", "Mean", "Sigma", "sigma/mean"], lines),
+    ]
+
+    # run
+    judged = max(limit.samples for limit in limits.values())
+    if low == 1:
+        shared = f"so samples 1 to {min(count, judged)} of this study are also those of sign-off"
+    else:
+        shared = "which this draw does not include"
+    lines = [["Bench", BENCH], ["Corner", samples[0].corner], ["Samples", str(count)],
+             ["ngspice seeds", f"{low} to {high}"], ["signoff --seed", "not given" if seed is None else str(seed)],
+             ["Commit", revision]]
+    parts += [
+        heading("3  Run", "="),
+        "The run is described in the table below. Each sample ran with its own ngspice seed. "
+        f"Sign-off judges row 5 on seeds 1 to {judged}, {shared}.",
+        table(["Item", "Value"], lines),
+        "The samples were simulated from the project's root by the command below.",
+        "::\n\n    " + command,
+        "This document was written by the command below.",
+        "::\n\n    " + module_command,
+    ]
+
+    # distribution
+    if plot is not None:
+        parts += [
+            heading("4  Distribution", "="),
+            f"The histograms below show both ratios over the {count} samples, with the mean of each as a "
+            "vertical line.",
+            f".. image:: {plot}\n   :alt: histograms of ratio_p and ratio_n over {count} samples",
+        ]
+    return "\n\n".join(parts) + "\n"
+
+
+# ---------------------------------------------------------------- plot
+
+def draw(samples, summaries, path):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError:
+        raise MonteCarloError("matplotlib is not installed (make plot-setup installs it)") from None
+
+    bins = max(5, min(40, round(math.sqrt(len(samples)))))
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.0, 2.6), dpi=100, sharey=True)
+    for axis, name in zip(axes, FIGURES):
+        summary = summaries[name]
+        axis.hist([sample.figures[name] for sample in samples], bins=bins, color="#4477aa", edgecolor="white")
+        axis.axvline(summary.mean, color="black", linewidth=1)
+        axis.set_title(f"{name}, sigma/mean {summary.spread:.4f}", fontsize=9)
+        axis.set_xlabel("agent/programmer current ratio", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("samples", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, format="png", metadata={"Software": None})
+    pyplot.close(figure)
+
+    size = path.stat().st_size
+    if size >= PLOT_BYTES:
+        raise MonteCarloError(f"histogram is {size} bytes, over the {PLOT_BYTES} byte limit")
+
+
+# ---------------------------------------------------------------- outputs
+
+def write(document, text, plot, samples, summaries):
+    """Write the plot and the document together, or neither."""
+    staged = []
+    try:
+        if plot is not None:
+            plot.parent.mkdir(parents=True, exist_ok=True)
+            staged.append((plot.with_name(plot.name + ".part"), plot))
+            draw(samples, summaries, staged[-1][0])
+        document.parent.mkdir(parents=True, exist_ok=True)
+        staged.append((document.with_name(document.name + ".part"), document))
+        staged[-1][0].write_text(text)
+        for part, final in staged:
+            os.replace(part, final)
+    except OSError as error:
+        raise MonteCarloError(f"cannot write {error.filename} ({error.strerror})") from None
+    finally:
+        for part, _ in staged:
+            part.unlink(missing_ok=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python -m kobfgsizer.montecarlo",
+                                     description="Datasheet of a Monte Carlo run of the mismatch bench.")
+    parser.add_argument("run", help="the --out folder of the signoff sim run")
+    parser.add_argument("--samples", type=int, required=True, help="samples the run must hold")
+    parser.add_argument("--seed", type=int, help="the --seed given to signoff sim, if any")
+    parser.add_argument("--command", required=True, help="the signoff sim command of the run")
+    parser.add_argument("-o", "--output", required=True, help="RST document to write")
+    parser.add_argument("--plot", help="PNG histogram to write")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file holding the sigma/mean rows")
+    args = parser.parse_args(argv)
+    if args.samples < 2:
+        parser.error("--samples must be at least 2 for a sigma")
+
+    document = Path(args.output)
+    plot = Path(args.plot) if args.plot else None
+    try:
+        samples = read_run(args.run, args.samples)
+        summaries = summarize(samples)
+        limits = read_limits(args.limits)
+        image = None if plot is None else os.path.relpath(plot, document.parent)
+        text = render(document.name, args.run, samples, summaries, limits, args.seed, args.command,
+                      "python -m kobfgsizer.montecarlo " + shlex.join(argv), commit(), image)
+        write(document, text, plot, samples, summaries)
+    except MonteCarloError as error:
+        print(f"montecarlo: {error}", file=sys.stderr)
+        return 1
+
+    figures = ", ".join(f"{name} sigma/mean {summary.spread:.4f}" for name, summary in summaries.items())
+    print(f"montecarlo: {len(samples)} samples, {figures}, {document}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
