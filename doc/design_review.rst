@@ -45,12 +45,12 @@ in the table below.
      - high
      - Programmer 6/6, pFET agent 6/6, nFET agent 4/4, Cin 200 fF. A floating .tran starts at the transfer_n point (PROG_S 1.5 V, PROG_D 0 V, V_FG 0.63 V, 7.8 nA) and PROG_S and PROG_D are ramped to 3.3 V. V_FG rises 371 mV and the sink current becomes 1.6 uA (205x at tt, 2,500x at ff/-40, 12x at ss/125), because the programmer's gate capacitance goes from 41 fF to 102 fF once inverted. A source cell loses 16 % to 20 % when PROG_D goes from V_meas to VDD.
      - In place as the design's port rule (kobfgsizer architecture, section 1.2). Run mode keeps PROG_S and PROG_D at their measurement values.
-     - Mode bench (pytest, schematic): run_over_measured 0.997 to 1.005 at the three corners with the outputs stepped to 2.5 V and 0.8 V. Stepping PROG_S to VDD after measuring a sink cell breaks it, as the pytest requires. The crossings are not run yet (kobfgsizer:study:crossings).
+     - Mode bench (pytest, schematic): run_over_measured 0.997 to 1.005 at the three corners with the outputs stepped to 2.5 V and 0.8 V. Stepping PROG_S to VDD after measuring a sink cell breaks it, as the pytest requires. On the extracted netlist the own rows run_over_measured and run_over_measured_low hold 0.8 to 1.25 at the three corners and at 3.0 V (sign-off, 0.9957 to 1.0053), and ``make crossings`` gave 0.9957 to 1.0056 at ten crossings.
    * - B2
      - medium
      - At 10 nA of sink current the programmer carries 2.4 nA, where n.UT is 41.5 mV rather than the 53 mV to 57 mV average. A 40-seed Monte Carlo gave ratio_n of 10.9 % (2x2 agent), 8.2 % (3x3) and 7.0 % (4x4), so the screen would let the area search pick the edge.
      - n is taken from an .op at the real current, the screen passes only below 7 %, the nFET agent has at least 16 um2 of gate, and each passing trial is confirmed with the 40 CI seeds (sections 5 and 10). The specification's nFET agent is 5/5 um (25 um2). The screen belongs to the search, which is not built yet.
-     - Mismatch bench (sign-off, 40 samples): nfet_ratio_sigma 4.5 % and pfet_ratio_sigma 4.8 %. The replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. The Pelgrom comparison is not built yet (kobfgsizer:analysis:hand).
+     - Mismatch bench (sign-off, 40 samples): nfet_ratio_sigma 5.1 % and pfet_ratio_sigma 4.8 %. ``make mc`` (500 samples) gave 5.9 % and 5.5 %. The V_low replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. The Pelgrom comparison is not built yet (kobfgsizer:analysis:hand).
    * - B3
      - medium
      - A mirror's ratio holds two agent/programmer pairs. Four 6x6 pFETs gave 8.72 % and four 8x8 gave 6.51 %. The nFET mirror gave 8.71 % with 4x4 agents and 7.33 % with 6x6 agents.
@@ -60,12 +60,12 @@ in the table below.
      - medium
      - Row 3 allows only about 0.2 fF from an output to the FG. With C_T at 340 fF and OUTP swept 0.8 V to 2.5 V at 143 nA, the drift is 0.14 % with no added coupling, but 2.32 % (tt) and 2.79 % (ff/-40) with 0.3 fF from OUTP to the FG. That is about 3 um of met1 under a met3 plate, and the FG was on the bottom plate over the devices.
      - The FG is on the top plate of cap_mim_m3_1, so the driven VG bottom plate under it shields the FG. This is in the layout and netlist. No output or drain route may run under FG metal, and the search carries output-to-FG capacitance as a coupling term of its own (sections 1 and 1.4).
-     - output_p and output_n (sign-off): drift at most 0.064 % and 0.17 %. The extracted coupling from OUTP and OUTN to the FG is below 0.003 fF. The pytest case with 0.3 fF from OUTP gave 1.79 % at fast_cold and does not fail row 3, because C_T is near 600 fF here. It stays as a listed miss.
+     - output_p and output_n (sign-off): drift at most 0.13 % and 0.34 % over the three corners and the supply rows. The extracted coupling from OUTP and OUTN to the FG is below 0.003 fF. The pytest case with 0.3 fF from OUTP gave 1.81 % at fast_cold and does not fail row 3, because C_T is near 600 fF here. It stays as a listed miss.
    * - L1
      - high
      - With PROG_S at 1.5 V, tt gives slopes of -0.86 to -0.97, but ss/125 reaches -2.52 (programmer above threshold at 1.13 uA) and ff/-40 reaches -2.87 (programmer at 0.62 pA, under the 1.5 pA of gmin). ss passes only below about 1.43 V and ff only above about 1.55 V. The crossings are worse (-67 at ss/-40, -3.7 at ff/125).
      - V_low comes from a replica, a diode-connected nFET under a diode-connected pFET fed with the crossover current, so that it tracks process and temperature (section 1.3). The YAML specification gives the crossover current (10 nA) rather than a fixed V_low.
-     - transfer_n with the buffered replica (sign-off): local slopes -0.877 to -1.194, the programmer at 0.73 nA or more. The pytest shows a fixed V_low of 1.5 V failing row 2 at slow_hot. The crossings are not run yet.
+     - transfer_n with the buffered replica (sign-off): local slopes -0.858 to -1.194 at the three corners. The pytest shows a fixed V_low of 1.5 V failing row 2 at slow_hot. ``make crossings`` gave -0.857 to -1.238 at ten crossings, the worst at ss, -40 C, 3.0 V.
    * - L2
      - high
      - Going from nFET measurement to run mode moved the FG by 238 mV (58x at tt, 41x at ss/125, 80x at ff/-40). The driven model with fixed C_i misjudges the shift by about 120 mV, which the 0.1 V VG agreement check cannot see. Raising PROG_D before PROG_S forward-biases the programmer's drain junction (12 mA).
@@ -80,7 +80,7 @@ in the table below.
      - low
      - Row 4 was held only at nominal MiM. A 12.5 um Cin gives cin_ratio of 0.523 to 0.535 at the three corners, but the PDK's cap-low section (12 % less) gives 0.487 to 0.502.
      - The search requires cin_ratio of at least 0.535 at nominal MiM, and the crossing study runs cap-low (sections 4 and 7).
-     - Coupling bench at cap-low against ss/125 and ff/-40 transistors in the crossing study, at least 0.5 expected. Not run yet (kobfgsizer:study:crossings). At nominal MiM sign-off gave 0.657 to 0.712.
+     - Coupling bench in ``make crossings``: cin_ratio 0.620 at cap low with ff, -40 C and 0.692 at cap high with ss, 125 C. At nominal MiM sign-off gave 0.648 to 0.711.
    * - O1
      - high
      - Same fault as L1, found on its own. Six size pairings with V_low swept from 1.00 V to 2.00 V in 50 mV steps, and none passes all three corners. With gmin at 1e-15 a window of 1.35 V to 1.40 V passes, but the programmer then carries 20 fA to 50 fA at ff/-40. A replica V_low (1.49 V, 1.33 V and 1.59 V at tt, ss and ff) gave slopes of -0.96 to -0.83 with the programmer at 9 pA or more.
@@ -95,7 +95,7 @@ in the table below.
      - medium
      - Same fault as B4. At 100 nA gm/I is 16.6 /V to 22.9 /V, so C(OUT, FG)/C_T may be at most 5.1e-4 (0.23 fF at a C_T of 440 fF, about 2.3 um of met2 or 4 um of met1 under the plate). 0.25 fF from OUTN to the FG gives 2.2 % at ff/-40 with the cascode in place.
      - As B4.
-     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.74 % at fast_cold and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. The coupling bench prints C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio), at most 4.0e-6 on the extracted netlist at typical and fast_cold (``signoff sim``). No row or test holds it under 5e-4 yet, because sign-off goals read only row figures.
+     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.84 % at fast_cold and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. The coupling bench prints C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio), at most 4.0e-6 on the extracted netlist at typical and fast_cold (``signoff sim``). No row or test holds it under 5e-4 yet, because sign-off goals read only row figures.
    * - O4
      - low
      - The budgets assumed 1 s an ngspice run, but loading the PDK's models alone costs about 9.5 s (9.0 s to 9.7 s for a deck with one resistor and the tt section). The 300-trial search would take about 53 minutes a cell, and CI about 40 minutes rather than 28.
@@ -105,8 +105,11 @@ in the table below.
 2  Second review
 ================
 
-A second reading of the plan and the specification gave three more cases,
-listed in the table below with the shortest simulation that was run for each.
+A second reading of the plan and the specification gave three more cases
+(R1 to R3). The review of the supply-range change, which made the cascode
+biases from replicas and added the low-supply rows, gave S1 to S3 and a
+budget finding. They are listed in the table below with the simulation or
+test that covers each. S3 belongs to the mirrors, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +122,9 @@ listed in the table below with the shortest simulation that was run for each.
      - Covered by
    * - R1
      - high
-     - At VDD = 3.0 V and -40 C on ss transistors, a fixed CASP of 1.8 V puts XP so close to VDD that the pFET agent leaves saturation. transfer_p on the schematic at that crossing gave a worst local slope of 0.47, which fails row 1. Every row of the specification runs at 3.3 V, so sign-off cannot see it.
-     - Not fixed yet. CASP needs a replica that holds XP about 0.25 V below VDD, with V_meas referred to VDD in the same way.
-     - Listed under kobfgsizer:study:crossings, which must include ss at -40 C and 3.0 V.
+     - At VDD = 3.0 V and -40 C on ss transistors, a fixed CASP of 1.8 V puts XP so close to VDD that the pFET agent leaves saturation. transfer_p on the extracted cell at that crossing gave a worst local slope of 0.47, which fails row 1, and output_p found no operating point there. Every locked row runs at 3.3 V, so sign-off could not see it.
+     - Fixed. CASP comes from a 3/3 um pFET diode at VDD fed with 2 uA, twenty times the largest agent current, and CASN from a 2/2 um nFET diode at VSS fed with 2 uA. The YAML specification gives these currents and sizes rather than voltages (kobfgsizer architecture, section 1.4).
+     - pytest on the schematic at ss, -40 C, 3.0 V: transfer_p fails row 1 with CASP at 1.8 V and PROG_D at 2.9 V, and meets it with the replicas. Own rows at 3.0 V and 3.6 V and at -40 C with 3.0 V on the extracted netlist (sign-off), and ``make crossings``.
    * - R2
      - medium
      - A mirror's control-gate net has no driver while its T-gate is open, so switch leakage moves it and both floating gates with it between the two programmer measurements.
@@ -132,6 +135,24 @@ listed in the table below with the shortest simulation that was run for each.
      - The replica fed with 10 nA cannot supply the programmer of a sink cell, which carries about 80 nA when the agent is at 1 nA. With PROG_S on the replica node, transfer_n at fast_cold gave a worst local slope of -6.4 and a programmer that levels off at 7.5 nA.
      - Fixed in the benches. A transistor-level unity buffer (pFET pair, nFET mirror load, 4 uA tail) drives PROG_S from the replica, and the port table states the PROG_S load.
      - transfer_n in sign-off, -0.877 to -1.194 at the three corners with the buffer.
+
+   * - S1
+     - high
+     - V_meas taken from the CASP replica node. In the review's case, a 0.42/3 um pFET diode fed with 100 nA, the programmer's current starves the diode, CASP rises, XP goes to VDD and row 1 falls below 0.9 at 31 nA to 33 nA. The CASP node also sits 1.0 V to 1.2 V below XP.
+     - Fixed. PROG_D of a source cell comes from ten 3/3 um pFET followers with their gates on CASP, biased with 1 uA from VDD, ten times the largest programmer current, so V_meas sits at the level of XP. The CASP node drives only gates. The specification reader refuses a follower current under 1 uA.
+     - The pytest that ties PROG_D to the CASP node does not fail row 1 with the 2 uA replica (gain 0.923 at tt, 0.893 at ss, -40 C, 3.0 V), because the programmer's current is at most 5 % of the replica's. It stays as a listed miss. transfer_p with the follower meets row 1 at every supply row (sign-off).
+   * - S2
+     - medium
+     - A width-ratio replica cannot reach 4 U_T of headroom. The kit's 0.42 um minimum width limits the ratio to about 7 for the 3 um pFET cascode, which leaves XP 50 mV to 82 mV below VDD and gives pfet_drift of 2.25 % at tt and 2.95 % at ff/-40.
+     - Fixed. The headroom comes from a current ratio of 20 at equal size. output_p and output_n print the headroom of XP to VDD and to OUTP, and of XN to VSS and to OUTN, at both ends of the output sweep in units of kT/q, and own rows hold each at 4 U_T or more at every corner and supply row.
+     - Own rows pfet_headroom and nfet_headroom with their supply and cold, low-supply copies (sign-off). A pytest sets the CASP replica to 0.55 uA, which leaves XP 3.96 U_T below VDD at ff, -40 C, 3.0 V and must fail the headroom, and 0.58 uA (4.13 U_T), which must not.
+   * - Budget
+     - low
+     - The CI budget still counted six benches at three corners. With the supply rows, three blocks at the budget's 12 s a run come to about 58 minutes.
+     - The benches share one run per corner and supply case across rows, since signoff runs each bench once for each case. The whole .ci/run time is measured at every landing that adds a block.
+     - The closing note of each landing gives the .ci/run time on a clean clone.
+
+The replicas' own mismatch was checked by moving each replica output by 12 mV, three sigma of one replica device from the kit's threshold mismatch (12 mV um for the 5 V pFET, 8.2 mV um for the 5 V nFET). On the schematic at typical this moved ratio_p by -0.09 % (CASP) and +0.14 % (V_meas), and ratio_n by -0.12 % (CASN), against the cell's own sigma of about 5 %. A pytest holds each under 0.5 %.
 
 3  Checked and not changed
 ==========================

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from kobfgsizer import montecarlo
+from kobfgsizer import montecarlo, revision
 
 COMMAND = "signoff sim signoff/fg_bias_cell.toml mismatch --samples 3 --out build/mc"
 
@@ -132,15 +132,15 @@ class Git:
 
 @pytest.mark.parametrize("status, expected", [
     ("",                "abc1234"),
-    (" M src/spec.py\n", "abc1234 plus uncommitted changes"),
+    (" M src/spec.py\n", "abc1234 with uncommitted changes"),
 ])
 def test_commit_marks_changes(monkeypatch, status, expected):
-    monkeypatch.setattr(montecarlo.subprocess, "run", Git(status))
+    monkeypatch.setattr(revision.subprocess, "run", Git(status))
     assert montecarlo.commit() == expected
 
 
 def test_commit_without_git_fails(monkeypatch):
-    monkeypatch.setattr(montecarlo.subprocess, "run", Git("", fails=True))
+    monkeypatch.setattr(revision.subprocess, "run", Git("", fails=True))
     with pytest.raises(montecarlo.MonteCarloError, match="git rev-parse"):
         montecarlo.commit()
 

@@ -61,16 +61,16 @@ def test_replica_v_low_meets_row_2_at_slow_hot(tmp_path):
 
 # ---------------------------------------------------------------- B4, O3
 # Listed misses: the review's cases assumed C_T of 340 fF to 440 fF. With this
-# cell's C_T near 600 fF, 0.25 fF from OUTN gave 1.74 % and 0.3 fF from OUTP
-# gave 1.79 % at fast_cold, just inside row 3.
+# cell's C_T near 600 fF, 0.25 fF from OUTN gave 1.84 % and 0.3 fF from OUTP
+# gave 1.81 % at fast_cold, just inside row 3.
 
-@pytest.mark.xfail(reason="listed miss: 0.25 fF OUTN-FG gives 1.74 % with C_T near 600 fF", strict=False)
+@pytest.mark.xfail(reason="listed miss: 0.25 fF OUTN-FG gives 1.84 % with C_T near 600 fF", strict=False)
 def test_outn_to_fg_coupling_fails_row_3(tmp_path):
     _, figures, _ = run(tmp_path, "output_n", "fast_cold", extra="Cofg OUTN fg 0.25f\n")
     assert figures["drift_pct"][0] > 2.0
 
 
-@pytest.mark.xfail(reason="listed miss: 0.3 fF OUTP-FG gives 1.79 % with C_T near 600 fF", strict=False)
+@pytest.mark.xfail(reason="listed miss: 0.3 fF OUTP-FG gives 1.81 % with C_T near 600 fF", strict=False)
 def test_outp_to_fg_coupling_fails_row_3(tmp_path):
     _, figures, _ = run(tmp_path, "output_p", "fast_cold", extra="Copg OUTP fg 0.3f\n")
     assert figures["drift_pct"][0] > 2.0

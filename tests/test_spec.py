@@ -22,6 +22,15 @@ def test_default_loads():
     assert cell.temp_range == (-40.0, 125.0)
 
 
+def parses(raw, good, key):
+    """The specification parses, or fails naming the key."""
+    if good:
+        spec.parse(raw)
+    else:
+        with pytest.raises(spec.SpecError, match=key):
+            spec.parse(raw)
+
+
 # ---------------------------------------------------------------- bad files
 
 @pytest.mark.parametrize("case, words", [
@@ -79,11 +88,7 @@ def test_length_at_and_past_the_kit_minimum(raw):
 @pytest.mark.parametrize("size, good", [(2.0, True), (1.995, False), (30.0, True), (30.005, False)])
 def test_mim_size_range(raw, size, good):
     raw["devices"]["cin"]["w"] = size
-    if good:
-        spec.parse(raw)
-    else:
-        with pytest.raises(spec.SpecError, match=r"devices\.cin\.w"):
-            spec.parse(raw)
+    parses(raw, good, r"devices\.cin\.w")
 
 
 def test_off_grid_size(raw):
@@ -96,21 +101,13 @@ def test_off_grid_size(raw):
 def test_supply_inside_its_range(raw, vdd, good):
     raw["supply"]["vdd"] = vdd
     raw["bias"]["vtun"] = min(raw["bias"]["vtun"], vdd)
-    if good:
-        spec.parse(raw)
-    else:
-        with pytest.raises(spec.SpecError, match=r"supply\.vdd"):
-            spec.parse(raw)
+    parses(raw, good, r"supply\.vdd")
 
 
 @pytest.mark.parametrize("value, good", [(3.3, True), (3.31, False), (0.0, True), (-0.01, False)])
 def test_bias_voltage_within_the_supply(raw, value, good):
     raw["bias"]["vg"] = value
-    if good:
-        spec.parse(raw)
-    else:
-        with pytest.raises(spec.SpecError, match=r"bias\.vg"):
-            spec.parse(raw)
+    parses(raw, good, r"bias\.vg")
 
 
 # ---------------------------------------------------------------- wrong kinds
@@ -153,21 +150,13 @@ def test_replicas_of_the_default():
 @pytest.mark.parametrize("current, good", [(1.0e-6, True), (0.99e-6, False)])
 def test_v_meas_current_ten_times_the_programmer(raw, current, good):
     raw["replicas"]["v_meas"]["current"] = current
-    if good:
-        spec.parse(raw)
-    else:
-        with pytest.raises(spec.SpecError, match=r"replicas\.v_meas\.current.*ten times"):
-            spec.parse(raw)
+    parses(raw, good, r"replicas\.v_meas\.current.*ten times")
 
 
 @pytest.mark.parametrize("current, good", [(100e-6, True), (100.1e-6, False), (0.0, False)])
 def test_replica_current_range(raw, current, good):
     raw["replicas"]["casn"]["current"] = current
-    if good:
-        spec.parse(raw)
-    else:
-        with pytest.raises(spec.SpecError, match=r"replicas\.casn\.current"):
-            spec.parse(raw)
+    parses(raw, good, r"replicas\.casn\.current")
 
 
 @pytest.mark.parametrize("copies", [0, 65, 2.5, True, "four"])

@@ -4,11 +4,12 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import revision
 
 ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>met|missed|not measured): (?P<rest>.*)$")
 MEASURED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]+?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
@@ -100,15 +101,10 @@ def collect(run, cases, rows, benches):
 
 
 def commit(root):
-    def git(*words):
-        result = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise CrossingsError(f"git {words[0]}: {result.stderr.strip() or 'failed'}")
-        return result.stdout.strip()
-    revision = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--untracked-files=no"):
-        revision += " with uncommitted changes"
-    return revision
+    try:
+        return revision.describe(root)
+    except revision.RevisionError as error:
+        raise CrossingsError(str(error)) from None
 
 
 # ============================================================================

@@ -8,11 +8,12 @@ import os
 import re
 import shlex
 import statistics
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import revision
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
@@ -184,15 +185,10 @@ def read_limits(path):
 # ---------------------------------------------------------------- provenance
 
 def commit():
-    def git(*words):
-        try:
-            return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-        except (OSError, subprocess.CalledProcessError) as error:
-            raise MonteCarloError(f"git {' '.join(words)} failed in {ROOT} ({error})") from None
-
-    head = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--untracked-files=no").strip()
-    return f"{head} plus uncommitted changes" if changed else head
+    try:
+        return revision.describe(ROOT)
+    except revision.RevisionError as error:
+        raise MonteCarloError(str(error)) from None
 
 
 # ---------------------------------------------------------------- document

@@ -8,6 +8,14 @@ The limits files in `signoff/` are copies of the locked specification and must n
 
 `signoff/pending` may only drop or narrow the locked rows, or add rows whose reason starts with `tool:`.
 
+The project's own sign-off files are listed below.
+
+| File | Holds |
+|---|---|
+| `signoff/fg_bias_cell.toml` | the cell's sign-off: library, rebuilt views, the rows over the supply range and the planted faults |
+| `signoff/fg_bias_cell.benches.toml` | the benches and the own rows at the locked corners (headroom, run_over_measured), included by both configurations |
+| `signoff/fg_bias_cell_crossings.toml` | the crossing corners of `make crossings`, which runs outside CI |
+
 ## 2 Loop
 
 | Step | Command |
@@ -17,5 +25,7 @@ The limits files in `signoff/` are copies of the locked specification and must n
 | Unit tests | `make pytest` |
 | Whole sign-off | `make test` |
 | Commit a changed netlist | `make views`, then commit `cells/` |
+| One bench at a crossing | `signoff sim signoff/fg_bias_cell_crossings.toml transfer_p --corner ss_cold_3v0` |
+| Crossings and the 500-sample Monte Carlo | `make crossings`, `make mc`, then commit `doc/` |
 
 A planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. A patch whose context no longer matches fails the faults check, so a patch is refreshed with the file it touches.
