@@ -93,7 +93,7 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 
 ## 6 Results
 
-`signoff run signoff/fg_bias_cell.toml` of the commit that added the replicas gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
+`signoff run signoff/fg_bias_cell.toml` on the circuit of commit 212384f, which added the replicas, gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
 
 | Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
 |---|---|---|---|---|---|
