@@ -61,8 +61,8 @@ crossings: all
 		--command "$(CROSSING_SIM) --corner CASE --out build/crossings/CASE" -o doc/crossings.rst
 
 mc: all
-	$(MC_SIM)
-	$(MODULE) kobfgsizer.montecarlo build/mc --samples 500 --command "$(MC_SIM)" \
+	$(MC_SIM) > build/mc.out 2>&1 || { cat build/mc.out; exit 1; }
+	$(MODULE) kobfgsizer.montecarlo build/mc --samples 500 --command "$(MC_SIM)" --verdicts build/mc.out \
 		--limits signoff/$(CELL).limits.toml -o doc/$(CELL)_mc.rst --plot doc/$(CELL)_mc.png
 
 clean:

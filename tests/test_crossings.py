@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from kobfgsizer import crossings
+from kobfgsizer import crossings, verdicts
 
 CONFIG = CASES / "crossings.toml"
 RUN = CASES / "crossings_run"
@@ -26,7 +26,7 @@ def generate(tmp_path, run=RUN, cases="slow,fast,hot", config=CONFIG):
 
 def test_verdicts_as_printed():
     slow = crossings.read_case(RUN / "slow.out")
-    assert slow["ceiling"] == crossings.Result("met", 1.5, "%", "at most 2", slow["ceiling"].text)
+    assert slow["ceiling"] == verdicts.Verdict("met", 1.5, "%", "at most 2", slow["ceiling"].text)
     assert slow["band"].value == -0.3 and slow["band"].limit == "at least -1, at most 1"
     assert slow["ceiling_bare"].status == "missed"
     hot = crossings.read_case(RUN / "hot.out")

@@ -3,29 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import revision
-
-ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>met|missed|not measured): (?P<rest>.*)$")
-MEASURED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]+?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
+from . import revision, verdicts
 
 
 class CrossingsError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Result:
-    status: str
-    value: float | None
-    unit: str
-    limit: str
-    text: str
 
 
 # ============================================================================
@@ -54,33 +40,10 @@ def read_config(path, root):
 
 def read_case(path):
     """Each row's verdict as signoff sim printed it for one case."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingsError(f"{path}: not written")
-    results = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("row "):
-            continue
-        match = ROW_LINE.match(line)
-        if match is None:
-            raise CrossingsError(f"{path}:{number}: unparsed line {line!r}")
-        name, status, rest = match["name"], match["status"], match["rest"]
-        if name in results:
-            raise CrossingsError(f"{path}:{number}: row {name} printed twice")
-        if status == "not measured":
-            results[name] = Result(status, None, "", "", rest)
-            continue
-        measured = MEASURED.match(rest)
-        if measured is None:
-            raise CrossingsError(f"{path}:{number}: unparsed line {line!r}")
-        try:
-            value = float(measured["value"])
-        except ValueError:
-            raise CrossingsError(f"{path}:{number}: unparsed value {measured['value']!r}") from None
-        results[name] = Result(status, value, (measured["unit"] or "").strip(), measured["limit"], rest)
-    if not results:
-        raise CrossingsError(f"{path}: no row verdicts")
-    return results
+    try:
+        return verdicts.read(path)
+    except verdicts.VerdictError as error:
+        raise CrossingsError(str(error)) from None
 
 
 def collect(run, cases, rows, benches):

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import revision
+from . import revision, verdicts
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
@@ -22,6 +22,7 @@ BENCH = "mismatch"
 FIGURES = ("ratio_p", "ratio_n")
 STATISTIC = "sigma/mean"
 PLOT_BYTES = 200_000
+VERDICT_TOLERANCE = 1e-4      # signoff prints seven digits
 
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+)_sample_\d+$")
 SEED_LINE = re.compile(r"^\s*\.option\s+seed\s*=\s*(?P<seed>\d+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -56,15 +57,8 @@ class Summary:
 class Limit:
     row: str
     figure: str
-    maximum: float
     samples: int
     about: str
-
-    def margin(self, summary):
-        return self.maximum - summary.spread
-
-    def met(self, summary):
-        return summary.spread <= self.maximum
 
 
 # ---------------------------------------------------------------- run folder
@@ -172,14 +166,33 @@ def read_limits(path):
         if len(matching) != 1:
             raise MonteCarloError(f"limits {path}: {len(matching)} {STATISTIC} rows of {figure}, not one")
         row = matching[0]
-        maximum = row.get("max")
-        if isinstance(maximum, bool) or not isinstance(maximum, (int, float)):
-            raise MonteCarloError(f"limits {path}: row {row.get('name')} has no numeric max")
         samples = row.get("samples")
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
             raise MonteCarloError(f"limits {path}: row {row.get('name')} has no sample count")
-        limits[name] = Limit(row.get("name", figure), figure, float(maximum), samples, row.get("about", ""))
+        limits[name] = Limit(row.get("name", figure), figure, samples, row.get("about", ""))
     return limits
+
+
+# ---------------------------------------------------------------- signoff's verdicts
+
+def read_verdicts(path, limits, summaries):
+    """signoff sim's verdict on each sigma/mean row, which must agree with
+    the sigma/mean computed here from the samples."""
+    try:
+        printed = verdicts.read(path)
+    except verdicts.VerdictError as error:
+        raise MonteCarloError(str(error)) from None
+    chosen = {}
+    for name, limit in limits.items():
+        verdict = printed.get(limit.row)
+        if verdict is None or verdict.value is None:
+            raise MonteCarloError(f"{path}: no measured verdict for row {limit.row}")
+        own = summaries[name].spread
+        if abs(own - verdict.value) > VERDICT_TOLERANCE * abs(verdict.value):
+            raise MonteCarloError(f"{name}: sigma/mean {own:.6g} from the samples, "
+                                  f"{verdict.value:.6g} in signoff's verdict on {limit.row}")
+        chosen[name] = verdict
+    return chosen
 
 
 # ---------------------------------------------------------------- provenance
@@ -208,7 +221,7 @@ def heading(title, underline):
     return f"{title}\n{underline * len(title)}"
 
 
-def render(name, run, samples, summaries, limits, seed, command, module_command, revision, plot):
+def render(name, run, samples, summaries, limits, judged, seed, command, module_command, revision, plot):
     count = len(samples)
     low, high = samples[0].seed, samples[-1].seed
     rows = [limits[figure].row for figure in FIGURES]
@@ -223,20 +236,15 @@ def render(name, run, samples, summaries, limits, seed, command, module_command,
     ]
 
     # summary
-    lines = []
-    for figure in FIGURES:
-        summary, limit = summaries[figure], limits[figure]
-        share = 100 * limit.margin(summary) / limit.maximum
-        lines.append([figure, f"{summary.spread:.4f}", f"{limit.maximum:g}",
-                      f"{limit.margin(summary):.4f} ({share:.1f} %)", "met" if limit.met(summary) else "missed"])
+    lines = [[figure, limits[figure].row, f"{judged[figure].value:.4f}", judged[figure].limit,
+              judged[figure].status] for figure in FIGURES]
     about = " ".join(f"{figure} is the {limits[figure].about}." for figure in FIGURES if limits[figure].about)
     parts += [
         heading("1  Summary", "="),
         f"The {BENCH} bench measures the agent/programmer current ratio of both agents at 10 nA. {about}".strip(),
-        f"The table below gives sigma/mean of both ratios over {count} samples against the limits of row 5 "
-        f"of the locked specification of the FG bias cell, rows {rows[0]} and {rows[1]}. The margin is the "
-        "limit less sigma/mean, and its share of the limit is given in brackets.",
-        table(["Figure", "sigma/mean", "At most", "Margin", "Status"], lines),
+        f"The table below gives signoff's verdict over {count} samples on the rows of row 5 of the locked "
+        f"specification of the FG bias cell, {rows[0]} and {rows[1]}.",
+        table(["Figure", "Row", "sigma/mean", "Limit", "Status"], lines),
     ]
 
     # statistics
@@ -244,15 +252,16 @@ def render(name, run, samples, summaries, limits, seed, command, module_command,
              for figure, summary in summaries.items()]
     parts += [
         heading("2  Statistics", "="),
-        "The mean and sigma of each ratio are given below. Sigma is the sample standard deviation, which "
-        "divides by n-1, as signoff does for its sigma/mean rows.",
+        "The mean and sigma of each ratio are given below, computed from the samples' printed figures. "
+        "Sigma is the sample standard deviation, which divides by n-1, and sigma/mean agrees with "
+        "signoff's figure above within one part in 10,000.",
         table(["Figure", "Samples", "Mean", "Sigma", "sigma/mean"], lines),
     ]
 
     # run
-    judged = max(limit.samples for limit in limits.values())
+    signed = max(limit.samples for limit in limits.values())
     if low == 1:
-        shared = f"so samples 1 to {min(count, judged)} of this study are also those of sign-off"
+        shared = f"so samples 1 to {min(count, signed)} of this study are also those of sign-off"
     else:
         shared = "which this draw does not include"
     lines = [["Bench", BENCH], ["Corner", samples[0].corner], ["Samples", str(count)],
@@ -261,7 +270,7 @@ def render(name, run, samples, summaries, limits, seed, command, module_command,
     parts += [
         heading("3  Run", "="),
         "The run is described in the table below. Each sample ran with its own ngspice seed. "
-        f"Sign-off judges row 5 on seeds 1 to {judged}, {shared}.",
+        f"Sign-off judges row 5 on seeds 1 to {signed}, {shared}.",
         table(["Item", "Value"], lines),
         "The samples were simulated from the project's root by the command below.",
         "::\n\n    " + command,
@@ -288,7 +297,7 @@ def draw(samples, summaries, path):
         matplotlib.use("Agg")
         from matplotlib import pyplot
     except ImportError:
-        raise MonteCarloError("matplotlib is not installed (make plot-setup installs it)") from None
+        raise MonteCarloError("matplotlib is not installed (make installs it)") from None
 
     bins = max(5, min(40, round(math.sqrt(len(samples)))))
     figure, axes = pyplot.subplots(1, 2, figsize=(7.0, 2.6), dpi=100, sharey=True)
@@ -339,6 +348,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True, help="samples the run must hold")
     parser.add_argument("--seed", type=int, help="the --seed given to signoff sim, if any")
     parser.add_argument("--command", required=True, help="the signoff sim command of the run")
+    parser.add_argument("--verdicts", required=True, help="what that command printed")
     parser.add_argument("-o", "--output", required=True, help="RST document to write")
     parser.add_argument("--plot", help="PNG histogram to write")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file holding the sigma/mean rows")
@@ -352,8 +362,9 @@ def main(argv=None):
         samples = read_run(args.run, args.samples)
         summaries = summarize(samples)
         limits = read_limits(args.limits)
+        judged = read_verdicts(args.verdicts, limits, summaries)
         image = None if plot is None else os.path.relpath(plot, document.parent)
-        text = render(document.name, args.run, samples, summaries, limits, args.seed, args.command,
+        text = render(document.name, args.run, samples, summaries, limits, judged, args.seed, args.command,
                       "python -m kobfgsizer.montecarlo " + shlex.join(argv), commit(), image)
         write(document, text, plot, samples, summaries)
     except MonteCarloError as error:
