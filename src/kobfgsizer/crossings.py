@@ -74,11 +74,8 @@ def commit(root):
 # document
 # ============================================================================
 
-def list_table(intro, header, lines, widths=None):
-    out = [intro, "", ".. list-table::", "   :header-rows: 1"]
-    if widths:
-        out.append("   :widths: " + " ".join(str(width) for width in widths))
-    out.append("")
+def list_table(intro, header, lines):
+    out = [intro, "", ".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + lines:
         out.append("   * - " + cells[0])
         out += [f"     - {cell}" for cell in cells[1:]]
