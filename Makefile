@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 MODULE := PYTHONPATH=src $(PYTHON) -m
 RUN    := $(MODULE) kobfgsizer
 
-.PHONY: all setup netlist layout views test pytest signoff crossings mc clean
+.PHONY: all setup netlist layout views check test pytest signoff crossings hand mc clean
 
 all: netlist layout
 
@@ -28,12 +28,20 @@ netlist: setup
 layout: setup
 	$(RUN) layout $(SPEC) --gds build/gds/$(CELL).gds --work build/layout/$(CELL)
 
+# FG labels of each cell for the layout checks
+FG_NETS_fg_bias_cell := fg
+LAYOUT_CHECKS        ?= fg_net guard_ring
+
+check: layout
+	$(MODULE) kobfgsizer.layoutcheck build/gds/$(CELL).gds --cell $(CELL) \
+		--fg $(FG_NETS_$(CELL)) --only $(LAYOUT_CHECKS)
+
 # refresh the committed views from the last build
 views: netlist
 	cp build/cells/$(CELL).spice cells/$(CELL).spice
 
 # ---------------------------------------------------------------- tests
-test: pytest signoff
+test: pytest check signoff
 
 pytest: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q
@@ -59,6 +67,12 @@ crossings: all
 		--cell $(CELL) --cases "$(shell echo $(CROSSINGS) | tr ' ' ,)" \
 		--benches "$(shell echo $(CROSSING_BENCHES) | tr ' ' ,)" \
 		--command "$(CROSSING_SIM) --corner CASE --out build/crossings/CASE" -o doc/crossings.rst
+
+HAND := $(MODULE) kobfgsizer.hand $(SPEC) --work build/hand --compare --corners signoff/$(CELL).limits.toml
+
+hand: setup
+	rm -rf build/hand
+	$(HAND) --command "$(HAND)" -o doc/$(CELL)_hand.rst
 
 mc: all
 	$(MC_SIM) > build/mc.out 2>&1 || { cat build/mc.out; exit 1; }

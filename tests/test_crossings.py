@@ -72,8 +72,18 @@ def test_missing_row_fails(tmp_path, capsys):
     assert "fast: no verdict for band" in capsys.readouterr().err
 
 
+def test_verdict_on_the_schematic_is_marked(tmp_path):
+    path = tmp_path / "slow.out"
+    path.write_text("row floor, missed on the schematic: 0.8 (at least 1) at slow\n"
+                    "row ceiling, met: 1.5 % (at most 2) at slow\n")
+    read = verdicts.read(path)
+    assert (read["floor"].status, read["floor"].value, read["floor"].schematic) == ("missed", 0.8, True)
+    assert read["ceiling"].schematic is False
+
+
 @pytest.mark.parametrize("line", ["row floor, met: lots (at least 1) at slow",
                                   "row floor, passed: 1.2 (at least 1) at slow",
+                                  "row floor, met on the layout: 1.2 (at least 1) at slow",
                                   "row floor, met: 1.2 at slow"])
 def test_garbled_verdict_fails(tmp_path, line):
     path = tmp_path / "slow.out"

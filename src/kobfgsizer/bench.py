@@ -38,6 +38,15 @@ RUN = {
     "outputs": "pwl(0 1.65 5u 1.65 5.1u 2.5 15u 2.5 15.1u 0.8)",
 }
 VG_STEP = 0.1
+
+# V_low replica copies and its unity buffer (um, A)
+PERIPHERY = {
+    "copies":   16,
+    "tail":     4e-6,
+    "tail_w":   10,  "tail_l":   2,
+    "pair_w":   20,  "pair_l":   4,
+    "mirror_w": 5,   "mirror_l": 4,
+}
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 
@@ -227,7 +236,7 @@ def context(cell, name, header, netlist, vdd, temp):
         "vdd": vdd, "temp": temp, "bias": cell.bias, "replicas": cell.replicas,
         "models": {"p": prog.model, "n": agent_n.model},
         "replica": {"pw": prog.w, "pl": prog.l, "nw": agent_n.w, "nl": agent_n.l},
-        "periphery": {"copies": 16, "tail": 4e-6},
+        "periphery": PERIPHERY,
         "inputs": fg_inputs(text, cell.cell),
         "sweep": {"below": 0.6, "above": 0.6, "step": "0.5m"},
         "step": {"at": "5u", "rise": "5.1u", "before": "4.9u", "stop": "15u", "size": VG_STEP},
@@ -250,25 +259,28 @@ def simulate(name, values, workdir, text=None):
     deck = Path(workdir) / f"{name}.sp"
     deck.write_text(render(name, values) if text is None else text)
     (Path(workdir) / ".spiceinit").write_text("set num_threads=1\n")
+    # ngspice writes its notes to stderr unbuffered, which can split a RESULT
+    # line of stdout in a shared file, so the two streams go to two files.
     log = Path(workdir) / f"{name}.log"
-    with open(log, "w") as handle:
+    notes = Path(workdir) / f"{name}.stderr.log"
+    with open(log, "w") as handle, open(notes, "w") as errors:
         result = subprocess.run([ngspice, "-b", deck.name], cwd=workdir, stdin=subprocess.DEVNULL,
-                                stdout=handle, stderr=subprocess.STDOUT,
+                                stdout=handle, stderr=errors,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text()
     results = {}
-    for line in text.splitlines():
-        if line.startswith("FAIL "):
-            raise BenchError(f"ngspice: {line[5:]}")
-        if re.search(r"singular matrix|timestep too small|no convergence|error", line, re.I) \
-                and "Warning" not in line:
-            raise BenchError(f"ngspice: {line.strip()} (log {log})")
-        if line.startswith("RESULT "):
-            words = line.split()
-            try:
-                results[words[1]] = float(words[2])
-            except (IndexError, ValueError):
-                raise BenchError(f"ngspice: unparsed line {line!r}") from None
+    for path in (log, notes):
+        for line in path.read_text().splitlines():
+            if line.startswith("FAIL "):
+                raise BenchError(f"ngspice: {line[5:]}")
+            if re.search(r"singular matrix|timestep too small|no convergence|error", line, re.I) \
+                    and "Warning" not in line:
+                raise BenchError(f"ngspice: {line.strip()} (log {path})")
+            if path == log and line.startswith("RESULT "):
+                words = line.split()
+                try:
+                    results[words[1]] = float(words[2])
+                except (IndexError, ValueError):
+                    raise BenchError(f"ngspice: unparsed line {line!r}") from None
     if result.returncode != 0:
         raise BenchError(f"ngspice: exit {result.returncode} (log {log})")
     return results

@@ -19,6 +19,9 @@ class Kit:
     mos: dict              # spec name -> "p" or "n"
     capacitors: tuple
     rules: dict            # um
+    library: str           # combined model library, under the kit root
+    models: str            # folder of its device and parameter files
+
 
     @property
     def root(self):
@@ -30,6 +33,13 @@ class Kit:
 
     def model(self, device):
         return self.devices[device]
+
+    @property
+    def library_path(self):
+        return self.root / self.library
+
+    def model_file(self, name):
+        return self.root / self.models / name
 
 
 # ============================================================================
@@ -46,6 +56,8 @@ SKY130 = Kit(
     },
     mos={"pfet_g5v0d10v5": "p", "nfet_g5v0d10v5": "n"},
     capacitors=("cap_mim_m3_1",),
+    library="libs.tech/combined/sky130.lib.spice",
+    models="libs.tech/combined/continuous",
     rules={
         "grid":            0.005,
         "nwell_hv_space":  2.0,     # separate HV n-wells, any potential

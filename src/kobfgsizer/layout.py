@@ -397,8 +397,8 @@ def floorplan(spec, shapes):
     content = prog_well.union(vdd_well).union(row2).union(tun_well).union(stack)
     ring_in = content.grown(rules["ring_clearance"])
     ring_out = ring_in.grown(rules["tap_width"])
-    cin_y = min(ring_out.y2 - cin.outline.y2, stack_y - cin.top_m4.y1 - 0.5)
-    cin_y = max(cin_y, ring_out.y1 - cin.outline.y1)
+    cin_y = min(ring_in.y2 - cin.outline.y2, stack_y - cin.top_m4.y1 - 0.5)
+    cin_y = max(cin_y, ring_in.y1 - cin.outline.y1)
     cin_at = at("cin", cin_left, cin_y)
     top_m4 = cin.top_m4.moved(*cin_at)
     drawing.add("metal4", Rect(stack.x1, stack.y1, top_m4.x1 + 0.5, stack.y2), "fg")
@@ -411,7 +411,8 @@ def floorplan(spec, shapes):
     drawing.add("metal1", Rect(agn_right.x1, ring_in.y1 - 0.2, agn_right.x2, agn_right.y1 + 0.1), "VSS")
 
     # ------------------------------------------------------------ guard ring
-    ring_out = ring_out.union(plate)
+    # The MiM is a device of the cell, so it lies inside the ring's hole too.
+    ring_out = ring_out.union(plate.grown(rules["tap_width"]))
     ring_in = ring_out.grown(-rules["tap_width"])
     half = (rules["tap_width"] - rules["contact"]) / 2
     sides = [

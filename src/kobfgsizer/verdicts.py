@@ -6,7 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>met|missed|not measured): (?P<rest>.*)$")
+ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>met|missed|not measured)"
+                      r"(?P<schematic> on the schematic)?: (?P<rest>.*)$")
 MEASURED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]+?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
 
@@ -21,6 +22,7 @@ class Verdict:
     unit: str
     limit: str
     text: str
+    schematic: bool = False     # judged on the schematic, not the extracted netlist
 
 
 def read(path):
@@ -36,10 +38,11 @@ def read(path):
         if match is None:
             raise VerdictError(f"{path}:{number}: unparsed line {line!r}")
         name, status, rest = match["name"], match["status"], match["rest"]
+        schematic = match["schematic"] is not None
         if name in verdicts:
             raise VerdictError(f"{path}:{number}: row {name} printed twice")
         if status == "not measured":
-            verdicts[name] = Verdict(status, None, "", "", rest)
+            verdicts[name] = Verdict(status, None, "", "", rest, schematic)
             continue
         measured = MEASURED.match(rest)
         if measured is None:
@@ -48,7 +51,7 @@ def read(path):
             value = float(measured["value"])
         except ValueError:
             raise VerdictError(f"{path}:{number}: unparsed value {measured['value']!r}") from None
-        verdicts[name] = Verdict(status, value, (measured["unit"] or "").strip(), measured["limit"], rest)
+        verdicts[name] = Verdict(status, value, (measured["unit"] or "").strip(), measured["limit"], rest, schematic)
     if not verdicts:
         raise VerdictError(f"{path}: no row verdicts")
     return verdicts

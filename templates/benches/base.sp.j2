@@ -51,12 +51,12 @@ xrepn{{ index }} rmid rmid 0 0 {{ models.n }} w={{ replica.nw }} l={{ replica.nl
 {% endfor %}
 * unity buffer: pFET pair, nFET mirror load, {{ periphery.tail }} A tail
 ibias  bbias 0    {{ periphery.tail }}
-xbd    bbias bbias vdd vdd {{ models.p }} w=10 l=2
-xbt    btail bbias vdd vdd {{ models.p }} w=10 l=2
-{% for index in range(periphery.copies) %}xb1_{{ index }} bm vlow btail vdd {{ models.p }} w=20 l=4
-xb2_{{ index }} pbuf pbuf btail vdd {{ models.p }} w=20 l=4
-{% endfor %}xbm1   bm    bm   0    0   {{ models.n }} w=5 l=4
-xbm2   pbuf  bm   0    0   {{ models.n }} w=5 l=4
+xbd    bbias bbias vdd vdd {{ models.p }} w={{ periphery.tail_w }} l={{ periphery.tail_l }}
+xbt    btail bbias vdd vdd {{ models.p }} w={{ periphery.tail_w }} l={{ periphery.tail_l }}
+{% for index in range(periphery.copies) %}xb1_{{ index }} bm vlow btail vdd {{ models.p }} w={{ periphery.pair_w }} l={{ periphery.pair_l }}
+xb2_{{ index }} pbuf pbuf btail vdd {{ models.p }} w={{ periphery.pair_w }} l={{ periphery.pair_l }}
+{% endfor %}xbm1   bm    bm   0    0   {{ models.n }} w={{ periphery.mirror_w }} l={{ periphery.mirror_l }}
+xbm2   pbuf  bm   0    0   {{ models.n }} w={{ periphery.mirror_w }} l={{ periphery.mirror_l }}
 
 * ============================================================== driven floating gate
 * V(fg) = Q/C_T + sum of (C_i/C_T) V_i, with Q/C_T on vq and each C_i/C_T

@@ -27,5 +27,7 @@ The project's own sign-off files are listed below.
 | Commit a changed netlist | `make views`, then commit `cells/` |
 | One bench at a crossing | `signoff sim signoff/fg_bias_cell_crossings.toml transfer_p --corner ss_cold_3v0` |
 | Crossings and the 500-sample Monte Carlo | `make crossings`, `make mc`, then commit `doc/` |
+| Layout checks of the FG net and the guard ring | `make check` (one check: `make check LAYOUT_CHECKS=fg_net`) |
+| Hand analysis against the benches and Monte Carlo | `make hand`, then commit `doc/` |
 
 A planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. A patch whose context no longer matches fails the faults check, so a patch is refreshed with the file it touches.
