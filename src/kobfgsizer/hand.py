@@ -11,13 +11,12 @@ import shutil
 import statistics
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from . import bench, kit as kits, montecarlo, netlist, revision, spec as specs
+from . import bench, kit as kits, limits as limits_file, montecarlo, netlist, revision, spec as specs
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -418,12 +417,9 @@ def read_cases(cell, limits):
     """Each locked corner's process at its own temperature and at both ends
     of the specification's temperature range, at three supplies."""
     try:
-        with open(limits, "rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
-    except OSError as error:
-        raise HandError(f"limits {limits} cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"limits {limits} is not valid TOML ({error})") from None
+        corners = limits_file.load(limits).get("corner", [])
+    except limits_file.LimitsError as error:
+        raise HandError(str(error)) from None
     if not corners:
         raise HandError(f"limits {limits} names no corner")
     low, high = cell.vdd_range

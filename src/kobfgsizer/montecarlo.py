@@ -9,11 +9,10 @@ import re
 import shlex
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import revision, verdicts
+from . import limits as limits_file, revision, verdicts
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
@@ -152,12 +151,9 @@ def summarize(samples):
 
 def read_limits(path):
     try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except OSError as error:
-        raise MonteCarloError(f"limits {path} cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MonteCarloError(f"limits {path} is not valid TOML ({error})") from None
+        rows = limits_file.load(path).get("spec", [])
+    except limits_file.LimitsError as error:
+        raise MonteCarloError(str(error)) from None
 
     limits = {}
     for name in FIGURES:

@@ -9,14 +9,15 @@ Two commands set up a fresh machine and run everything.
 | Command | Does |
 |---|---|
 | `make` | installs the Python packages into `.venv`, then writes the netlist and draws the layout of the default specification (`specs/fg_bias_cell.yaml`) into `build/` |
-| `make test` | runs the unit tests and `signoff run signoff/fg_bias_cell.toml` |
+| `make test` | runs the unit tests, the layout checks of section 4 (`make check`) and `signoff run signoff/fg_bias_cell.toml` |
 
-`make views` copies the netlist just built into `cells/`, where it is committed. `make SPEC=specs/OTHER.yaml` builds another specification. Two studies run outside CI and write their results into `doc/`.
+`make views` copies the netlist just built into `cells/`, where it is committed. `make SPEC=specs/OTHER.yaml` builds another specification. Three studies run outside CI and write their results into `doc/`.
 
 | Command | Does |
 |---|---|
 | `make crossings` | runs every bench except the mismatch bench once on the extracted netlist at each crossing of the supply, temperature, process and MiM ranges, and writes `doc/crossings.rst` |
 | `make mc` | runs the mismatch bench with 500 samples on the extracted netlist, and writes `doc/fg_bias_cell_mc.rst` with a histogram |
+| `make hand` | runs the hand analysis of section 6 with its comparisons and the headroom at every corner, and writes `doc/fg_bias_cell_hand.rst` |
 
 ## 2 Tools
 
@@ -76,7 +77,26 @@ The first sizes are chosen by hand in the specification and are listed below. Th
 
 ## 4 Layout
 
-The programmer's n-well (PROG_S) and the n-well of the pFET agent and cascode (VDD) form the upper row, 2.0 um apart. The nFET cascode and agent sit below them in the substrate, beside the tunnelling capacitor's own n-well (VTUN). One closed p+ ring at VSS surrounds the cell. Cin lies over the devices, its bottom plate (VG) between the FG top plate and every route below. The FG leaves the top plate on met4 and drops to met1 through a via stack outside the bottom plate, and no OUTP, OUTN, xp or xn route runs under FG metal.
+The programmer's n-well (PROG_S) and the n-well of the pFET agent and cascode (VDD) form the upper row, 2.0 um apart. The nFET cascode and agent sit below them in the substrate, beside the tunnelling capacitor's own n-well (VTUN). One closed p+ ring at VSS surrounds the cell, and Cin lies inside it over the devices, its bottom plate (VG) between the FG top plate and every route below. The FG leaves the top plate on met4 and drops to met1 through a via stack outside the bottom plate, and no OUTP, OUTN, xp or xn route runs under FG metal.
+
+Two layout checks of the project's own run on the GDS that Magic writes (`make check`, part of `make test`). Layer numbers come from the kit's KLayout layer properties.
+
+| Check | Fails when |
+|---|---|
+| fg_net | the net traced from the `fg` label through poly, li1, met1 to met5, their contacts and vias and the MiM top plate reaches a source or drain, a tap or a resistor body, or reaches no MOS gate or no capacitor plate. Via3 over capm joins the top plate to met4 only, so the bottom plate stays off the net. |
+| guard_ring | the p+ tap outside the n-wells is not exactly one closed ring with one hole, a diffusion, gate, n-well, tap or MiM top plate lies outside the hole, or the ring's net carries a label other than VSS |
+
+Signoff does not judge antennas, so the FG check prints the net's antenna ratios against the figures of the antenna section of the kit's Magic technology file, where each layer is judged alone (model partial) and the figure is the ratio of sidewall area (perimeter times thickness) to gate area. The table gives the ratios that `make check` printed for the layout of commit 7710b3f, over 97.5 um2 of connected gate. The cumulative row is held against the top metal's figure.
+
+| Layer | Area (um2) | Area ratio | Sidewall ratio | Kit figure |
+|---|---|---|---|---|
+| field poly | 10.54 | 0.108 | 0.138 | 50 |
+| li1 | 2.98 | 0.031 | 0.037 | 75 |
+| met1 | 8.85 | 0.091 | 0.245 | 400 |
+| met2 | 0.36 | 0.004 | 0.009 | 400 |
+| met3 | 0.36 | 0.004 | 0.021 | 400 |
+| met4 | 186.55 | 1.913 | 0.510 | 400 |
+| li1 to met4 | 199.09 | 2.042 | 0.822 | 400 (met4) |
 
 ## 5 Testbenches
 
@@ -91,13 +111,37 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 | mismatch | agent/programmer ratio at 10 nA for one mismatch sample |
 | mode | agent current after the outputs step to their run range, over its measured value (run_over_measured) |
 
-## 6 Results
+## 6 Hand analysis
 
-`signoff run signoff/fg_bias_cell.toml` on the circuit of commit 212384f, which added the replicas, gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
+`kobfgsizer.hand` works the cell's figures out by hand from ngspice .op runs of the testbench on the schematic and from the kit's model files, which it reads at run time. Each device's slope factor n = I/(gm U_T) is taken at its real current. That is 10 nA in the programmer and the agent of a source cell, and in a sink cell the programmer's current when the nFET agent carries 10 nA (9.9 nA at typical, because the V_low replica puts the crossover there). C_T is Cin, from the kit's MiM area constant and edge growth, plus the gate capacitance of every FG device at that point, intrinsic and overlap. The predicted transfer slope is n of the programmer over n of the agent, negative for the nFET agent. The drift over 0.8 V to 2.5 V adds the agent's gds and gm C(X, FG)/C_T, takes it through the cascode's gds/(gm + gmbs + gds), and integrates over three .op points. The headroom of XP and XN comes from the EKV interpolation, since the replica diode and the cascode share their gate voltage and differ only in channel potential at the inversion coefficients that their gm/I gives.
+
+The Pelgrom estimate of row 5 takes the kit's threshold mismatch over sqrt(W L), which is the only mismatch term of the 5 V models (12 mV um for the pFET, 8.2 mV um for the nFET). The mismatch bench sets the FG with one device and reads the other's current, so the spread of ln(ratio) is the root sum of both threshold spreads over n U_T of the device that is read, the pFET agent for ratio_p and the programmer for ratio_n. For ratio_n the spread of PROG_S from the V_low replica and its buffer adds in (1.55 mV at typical).
+
+`make hand` compares each hand figure once with a simulation, and `tests/test_hand.py` holds the same comparisons in CI. The table gives the run of `make hand` recorded in `doc/fg_bias_cell_hand.rst`. The benches ran on the schematic at typical, and each Monte Carlo is `signoff sim` of the mismatch bench with the 40 seeds of CI on the schematic, with the nFET agent redrawn at that size against the 6/6 um programmer.
+
+| Figure | Hand | Simulated | Error | Tolerance |
+|---|---|---|---|---|
+| transfer_p slope at 10 nA | 0.9992 | 0.9956 | 0.4 % | 3 % |
+| transfer_n slope at 10 nA | -0.9086 | -0.9085 | 0.0 % | 3 % |
+| cin_ratio, source cell | 0.7089 | 0.7122 | 0.5 % | 3 % |
+| cin_ratio, sink cell | 0.6649 | 0.6598 | 0.8 % | 3 % |
+| output_p drift | 0.0681 % | 0.0772 % | 11.7 % | 30 % |
+| output_n drift | 0.2459 % | 0.2464 % | 0.2 % | 30 % |
+| XP headroom to VDD | 7.22 U_T | 8.55 U_T | 15.5 % | 25 % |
+| XN headroom to VSS | 4.59 U_T | 5.81 U_T | 21.0 % | 25 % |
+| ratio_n sigma/mean, 2x2 um agent | 9.46 % | 8.81 % | 7.3 % | 10 % |
+| ratio_n sigma/mean, 3x3 um agent | 7.25 % | 6.92 % | 4.7 % | 10 % |
+| ratio_n sigma/mean, 4x4 um agent | 6.29 % | 6.12 % | 2.7 % | 10 % |
+
+At the specification's sizes the estimate gives 5.49 % for ratio_p and 5.80 % for ratio_n, beside the 5.61 % and 5.80 % of the 500-sample `make mc` run named in section 7. The hand headroom is 15 % to 21 % below the bench's, so it errs on the safe side. Over the locked corners' processes at -40 C, their own temperature and 125 C, each at 3.0 V, 3.3 V and 3.6 V (21 cases), it stays at 6.49 U_T or more for XP and 4.45 U_T or more for XN (ff, 125 C), above the 4 U_T that the own headroom rows require in every case.
+
+## 7 Results
+
+`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of commit 7710b3f, which drew the MiM inside the guard ring, gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
 
 | Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
 |---|---|---|---|---|---|
-| 1 | transfer_p.slope | 0.9926 | 0.9924 | 0.9944 | 0.9 to 1.1 |
+| 1 | transfer_p.slope | 0.9926 | 0.9923 | 0.9944 | 0.9 to 1.1 |
 | 1 | transfer_p.gain | 1.0094 | 1.0093 | 1.0098 | 0.8 to 1.25 |
 | 2 | transfer_n.slope | -0.858 | -0.858 | -0.858 | -2.0 to -0.5 |
 | 3 | output_p.drift_pct | 0.102 % | 0.133 % | 0.101 % | at most 2 % |
@@ -105,18 +149,18 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 | 3 stretch | output_p.drift_bare_pct | 10.6 % | | | at most 20 % |
 | 3 stretch | output_n.drift_bare_pct | 9.2 % | | | at most 20 % |
 | 4 | coupling.cin_ratio | 0.648 | 0.648 | 0.649 | at least 0.5 |
-| 4 | coupling.fg_step_error_pct | 0.79 % | 0.79 % | 0.80 % | at most 2 % |
-| 5 | mismatch.ratio_p | 4.8 % | | | at most 8 % |
-| 5 | mismatch.ratio_n | 5.1 % | | | at most 8 % |
+| 4 | coupling.fg_step_error_pct | 0.78 % | 0.78 % | 0.80 % | at most 2 % |
+| 5 | mismatch.ratio_p | 5.1 % | | | at most 8 % |
+| 5 | mismatch.ratio_n | 5.9 % | | | at most 8 % |
 | 6 | fg_bias_cell.area_um2 | 401.4 um2 | | | at most 600 um2 (stretch 400 um2, missed) |
 | own | output_p.headroom_ut | 7.65 U_T | 6.96 U_T | 9.34 U_T | at least 4 U_T |
 | own | output_n.headroom_ut | 5.69 U_T | 5.69 U_T | 5.92 U_T | at least 4 U_T |
 | own | mode.run_over_measured | 0.9966 | 0.9957 (3.0 V) | | 0.8 to 1.25 |
 
-The planted faults mim_spacing_cut (DRC), agent_w_doubled (transfer_p gain 1.82 to 1.89) and cin_top_plate_open (cin_ratio 0.015 to 0.018) are caught in the same run. The bare drift is measured with the FG couplings taken again at the bare operating point, because the agent's drain then follows the output.
+The planted faults mim_spacing_cut (DRC), agent_w_doubled (transfer_p gain 1.82 to 1.89) and cin_top_plate_open (cin_ratio 0.015 to 0.018) are caught in the same run, and so are fg_diffusion_contact and guard_ring_removed, whose command is `make check` with only the check that each must fail. The bare drift is measured with the FG couplings taken again at the bare operating point, because the agent's drain then follows the output.
 
-`make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C). Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The least cin_ratio was 0.620 at cap_low_ff_cold. `make mc` gave sigma/mean of 5.48 % (ratio_p) and 5.91 % (ratio_n) over 500 samples, in `doc/fg_bias_cell_mc.rst`.
+`make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C). Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The least cin_ratio was 0.620 at cap_low_ff_cold. `make mc` gave sigma/mean of 5.61 % (ratio_p) and 5.80 % (ratio_n) over 500 samples, in `doc/fg_bias_cell_mc.rst`. Both studies were run again at commit 7710b3f. Moving the MiM changed the extracted netlist's device order, so the 40 fixed seeds of sign-off land on other devices and read 5.1 % and 5.9 % where the layout before gave 4.8 % and 5.1 %, which is the sampling spread of 40 samples rather than a change of the cell, as the 500-sample runs before and after the move (5.48 % and 5.91 %, then 5.61 % and 5.80 %) show.
 
-## 7 Status
+## 8 Status
 
-DRC, LVS, extraction, rows 1 to 6, the own supply, headroom and run-mode rows and three planted faults pass, and the run ends in `SIGNOFF PASS` for the bias cell. The mirrors, the layout checks, the hand analysis, the search and the views are not built yet and stand in `signoff/pending`.
+DRC, LVS, extraction, rows 1 to 6, the own supply, headroom and run-mode rows and five planted faults pass, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The mirrors, the search, the views and the injection and erase model are not built yet and stand in `signoff/pending`.
