@@ -268,3 +268,22 @@ def test_hand_headroom_at_every_case(tmp_path):
     results = hand.headroom_cases(cell, cases, tmp_path)
     short = [(case.name, figures) for case, figures in results if min(figures.values()) < hand.HEADROOM_MIN]
     assert len(results) == len(cases) and not short
+
+
+# ---------------------------------------------------------------- command line
+
+def test_command_line_fails_on_a_bad_specification(tmp_path, capsys):
+    code = hand.main([str(CASES.parent / "nokit.yaml"), "--work", str(tmp_path)])
+    assert code == 1
+    assert "hand: kit: 'nokit'" in capsys.readouterr().err
+
+
+def test_command_line_fails_on_a_missed_comparison_and_still_writes(tmp_path, monkeypatch, capsys):
+    figure = hand.Figure("slope_p", 1.031, "", "case")
+    missed = hand.Comparison("slope_p", 1.031, 1.0, 0.03, "case")
+    monkeypatch.setattr(hand, "comparisons", lambda *args, **kwargs: ({"slope_p": figure}, [missed]))
+    document = tmp_path / "hand.rst"
+    code = hand.main([str(DEFAULT), "--work", str(tmp_path), "--compare", "-o", str(document)])
+    assert code == 1
+    assert "slope_p: hand 1.031, simulated 1, 3.1 % (tolerance 3 %), missed" in capsys.readouterr().out
+    assert "missed" in document.read_text()

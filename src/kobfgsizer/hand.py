@@ -334,12 +334,16 @@ def analyse(cell, points, constants, temp, vdd=None):
         "agent_p":           slope_factor(source["agent_p"], temp),
         "programmer_sink":   slope_factor(sink["programmer"], temp),
         "agent_n":           slope_factor(sink["agent_n"], temp),
+        "cascode_p":         slope_factor(points["output_p_1"]["cascode_p"], temp),
+        "cascode_n":         slope_factor(points["output_n_1"]["cascode_n"], temp),
     }
     about = {
         "programmer_source": "programmer of a source cell at 10 nA",
         "agent_p":           "pFET agent, programmer at 10 nA",
         "programmer_sink":   "programmer of a sink cell, nFET agent at 10 nA",
         "agent_n":           "nFET agent at 10 nA",
+        "cascode_p":         "pFET cascode at 100 nA",
+        "cascode_n":         "nFET cascode at 100 nA",
     }
     figures = [Figure(f"n_{name}", value, "", about[name]) for name, value in n.items()]
     thermal = bench.thermal_voltage(temp)
