@@ -22,7 +22,6 @@ class Kit:
     library: str           # combined model library, under the kit root
     models: str            # folder of its device and parameter files
 
-
     @property
     def root(self):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk
