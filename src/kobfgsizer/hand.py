@@ -451,7 +451,7 @@ HEADROOM_MIN = 4.0
 
 def headroom_cases(cell, cases, workdir, workers=None):
     """Hand headroom at every case, one ngspice run a worker."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     jobs = [(cell, case, str(workdir)) for case in cases]
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         return list(pool.map(_headroom_case, jobs))
