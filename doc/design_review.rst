@@ -50,7 +50,7 @@ in the table below.
      - medium
      - At 10 nA of sink current the programmer carries 2.4 nA, where n.UT is 41.5 mV rather than the 53 mV to 57 mV average. A 40-seed Monte Carlo gave ratio_n of 10.9 % (2x2 agent), 8.2 % (3x3) and 7.0 % (4x4), so the screen would let the area search pick the edge.
      - n is taken from an .op at the real current, the screen passes only below 7 %, the nFET agent has at least 16 um2 of gate, and each passing trial is confirmed with the 40 CI seeds (sections 5 and 10). The specification's nFET agent is 5/5 um (25 um2). The screen belongs to the search, which is not built yet.
-     - Mismatch bench (sign-off, 40 samples): nfet_ratio_sigma 5.1 % and pfet_ratio_sigma 4.8 %. ``make mc`` (500 samples) gave 5.9 % and 5.5 %. The V_low replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. With the replica the sink cell's programmer carries 9.9 nA at 10 nA of sink current (n U_T 52 mV at typical), so the review's 2.4 nA case no longer arises. The Pelgrom estimate of ``kobfgsizer.hand`` (n from an .op at the real current, PROG_S spread of the replica and buffer included) gave 9.46 %, 7.25 % and 6.29 % against 8.81 %, 6.92 % and 6.12 % from the 40 CI seeds at 2x2, 3x3 and 4x4 um (``make hand`` and pytest, schematic), all within the 10 % that the test requires.
+     - Mismatch bench (sign-off of the layout of commit 7710b3f, 40 samples): nfet_ratio_sigma 5.9 % and pfet_ratio_sigma 5.1 %. ``make mc`` (500 samples, same layout) gave 5.8 % and 5.6 %. The V_low replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. With the replica the sink cell's programmer carries 9.9 nA at 10 nA of sink current (n U_T 52 mV at typical), so the review's 2.4 nA case no longer arises. The Pelgrom estimate of ``kobfgsizer.hand`` (n from an .op at the real current, PROG_S spread of the replica and buffer included) gave 9.46 %, 7.25 % and 6.29 % against 8.81 %, 6.92 % and 6.12 % from the 40 CI seeds at 2x2, 3x3 and 4x4 um (``make hand`` and pytest, schematic), all within the 10 % that the test requires.
    * - B3
      - medium
      - A mirror's ratio holds two agent/programmer pairs. Four 6x6 pFETs gave 8.72 % and four 8x8 gave 6.51 %. The nFET mirror gave 8.71 % with 4x4 agents and 7.33 % with 6x6 agents.
@@ -145,7 +145,7 @@ test that covers each. S3 belongs to the mirrors, which are not built yet.
      - medium
      - A width-ratio replica cannot reach 4 U_T of headroom. The kit's 0.42 um minimum width limits the ratio to about 7 for the 3 um pFET cascode, which leaves XP 50 mV to 82 mV below VDD and gives pfet_drift of 2.25 % at tt and 2.95 % at ff/-40.
      - Fixed. The headroom comes from a current ratio of 20 at equal size. output_p and output_n print the headroom of XP to VDD and to OUTP, and of XN to VSS and to OUTN, at both ends of the output sweep in units of kT/q, and own rows hold each at 4 U_T or more at every corner and supply row.
-     - Own rows pfet_headroom and nfet_headroom with their supply and cold, low-supply copies (sign-off). A pytest sets the CASP replica to 0.55 uA, which leaves XP 3.96 U_T below VDD at ff, -40 C, 3.0 V and must fail the headroom, and 0.58 uA (4.13 U_T), which must not.
+     - Own rows pfet_headroom and nfet_headroom with their supply and cold, low-supply copies (sign-off). A pytest sets the CASP replica to 0.55 uA, which leaves XP 3.96 U_T below VDD at ff, -40 C, 3.0 V and must fail the headroom, and 0.58 uA (4.13 U_T), which must not. The hand analysis (``make hand`` and pytest, EKV interpolation from each replica's gm/I) gives at least 6.49 U_T for XP and 4.45 U_T for XN over 21 process, temperature and supply cases, 15 % to 21 % under the bench at typical.
    * - Budget
      - low
      - The CI budget still counted six benches at three corners. With the supply rows, three blocks at the budget's 12 s a run come to about 58 minutes.
