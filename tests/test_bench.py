@@ -2,16 +2,10 @@
 # test_bench.py   figures that the benches compute
 # ----------------------------------------------------------------------------
 
-import math
-import os
-from pathlib import Path
-
 import pytest
 
-from conftest import CASES, DEFAULT, ROOT
+from conftest import CASES, DEFAULT
 from kobfgsizer import bench, netlist, spec
-
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 
 def power_law(exponent, low=0.5e-9, high=200e-9, points=400):

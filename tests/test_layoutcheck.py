@@ -7,7 +7,7 @@ import io
 import klayout.db as db
 import pytest
 
-from conftest import CASES, DEFAULT, ROOT
+from conftest import CASES, DEFAULT
 from kobfgsizer import kit, layout, layoutcheck, spec
 
 CELL = "fg_bias_cell"

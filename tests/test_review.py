@@ -2,15 +2,11 @@
 # test_review.py   design review cases, simulated on the schematic
 # ----------------------------------------------------------------------------
 
-import os
-from pathlib import Path
-
 import pytest
 
 from conftest import DEFAULT
-from kobfgsizer import bench, netlist, spec
+from kobfgsizer import bench, spec
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 125), "fast_cold": ("ff", -40)}
 COX = 3.9 * 8.854e-12 / 11.6e-9 * 1e3     # fF/um2, toxe of the 5 V devices
 
@@ -20,23 +16,8 @@ def run(tmp_path, name, corner, extra="", vdd=3.3, temp=None, edit=None, cell=No
     overrides the corner's temperature and edit changes the rendered deck."""
     process, corner_temp = CORNERS[corner]
     temp = corner_temp if temp is None else temp
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    header = tmp_path / "header.spice"
-    header.write_text(f"* {corner}\n.lib {PDK}/libs.tech/combined/sky130.lib.spice {process}\n"
-                      f".temp {temp}\n.param vdd={vdd}\n")
     cell = spec.load(DEFAULT) if cell is None else cell
-    cells = tmp_path / "cells.spice"
-    cells.write_text(netlist.render(cell).replace(".ends", extra + ".ends"))
-    values = bench.context(cell, name, str(header), str(cells), vdd, temp)
-    for key, value in overrides.items():
-        if isinstance(value, dict):
-            values[key] = {**values[key], **value}
-        else:
-            values[key] = value
-    text = bench.render(name, values)
-    if edit is not None:
-        text = edit(text)
-    results = bench.simulate(name, values, tmp_path, text)
+    values, results = bench.run_schematic(cell, name, tmp_path, process, temp, vdd, extra, overrides, edit)
     return values, dict_of(bench.BENCHES[name](values, results, tmp_path)), results
 
 

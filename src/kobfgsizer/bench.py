@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import spec as specs
+from . import netlist, spec as specs
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates" / "benches"
@@ -284,6 +284,32 @@ def simulate(name, values, workdir, text=None):
     if result.returncode != 0:
         raise BenchError(f"ngspice: exit {result.returncode} (log {log})")
     return results
+
+
+def kit_header(path, cell, process, temp, vdd):
+    """Header of a run outside signoff: the kit's own corner library."""
+    path = Path(path)
+    path.write_text(f"* {process}, {temp:g} C, {vdd:g} V\n"
+                    f".lib {cell.kit.library_path} {process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+    return path
+
+
+def run_schematic(cell, name, workdir, process, temp, vdd, extra="", overrides=None, edit=None):
+    """One bench on the schematic outside signoff. extra goes into the cell
+    before .ends, overrides change the bench's values (a dict is merged into
+    the one there) and edit changes the rendered deck."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = kit_header(workdir / "header.spice", cell, process, temp, vdd)
+    cells = workdir / "cells.spice"
+    cells.write_text(netlist.render(cell).replace(".ends", extra + ".ends"))
+    values = context(cell, name, str(header), str(cells), vdd, temp)
+    for key, value in (overrides or {}).items():
+        values[key] = {**values[key], **value} if isinstance(value, dict) and key in values else value
+    text = render(name, values)
+    if edit is not None:
+        text = edit(text)
+    return values, simulate(name, values, workdir, text)
 
 
 # ============================================================================

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import shutil
-import statistics
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -183,26 +182,14 @@ class Constants:
 # operating points
 # ============================================================================
 
-def kit_header(path, cell, process, temp, vdd):
-    Path(path).write_text(f"* {process}, {temp:g} C, {vdd:g} V\n"
-                          f".lib {cell.kit.library_path} {process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
-    return Path(path)
-
-
 def operating_points(cell, workdir, process="tt", temp=27.0, vdd=3.3):
     """Every device's .op figures at the bench points, by point and role."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = kit_header(workdir / "header.spice", cell, process, temp, vdd)
-    cells = workdir / "cells.spice"
-    cells.write_text(netlist.render(cell))
-    values = bench.context(cell, "hand", str(header), str(cells), vdd, temp)
-    models = {"buffer_pair": values["models"]["p"], "buffer_mirror": values["models"]["n"],
+    models = {"buffer_pair": cell["programmer"].model, "buffer_mirror": cell["agent_n"].model,
               "casp_replica": cell.replicas["casp"].model, "casn_replica": cell.replicas["casn"].model}
-    values.update(instances=INSTANCES, parameters=PARAMETERS, outputs=OUTPUTS,
-                  devices={role: models.get(role) or cell[role].model for role in INSTANCES})
+    overrides = {"instances": INSTANCES, "parameters": PARAMETERS, "outputs": OUTPUTS,
+                 "devices": {role: models.get(role) or cell[role].model for role in INSTANCES}}
     try:
-        results = bench.simulate("hand", values, workdir)
+        _, results = bench.run_schematic(cell, "hand", workdir, process, temp, vdd, overrides=overrides)
     except bench.BenchError as error:
         raise HandError(str(error)) from None
     return points_of(results)
@@ -486,13 +473,8 @@ def bench_figures(cell, workdir, process="tt", temp=27.0, vdd=3.3):
     found = {}
     for name in ("transfer_p", "transfer_n", "output_p", "output_n", "coupling"):
         folder = workdir / name
-        folder.mkdir(parents=True, exist_ok=True)
-        header = kit_header(folder / "header.spice", cell, process, temp, vdd)
-        cells = folder / "cells.spice"
-        cells.write_text(netlist.render(cell))
-        values = bench.context(cell, name, str(header), str(cells), vdd, temp)
         try:
-            results = bench.simulate(name, values, folder)
+            values, results = bench.run_schematic(cell, name, folder, process, temp, vdd)
             figures = bench.BENCHES[name](values, results, folder)
         except bench.BenchError as error:
             raise HandError(f"{name}: {error}") from None
@@ -600,11 +582,7 @@ def comparisons(cell, raw, constants, workdir, sizes=MONTE_CARLO_SIZES, samples=
 # ============================================================================
 
 def table(intro, header, rows):
-    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [intro, "", rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
+    return [intro, "", montecarlo.table(header, rows), ""]
 
 
 def headroom_rows(results):
@@ -685,8 +663,12 @@ def main(argv=None):
     for row in headroom_rows(corners):
         print("headroom " + " ".join(row))
     if args.output:
-        text = render(cell, constants, hand, compared, corners, args.command, revision.describe(ROOT))
-        Path(args.output).write_text(text + "\n")
+        try:
+            commit = revision.describe(ROOT)
+        except revision.RevisionError as error:
+            print(f"hand: {error}", file=sys.stderr)
+            return 1
+        Path(args.output).write_text(render(cell, constants, hand, compared, corners, args.command, commit) + "\n")
     short = [case for case, figures in corners if min(figures.values()) < HEADROOM_MIN]
     return 0 if all(item.met for item in compared) and not short else 1
 
