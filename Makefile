@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 MODULE := PYTHONPATH=src $(PYTHON) -m
 RUN    := $(MODULE) kobfgsizer
 
-.PHONY: all setup netlist layout views check test pytest signoff crossings hand mc clean
+.PHONY: all setup netlist layout views check test pytest signoff area size size-grid size-report size-smoke crossings hand mc clean
 
 all: netlist layout
 
@@ -28,26 +28,55 @@ netlist: setup
 layout: setup
 	$(RUN) layout $(SPEC) --gds build/gds/$(CELL).gds --work build/layout/$(CELL)
 
-# FG labels of each cell for the layout checks
-FG_NETS_fg_bias_cell := fg
-LAYOUT_CHECKS        ?= fg_net guard_ring
+# FG labels of each cell and the MOS gates on each, for the layout checks
+FG_NETS_fg_bias_cell  := fg
+FG_GATES_fg_bias_cell := 4
+LAYOUT_CHECKS         ?= fg_net guard_ring
 
 check: layout
 	$(MODULE) kobfgsizer.layoutcheck build/gds/$(CELL).gds --cell $(CELL) \
-		--fg $(FG_NETS_$(CELL)) --only $(LAYOUT_CHECKS)
+		--fg $(FG_NETS_$(CELL)) --gates $(FG_GATES_$(CELL)) --only $(LAYOUT_CHECKS)
 
 # refresh the committed views from the last build
 views: netlist
 	cp build/cells/$(CELL).spice cells/$(CELL).spice
 
 # ---------------------------------------------------------------- tests
-test: pytest check signoff
+test: pytest check size-smoke signoff
 
 pytest: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/$(CELL).toml
+
+# ---------------------------------------------------------------- sizing
+# make size runs the whole study, re-simulates its winner and writes the
+# winner into $(SPEC) once a 500-sample Monte Carlo of its layout passes.
+# STORAGE may name an Optuna RDB URL that several machines share.
+SEARCH  := specs/$(CELL).search.yaml
+SIZE    := $(MODULE) kobfgsizer.search
+RESIM   := $(MODULE) kobfgsizer.resim
+STORAGE ?=
+
+size: setup
+	rm -rf build/size
+	$(SIZE) run $(SEARCH) --work build/size $(if $(STORAGE),--storage $(STORAGE))
+	$(RESIM) build/size/winner.json --work build/size/resim -o build/size/resim.rst
+	$(SIZE) adopt $(SEARCH) --work build/size
+
+size-grid: setup
+	rm -rf build/grid
+	$(SIZE) grid $(SEARCH) --work build/grid
+
+size-report: setup
+	$(SIZE) report $(SEARCH) --work build/size --grid-work build/grid \
+		--command "make size; make size-grid; make size-report" -o doc/$(CELL)_search.rst
+
+size-smoke: setup
+	rm -rf build/size-smoke
+	$(SIZE) run $(SEARCH) --work build/size-smoke --trials 8 --batch 4
+	$(RESIM) build/size-smoke/winner.json --work build/size-smoke/resim
 
 # ---------------------------------------------------------------- studies (outside CI)
 CROSSINGS := ss_cold_3v0 ss_cold_3v6 ff_hot_3v0 ff_hot_3v6 ff_cold_3v0 ss_hot_3v0 sf_27 fs_27 \
@@ -73,6 +102,10 @@ HAND := $(MODULE) kobfgsizer.hand $(SPEC) --work build/hand --compare --corners 
 hand: setup
 	rm -rf build/hand
 	$(HAND) --command "$(HAND)" -o doc/$(CELL)_hand.rst
+
+# area model and FG parasitic allowance of the search, from drawn layouts
+area: setup
+	$(MODULE) kobfgsizer.area specs/$(CELL).search.yaml --work build/area -o specs/$(CELL).area.yaml
 
 mc: all
 	$(MC_SIM) > build/mc.out 2>&1 || { cat build/mc.out; exit 1; }

@@ -49,7 +49,7 @@ in the table below.
    * - B2
      - medium
      - At 10 nA of sink current the programmer carries 2.4 nA, where n.UT is 41.5 mV rather than the 53 mV to 57 mV average. A 40-seed Monte Carlo gave ratio_n of 10.9 % (2x2 agent), 8.2 % (3x3) and 7.0 % (4x4), so the screen would let the area search pick the edge.
-     - n is taken from an .op at the real current, the screen passes only below 7 %, the nFET agent has at least 16 um2 of gate, and each passing trial is confirmed with the 40 CI seeds (sections 5 and 10). The specification's nFET agent is 5/5 um (25 um2). The screen belongs to the search, which is not built yet.
+     - n is taken from an .op at the real current, the screen passes only below 7 %, the nFET agent has at least 16 um2 of gate, and each passing trial is confirmed with the 40 CI seeds (sections 5 and 10). The search (``kobfgsizer.search``) screens at 6.2 % with n from the hand analysis's .op at each trial's real currents, confirms each passing trial that would become the best with the 40 CI seeds on its schematic, and adopts a winner only after a 500-sample Monte Carlo of its extracted netlist gives at most 6.5 %. The adopted nFET agent is 3.5/9.25 um (32 um2).
      - Mismatch bench (sign-off of the layout of commit 7710b3f, 40 samples): nfet_ratio_sigma 5.9 % and pfet_ratio_sigma 5.1 %. ``make mc`` (500 samples, same layout) gave 5.8 % and 5.6 %. The V_low replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. With the replica the sink cell's programmer carries 9.9 nA at 10 nA of sink current (n U_T 52 mV at typical), so the review's 2.4 nA case no longer arises. The Pelgrom estimate of ``kobfgsizer.hand`` (n from an .op at the real current, PROG_S spread of the replica and buffer included) gave 9.46 %, 7.25 % and 6.29 % against 8.81 %, 6.92 % and 6.12 % from the 40 CI seeds at 2x2, 3x3 and 4x4 um (``make hand`` and pytest, schematic), all within the 10 % that the test requires.
    * - B3
      - medium
@@ -59,7 +59,7 @@ in the table below.
    * - B4
      - medium
      - Row 3 allows only about 0.2 fF from an output to the FG. With C_T at 340 fF and OUTP swept 0.8 V to 2.5 V at 143 nA, the drift is 0.14 % with no added coupling, but 2.32 % (tt) and 2.79 % (ff/-40) with 0.3 fF from OUTP to the FG. That is about 3 um of met1 under a met3 plate, and the FG was on the bottom plate over the devices.
-     - The FG is on the top plate of cap_mim_m3_1, so the driven VG bottom plate under it shields the FG. This is in the layout and netlist. No output or drain route may run under FG metal, and the search carries output-to-FG capacitance as a coupling term of its own (sections 1 and 1.4).
+     - The FG is on the top plate of cap_mim_m3_1, so the driven VG bottom plate under it shields the FG. This is in the layout and netlist. No output or drain route may run under FG metal, and the search carries output-to-FG capacitance as a coupling term of its own (sections 1 and 1.4). The search's netlist holds C(OUTP, fg) of 0.023 fF, C(OUTN, fg) of 0.012 fF and 16.1 fF from fg to VSS, the largest that Magic's extraction of the 51 layouts of ``make area`` gave.
      - output_p and output_n (sign-off): drift at most 0.13 % and 0.34 % over the three corners and the supply rows. The extracted coupling from OUTP and OUTN to the FG is below 0.003 fF. The pytest case with 0.3 fF from OUTP gave 1.81 % at fast_cold and does not fail row 3, because C_T is near 600 fF here. It stays as a listed miss.
    * - L1
      - high
@@ -79,7 +79,7 @@ in the table below.
    * - L4
      - low
      - Row 4 was held only at nominal MiM. A 12.5 um Cin gives cin_ratio of 0.523 to 0.535 at the three corners, but the PDK's cap-low section (12 % less) gives 0.487 to 0.502.
-     - The search requires cin_ratio of at least 0.535 at nominal MiM, and the crossing study runs cap-low (sections 4 and 7).
+     - The search requires cin_ratio of at least 0.535 at nominal MiM, and the crossing study runs cap-low (sections 4 and 7). Both are in place.
      - Coupling bench in ``make crossings``: cin_ratio 0.620 at cap low with ff, -40 C and 0.692 at cap high with ss, 125 C. At nominal MiM sign-off gave 0.648 to 0.711.
    * - O1
      - high
@@ -99,7 +99,7 @@ in the table below.
    * - O4
      - low
      - The budgets assumed 1 s an ngspice run, but loading the PDK's models alone costs about 9.5 s (9.0 s to 9.7 s for a deck with one resistor and the tt section). The 300-trial search would take about 53 minutes a cell, and CI about 40 minutes rather than 28.
-     - Batch decks loop over trials with alterparam and reset, so the models load once per batch and corner, and the budgets are reset from measured times (sections 5 and 10).
+     - Batch decks loop over trials with alterparam and reset, so the models load once per batch and corner, and the budgets are reset from measured times (sections 5 and 10). The search's decks do this with one reset a trial (about 1.3 s, since a reset parses the models again) and 1 mV sweep steps.
      - Loading the models through the combined corner files took 0.84 s here, one transfer_p bench about 4 s and one mismatch sample 1.3 s. A whole sign-off run took 43 s on 8 cores. Section 10 is not recomputed yet.
 
 2  Second review

@@ -93,6 +93,24 @@ def test_real_layout_fg_net_passes(real_gds):
     assert "fg antenna met1" in text and "kit 400" in text
 
 
+@pytest.mark.parametrize("gates, passes", [(3, False), (4, True), (5, False)])
+def test_real_layout_gate_count(real_gds, gates, passes):
+    passed, text = check(real_gds, checks=("fg_net",), gates=gates)
+    assert passed is passes, text
+    if not passes:
+        assert last_line(text, "fg_net") == f"fg_net: FAIL fg reaches 4 MOS gates, {gates} expected"
+
+
+def test_fg_split_from_a_second_gate(tmp_path):
+    second = [("diff", 4, 12, 8, 14), ("poly", 5.5, 11, 6.5, 15)]
+    gds = synthetic(tmp_path / "s.gds", add=second)
+    passed, text = check(gds, cell="synthetic", checks=("fg_net",), gates=2)
+    assert not passed
+    assert last_line(text, "fg_net") == "fg_net: FAIL fg reaches 1 MOS gate, 2 expected"
+    passed, text = check(gds, cell="synthetic", checks=("fg_net",), gates=1)
+    assert passed, text
+
+
 def test_real_layout_guard_ring_passes(real_gds):
     passed, text = check(real_gds, checks=("guard_ring",))
     assert passed, text

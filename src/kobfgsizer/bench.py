@@ -239,11 +239,13 @@ def context(cell, name, header, netlist, vdd, temp):
         "periphery": PERIPHERY,
         "inputs": fg_inputs(text, cell.cell),
         "sweep": {"below": 0.6, "above": 0.6, "step": "0.5m"},
+        "steps": {"vfg": 0.002, "vq": "0.2m"},
         "step": {"at": "5u", "rise": "5.1u", "before": "4.9u", "stop": "15u", "size": VG_STEP},
         "ratio_p": (cell["agent_p"].w / cell["agent_p"].l) / (prog.w / prog.l),
         "waves": {"voutp": RUN["outputs"], "voutn": RUN["outputs"]} if name == "mode" else {},
         "run": RUN,
         "vlow_fixed": None,
+        "batch": False,
     }
 
 
@@ -317,7 +319,7 @@ def run_schematic(cell, name, workdir, process, temp, vdd, extra="", overrides=N
 # ============================================================================
 
 def transfer_p(values, results, workdir):
-    prog, agent, _ = read_columns(Path(workdir) / "transfer_p.dat", 3)
+    prog, agent, _ = read_columns(Path(workdir) / f"{values['bench']}.dat", 3)
     slopes = local_slopes(prog, agent, 1e-9, 100e-9)
     gain = value_at(prog, agent, 10e-9) / 10e-9 / values["ratio_p"]
     return [("slope", min(slopes)), ("slope", max(slopes)), ("gain", gain),
@@ -325,7 +327,7 @@ def transfer_p(values, results, workdir):
 
 
 def transfer_n(values, results, workdir):
-    prog, agent, _, _ = read_columns(Path(workdir) / "transfer_n.dat", 4)
+    prog, agent, _, _ = read_columns(Path(workdir) / f"{values['bench']}.dat", 4)
     slopes = local_slopes(prog, agent, 1e-9, 100e-9, window=agent)
     inside = [p for p, a in zip(prog, agent) if 1e-9 <= a <= 100e-9]
     least = min(inside)
@@ -361,7 +363,7 @@ def headroom(side, output, drain, vdd):
 def _output(side, values, results, workdir):
     figures = []
     for kind, figure in (("cascode", "drift_pct"), ("bare", "drift_bare_pct")):
-        path = Path(workdir) / f"output_{side}_{kind}.dat"
+        path = Path(workdir) / f"{values['bench']}_{kind}.dat"
         output, current, drain = read_columns(path, 2, sweep=True)
         if min(output) > 0.8 + 1e-6 or max(output) < 2.5 - 1e-6:
             raise BenchError(f"{path.name}: output sweep does not span 0.8 V to 2.5 V")

@@ -7,15 +7,13 @@ import concurrent.futures
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from . import bench, kit as kits, limits as limits_file, montecarlo, netlist, revision, spec as specs
+from . import bench, kit as kits, limits as limits_file, montecarlo, netlist, revision, spec as specs, variant
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -182,14 +180,18 @@ class Constants:
 # operating points
 # ============================================================================
 
-def operating_points(cell, workdir, process="tt", temp=27.0, vdd=3.3):
-    """Every device's .op figures at the bench points, by point and role."""
+def op_values(cell):
+    """What the hand bench adds to a bench's values."""
     models = {"buffer_pair": cell["programmer"].model, "buffer_mirror": cell["agent_n"].model,
               "casp_replica": cell.replicas["casp"].model, "casn_replica": cell.replicas["casn"].model}
-    overrides = {"instances": INSTANCES, "parameters": PARAMETERS, "outputs": OUTPUTS,
-                 "devices": {role: models.get(role) or cell[role].model for role in INSTANCES}}
+    return {"instances": INSTANCES, "parameters": PARAMETERS, "outputs": OUTPUTS,
+            "devices": {role: models.get(role) or cell[role].model for role in INSTANCES}}
+
+
+def operating_points(cell, workdir, process="tt", temp=27.0, vdd=3.3):
+    """Every device's .op figures at the bench points, by point and role."""
     try:
-        _, results = bench.run_schematic(cell, "hand", workdir, process, temp, vdd, overrides=overrides)
+        _, results = bench.run_schematic(cell, "hand", workdir, process, temp, vdd, overrides=op_values(cell))
     except bench.BenchError as error:
         raise HandError(str(error)) from None
     return points_of(results)
@@ -493,50 +495,21 @@ def bench_figures(cell, workdir, process="tt", temp=27.0, vdd=3.3):
     return found
 
 
-def project_path(path):
-    """A path as signoff reads it: from the project's root where it lies inside."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def mismatch_run(cell, raw, side, workdir, samples=MONTE_CARLO_SAMPLES):
     """sigma/mean of ratio_n from signoff's own Monte Carlo on the schematic,
     with the nFET agent drawn side x side um."""
-    signoff = shutil.which("signoff")
-    if signoff is None:
-        raise HandError("signoff: not found on PATH")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    variant = yaml.safe_load(yaml.safe_dump(raw))
-    variant["devices"]["agent_n"].update(w=side, l=side)
+    sized_raw = yaml.safe_load(yaml.safe_dump(raw))
+    sized_raw["devices"]["agent_n"].update(w=side, l=side)
     spec_path = workdir / f"{cell.cell}.yaml"
-    spec_path.write_text(yaml.safe_dump(variant, sort_keys=False))
+    spec_path.write_text(yaml.safe_dump(sized_raw, sort_keys=False))
     sized = specs.load(spec_path)
-    netlist.write(sized, workdir / f"{cell.cell}.spice")
-    limits = ROOT / "signoff" / f"{cell.cell}.limits.toml"
-    config = workdir / "monte_carlo.toml"
-    config.write_text(
-        f'name    = "{cell.cell}"\ninclude = "{project_path(limits)}"\n\n'
-        f'[library]\ncells     = ["{cell.cell}"]\nlayout    = ""\n'
-        f'schematic = "{project_path(workdir)}/{{cell}}.spice"\n\n'
-        f'[[bench]]\nname    = "mismatch"\n'
-        f'command = ".venv/bin/python -m kobfgsizer.bench mismatch {project_path(spec_path)}"\n'
-        f'cell    = "{cell.cell}"\n')
-    out = workdir / "run"
-    log = workdir / "signoff.out"
-    with open(log, "w") as handle:
-        result = subprocess.run([signoff, "sim", project_path(config), "mismatch", "--schematic",
-                                 "--samples", str(samples), "--out", project_path(out)],
-                                cwd=ROOT, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
-    # A missed row exits 1 too, so the run counts only if signoff printed a
-    # verdict on every sigma/mean row that agrees with the samples.
-    if result.returncode not in (0, 1):
-        raise HandError(f"signoff sim: exit {result.returncode} (log {log})")
+    schematic = netlist.write(sized, workdir / f"{cell.cell}.spice")
     try:
-        summaries = montecarlo.summarize(montecarlo.read_run(out, samples))
-        montecarlo.read_verdicts(log, montecarlo.read_limits(limits), summaries)
-    except montecarlo.MonteCarloError as error:
-        raise HandError(f"Monte Carlo of {side:g} x {side:g} um: {error} (log {log})") from None
+        summaries = variant.monte_carlo(cell.cell, spec_path, schematic, workdir, samples)
+    except variant.VariantError as error:
+        raise HandError(f"{side:g} x {side:g} um: {error}") from None
     return sized, summaries["ratio_n"].spread
 
 

@@ -316,7 +316,9 @@ def floorplan(spec, shapes):
     # ------------------------------------------------------------ row 1: pFETs
     prog, agp, casp = s["programmer"], s["agent_p"], s["cascode_p"]
     well1_bottom = row2.y2 + rules["hvi_space"]
-    top1 = well1_bottom + max(prog.diff.y2 - prog.outline.y1, agp.diff.y2 - agp.outline.y1)
+    encl = rules["nwell_pdiff_encl"]
+    top1 = well1_bottom + max(max(shape.diff.y2 - shape.outline.y1, shape.diff.height + encl)
+                              for shape in (prog, agp, casp))
 
     tap_reach = rules["diff_tap_space"] + rules["tap_width"] + rules["nwell_ntap_encl"]
     prog_at = at("programmer", tap_reach - prog.diff.x1, top1 - prog.diff.y2)
@@ -329,7 +331,7 @@ def floorplan(spec, shapes):
     casp_x = agp_at[0] + agp.diff.x2 + diff_space - casp.diff.x1
     casp_at = at("cascode_p", casp_x, top1 - casp.diff.y2)
     vdd_well = agp_well.union(casp.outline.moved(*casp_at))
-    vdd_well = vdd_well.union(casp.diff.moved(*casp_at).grown(rules["nwell_pdiff_encl"]))
+    vdd_well = vdd_well.union(casp.diff.moved(*casp_at).grown(encl))
     vdd_well = Rect(vdd_well.x1, min(agp_well.y1, well1_bottom), vdd_well.x2, vdd_well.y2)
     drawing.add("nwell", vdd_well)
 
@@ -340,7 +342,7 @@ def floorplan(spec, shapes):
     tun_at = at("tunnel", tun_x_left + tap_reach - tun.diff.x1, tun_top - tun.outline.y2)
     tun_well = _well_tap(drawing, rules, tun, *tun_at, "left")
     drawing.add("nwell", tun_well)
-    if tun_well.x1 < agn_box.x2 + rules["hvi_space"] or tun_well.y1 < row2.y1:
+    if tun_well.x1 < agn_box.x2 + rules["hvi_space"] - GRID / 2:
         raise LayoutError("floorplan: tunnelling device does not fit beside the nFET pair")
 
     # both tunnelling terminals to VTUN: a met1 loop under the diffusion
@@ -357,14 +359,20 @@ def floorplan(spec, shapes):
     bus = drawing.add("metal1", Rect(prog_gate.x1, prog_gate.y1, agp_gate.x2, prog_gate.y2), "fg")
     drawing.label("fg", "metal1", Rect(prog_gate.cx - 0.1, bus.y1, prog_gate.cx + 0.1, bus.y2))
 
-    # drop between the two wells, then a channel between the rows
+    # Drop between the two wells, then a channel between the rows. The nFET
+    # gate strips stand above the row's outline, and the drop can land over
+    # the cascode's (CASN), so the channel clears both strips and reaches
+    # the drop wherever it falls.
     drop_x = (prog_well.x2 + agp_well.x1) / 2
-    channel = Rect(0, row2.y2 + 0.2, 0, row2.y2 + 0.5)
     agn_gate = agn.gate_m1.moved(*agn_at)
+    casn_gate = casn.gate_m1.moved(*casn_at)
     tun_gate = tun.gate_m1.moved(*tun_at)
+    channel_y = max(row2.y2, agn_gate.y2, casn_gate.y2) + 0.2
+    channel = Rect(0, channel_y, 0, channel_y + 0.3)
     stub_agn = agn_gate.x2 - 0.3
     drawing.add("metal1", Rect(drop_x - 0.15, channel.y1, drop_x + 0.15, bus.y2), "fg")
-    drawing.add("metal1", Rect(stub_agn, channel.y1, tun_gate.x2, channel.y2), "fg")
+    drawing.add("metal1", Rect(min(stub_agn, drop_x - 0.15), channel.y1, max(tun_gate.x2, drop_x + 0.15),
+                               channel.y2), "fg")
     drawing.add("metal1", Rect(stub_agn, agn_gate.y1, stub_agn + 0.3, channel.y2), "fg")
     drawing.add("metal1", Rect(tun_gate.x1, tun_gate.y1, tun_gate.x2, channel.y2), "fg")
 

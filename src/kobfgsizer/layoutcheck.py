@@ -441,7 +441,9 @@ def antenna(geometry, found, rules):
     return rows
 
 
-def fg_net(geometry, names, rules, report):
+def fg_net(geometry, names, rules, report, gates=None):
+    """Trace each FG; with gates given, each must reach exactly that many
+    MOS gates, so that an FG split in two fails."""
     geometry.need("poly", "diff")
     summary = []
     for name in names:
@@ -462,6 +464,8 @@ def fg_net(geometry, names, rules, report):
                         + (f" and {more} more" if more else ""))
         if found.gates == 0:
             report.fail(f"{name} reaches no MOS gate")
+        elif gates is not None and found.gates != gates:
+            report.fail(f"{name} reaches {count(found.gates, 'MOS gate')}, {gates} expected")
         if found.top_plates + found.bottom_plates == 0:
             report.fail(f"{name} reaches no capacitor plate")
 
@@ -543,7 +547,7 @@ def guard_ring(geometry, ground, report):
 CHECKS = ("fg_net", "guard_ring")
 
 
-def run(gds, cell, fg_names, ground="VSS", kit_name="sky130", checks=CHECKS, out=None):
+def run(gds, cell, fg_names, ground="VSS", kit_name="sky130", checks=CHECKS, out=None, gates=None):
     """The named checks on one GDS; True when every one passes."""
     out = out or sys.stdout
     try:
@@ -562,7 +566,7 @@ def run(gds, cell, fg_names, ground="VSS", kit_name="sky130", checks=CHECKS, out
     print(f"{gds} cell {cell}, layers from {layer_map_path(kit)}", file=out)
 
     bodies = {
-        "fg_net":     lambda report: fg_net(geometry, fg_names, rules, report),
+        "fg_net":     lambda report: fg_net(geometry, fg_names, rules, report, gates),
         "guard_ring": lambda report: guard_ring(geometry, ground, report),
     }
     passed = True
@@ -588,9 +592,10 @@ def main(argv=None):
     parser.add_argument("--ground", default="VSS", help="label that the guard ring is tied to")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--only", nargs="+", choices=CHECKS, default=list(CHECKS))
+    parser.add_argument("--gates", type=int, help="MOS gates that each floating gate must reach")
     args = parser.parse_args(argv)
     cell = args.cell or Path(args.gds).stem
-    return 0 if run(args.gds, cell, args.fg, args.ground, args.kit, args.only) else 1
+    return 0 if run(args.gds, cell, args.fg, args.ground, args.kit, args.only, gates=args.gates) else 1
 
 
 if __name__ == "__main__":

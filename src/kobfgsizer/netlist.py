@@ -22,12 +22,21 @@ def _size(value):
     return f"{value:g}"
 
 
-def render(spec):
+def parameter(kind, role):
+    """Name of the .param that holds a size in a parametric netlist."""
+    return f"{kind}_{role}"
+
+
+def render(spec, parametric=False):
+    """The cell's netlist; a parametric one takes every W and L from a
+    .param, so that a search deck can change them with alterparam."""
     template = environment().get_template(f"{spec.cell}.spice.j2")
-    devices = {
-        role: {"model": device.model, "w": _size(device.w), "l": _size(device.l)}
-        for role, device in spec.devices.items()
-    }
+    if parametric:
+        devices = {role: {"model": device.model, "w": f"{{{parameter('w', role)}}}",
+                          "l": f"{{{parameter('l', role)}}}"} for role, device in spec.devices.items()}
+    else:
+        devices = {role: {"model": device.model, "w": _size(device.w), "l": _size(device.l)}
+                   for role, device in spec.devices.items()}
     source = Path(spec.source)
     if source.is_absolute() and source.is_relative_to(ROOT):
         source = source.relative_to(ROOT)

@@ -10,7 +10,7 @@
 * driven model at the 10 nA point of a source cell and of a sink cell
 {{ m.source_mode() }}
 {{ m.hold() }}
-{{ m.find_vfg("vfg", "i(vprogd)", "10n", 0.5, vdd, 0.002) }}
+{{ m.find_vfg("vfg", "i(vprogd)", "10n", 0.5, vdd, steps.vfg) }}
 alter vq dc = $vfg
 {{ m.couplings("p") }}
 {{ m.drive() }}
@@ -18,7 +18,7 @@ alter vq dc = $vfg
 
 {{ m.sink_mode() }}
 {{ m.hold() }}
-{{ m.find_vfg("vfg", "i(voutn)", "-10n", 0, 2, 0.002) }}
+{{ m.find_vfg("vfg", "i(voutn)", "-10n", 0, 2, steps.vfg) }}
 alter vq dc = $vfg
 {{ m.couplings("n") }}
 {{ m.drive() }}

@@ -10,7 +10,7 @@ echo "RESULT {{ point }}_{{ role }}_{{ parameter }} $&op_tmp"
 * source cell, programmer at 10 nA with the FG held
 {{ m.source_mode() }}
 {{ m.hold() }}
-{{ m.find_vfg("vfg", "i(vprogd)", "10n", 0.5, vdd, 0.002) }}
+{{ m.find_vfg("vfg", "i(vprogd)", "10n", 0.5, vdd, steps.vfg) }}
 alter vq dc = $vfg
 op
 {{ device_op("source") }}
@@ -18,7 +18,7 @@ op
 * sink cell, nFET agent at 10 nA
 {{ m.sink_mode() }}
 {{ m.hold() }}
-{{ m.find_vfg("vfg", "i(voutn)", "-10n", 0, 2, 0.002) }}
+{{ m.find_vfg("vfg", "i(voutn)", "-10n", 0, 2, steps.vfg) }}
 alter vq dc = $vfg
 op
 {{ device_op("sink") }}
@@ -28,7 +28,7 @@ op
 {% for side, source, current, target, start, stop in [("p", "voutp", "i(voutp)", "100n", 0.5, vdd), ("n", "voutn", "i(voutn)", "-100n", 0, 2)] %}
 {% if side == "p" %}{{ m.source_mode() }}{% else %}{{ m.sink_mode() }}{% endif %}
 {{ m.hold() }}
-{{ m.find_vfg("vfg", current, target, start, stop, 0.002) }}
+{{ m.find_vfg("vfg", current, target, start, stop, steps.vfg) }}
 alter vq dc = $vfg
 {% for output in outputs %}alter {{ source }} dc = {{ output }}
 op

@@ -37,7 +37,7 @@ let {{ name }} = -999
 meas dc {{ name }} find v(q) when {{ current }}={{ target }}
 if {{ name }} < -900
   echo "FAIL {{ name }}: {{ current }} never reaches {{ target }}"
-  quit 1
+  {{ "break" if batch else "quit 1" }}
 end
 set {{ name }} = "$&{{ name }}"
 echo "RESULT {{ name }} $&{{ name }}"
@@ -90,7 +90,7 @@ set vsum = "$&vsum_tmp"
 let centre = $vfg - $vsum
 let low = centre - {{ span }}
 let high = centre + {{ span }}
-dc vq $&low $&high 0.2m
+dc vq $&low $&high {{ steps.vq }}
 {{ crossing(name, current, target) }}
 alter vq dc = ${{ name }}
 {%- endmacro %}
@@ -99,7 +99,7 @@ alter vq dc = ${{ name }}
    that gives it, the couplings there, then Q/C_T with the FG driven. #}
 {% macro output_point(tag, current, target, start, stop) -%}
 {{ hold() }}
-{{ find_vfg("vfg", current, target, start, stop, 0.002) }}
+{{ find_vfg("vfg", current, target, start, stop, steps.vfg) }}
 alter vq dc = $vfg
 {{ couplings(tag) }}
 {{ drive() }}

@@ -15,7 +15,7 @@
 * {{ tag }}: measurement point with the FG held, then floating into run mode
 {{ alters }}
 {{ m.hold() }}
-{{ m.find_vfg("vfg", target, (sign ~ current) if side == "n" else current, low, high, 0.002) }}
+{{ m.find_vfg("vfg", target, (sign ~ current) if side == "n" else current, low, high, steps.vfg) }}
 alter vq dc = $vfg
 op
 let vlow_tmp = {{ vdd }} - v(pbuf)

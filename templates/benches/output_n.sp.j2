@@ -4,11 +4,11 @@
 * sink cell, agent at 100 nA with OUTN at 1.65 V
 {{ m.sink_mode() }}
 {{ m.output_point("cascode", "i(voutn)", "-100n", 0, 2) }}
-{{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", "output_n_cascode.dat") }}
+{{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", bench ~ "_cascode.dat") }}
 
 * bare: cascode gate at VDD, so the cascode is a closed switch; the
 * couplings are measured again, since XN now follows OUTN
 {{ m.port("casn", vdd) }}
 {{ m.output_point("bare", "i(voutn)", "-100n", 0, 2) }}
-{{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", "output_n_bare.dat") }}
+{{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", bench ~ "_bare.dat") }}
 {% endblock %}

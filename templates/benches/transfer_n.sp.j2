@@ -6,7 +6,7 @@
 
 * nFET agent at 10 nA with the FG held
 {{ m.hold() }}
-{{ m.find_vfg("vfg", "i(voutn)", "-10n", 0, 2, 0.002) }}
+{{ m.find_vfg("vfg", "i(voutn)", "-10n", 0, 2, steps.vfg) }}
 alter vq dc = $vfg
 {{ m.couplings("n") }}
 

@@ -6,7 +6,7 @@
 
 * programmer at 10 nA with the FG held
 {{ m.hold() }}
-{{ m.find_vfg("vfg", "i(vprogd)", "10n", 0.5, vdd, 0.002) }}
+{{ m.find_vfg("vfg", "i(vprogd)", "10n", 0.5, vdd, steps.vfg) }}
 alter vq dc = $vfg
 {{ m.couplings("p") }}
 

@@ -1,0 +1,911 @@
+# ----------------------------------------------------------------------------
+# search.py   Optuna search of the bias cell's sizes
+# ----------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import area as areas, bench, hand, limits as limits_file, montecarlo, netlist, revision, space as spaces, variant
+
+ROOT = Path(__file__).resolve().parents[2]
+
+BENCHES = ("transfer_p", "transfer_n", "output_p", "output_n", "coupling")
+OP_BENCH = "hand"
+MISMATCH_ROWS = {"ratio_p": "pfet_ratio_sigma", "ratio_n": "nfet_ratio_sigma"}
+ERROR = re.compile(r"singular matrix|timestep too small|no convergence|error", re.I)
+MARKER = re.compile(r"(?:BENCH|DONE|RESULT|FAIL) \S.*$")
+
+# The sim-free screen takes n above any that the .op gives (2.0 to 2.3 at
+# tt), so it can only pass a trial that the full screen would judge.
+N_CEILING = 2.6
+FAILED = 1.0                # constraint value of a row that could not be measured
+
+# Coarser steps than signoff's benches, to save 3/4 of the points. A 1 mV
+# sweep step still moves a current by under 3 % at -40 C; the held-FG and
+# charge searches only place the operating points.
+STEPS = {"vfg": 0.01, "vq": "1m"}
+SWEEP_STEP = "1m"
+
+
+class SearchError(Exception):
+    pass
+
+
+# ============================================================================
+# rows and corners
+# ============================================================================
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    low: float | None
+    high: float | None
+
+
+def corners(limits):
+    found = [Corner(c["name"], c["process"], float(c["temp"]), float(c["vdd"])) for c in limits.get("corner", [])]
+    if not found:
+        raise SearchError("limits: no [[corner]]")
+    return found
+
+
+def rows(tables, margins):
+    """The binding rows that the search's benches feed, with the search's own
+    margins in place of a row's limit where they are tighter."""
+    found = []
+    for table in tables:
+        for spec in table.get("spec", []):
+            bench_name, _, figure = spec.get("figure", "").partition(".")
+            if bench_name not in BENCHES or spec.get("stretch"):
+                continue
+            if "corner" in spec or "vdd" in spec or "temp" in spec:
+                continue
+            low, high = spec.get("min"), spec.get("max")
+            if figure in margins and low is not None:
+                low = max(low, margins[figure])
+            found.append(Row(spec["name"], bench_name, figure, low, high))
+    if not found:
+        raise SearchError("limits: no row that the search's benches feed")
+    return found
+
+
+def violation(row, values):
+    """How far the worst of a row's values lies past its limit, in parts of
+    the limit; not above zero when the row is met."""
+    if not values:
+        return FAILED
+    scale = lambda limit: max(abs(limit), 1e-12)
+    worst = -math.inf
+    if row.low is not None:
+        worst = max(worst, (row.low - min(values)) / scale(row.low))
+    if row.high is not None:
+        worst = max(worst, (max(values) - row.high) / scale(row.high))
+    return worst
+
+
+# ============================================================================
+# batch deck
+# ============================================================================
+
+def parameters(sizes):
+    """.param names and values of one trial; Cin is square."""
+    pairs = [(netlist.parameter(*name.split("_", 1)), value) for name, value in sizes.items()]
+    if "w_cin" in sizes:
+        pairs.append((netlist.parameter("l", "cin"), sizes["w_cin"]))
+    return [(name, f"{value:g}") for name, value in pairs]
+
+
+def parasitic_lines(allowance):
+    return (f"* parasitic allowance from the extracted layouts\n"
+            f"CPOUTP OUTP   fg     {allowance['c_outp_fg']:.4g}\n"
+            f"CPOUTN OUTN   fg     {allowance['c_outn_fg']:.4g}\n"
+            f"CPFG   fg     VSS    {allowance['c_fg_other']:.4g}\n")
+
+
+def cell_netlist(cell, allowance, parametric=False):
+    """The cell's netlist as the search simulates it."""
+    text = netlist.render(cell, parametric=parametric)
+    return text.replace(f".ends {cell.cell}", parasitic_lines(allowance) + f"\n.ends {cell.cell}")
+
+
+def control(environment, name, values):
+    """One bench's control block, rendered alone with its own values."""
+    template = environment.get_template(f"{name}.sp.j2")
+    macros = environment.get_template("macros.j2").make_module(values)
+    names = {**values, "m": macros}
+    if name == OP_BENCH:
+        names["device_op"] = template.make_module(names).device_op
+    return "".join(template.blocks["control"](template.new_context(names))).strip("\n")
+
+
+@dataclass
+class Job:
+    """One corner of one batch, run by one worker."""
+    number: int
+    corner: Corner
+    trials: list             # (trial number, sizes)
+    workdir: str
+    space_path: str
+    allowance: dict
+    constants: object
+    pelgrom: bool
+
+
+def render_batch(job, space):
+    workdir = Path(job.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    corner = job.corner
+    header = bench.kit_header(workdir / "header.spice", space.cell, corner.process, corner.temp, corner.vdd)
+    cells = workdir / "cells.spice"
+    cells.write_text(cell_netlist(space.cell, job.allowance, parametric=True))
+
+    environment = bench.environment()
+    names = [*BENCHES, OP_BENCH] if job.pelgrom else list(BENCHES)
+    trials, values = [], {}
+    for index, (number, sizes) in enumerate(job.trials):
+        cell = space.sized(sizes)
+        benches = []
+        for name in names:
+            bench_values = bench.context(cell, name, str(header), str(cells), corner.vdd, corner.temp)
+            bench_values.update(bench=f"t{index}_{name}", batch=True, steps=STEPS)
+            bench_values["sweep"] = dict(bench_values["sweep"], step=SWEEP_STEP)
+            if name == OP_BENCH:
+                bench_values.update(hand.op_values(cell))
+            values[(index, name)] = bench_values
+            benches.append((name, control(environment, name, bench_values)))
+        trials.append({"index": index, "number": number, "params": parameters(sizes), "benches": benches})
+
+    # the periphery's replicas follow the parameters too
+    first = values[(0, BENCHES[0])]
+    deck = dict(first)
+    deck["replicas"] = {role: _parametric(replica, spaces.FOLLOWERS.get(role)) for role, replica in first["replicas"].items()}
+    deck["replica"] = {"pw": "{w_programmer}", "pl": "{l_programmer}", "nw": "{w_agent_n}", "nl": "{l_agent_n}"}
+    deck.update(bench="search", params=trials[0]["params"], trials=trials,
+                vg_step=_block(environment, "coupling", "vg_step", first))
+    text = environment.get_template("search.sp.j2").render(**deck)
+    return text, values
+
+
+def _parametric(replica, follows):
+    if follows is None:
+        return replica
+    return {"model": replica.model, "copies": replica.copies, "current": replica.current,
+            "w": f"{{{netlist.parameter('w', follows)}}}", "l": f"{{{netlist.parameter('l', follows)}}}"}
+
+
+def _block(environment, name, block, values):
+    template = environment.get_template(f"{name}.sp.j2")
+    return "".join(template.blocks[block](template.new_context(values))).strip()
+
+
+def segments(text):
+    """Results, failures and completion of each trial's benches in a batch
+    log; a line before the first bench belongs to the whole batch."""
+    found, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        # ngspice's notes on stderr can land after a partial line of stdout
+        marker = MARKER.search(line)
+        if marker:
+            line = marker.group(0)
+        words = line.split()
+        if line.startswith("BENCH "):
+            try:
+                current = (int(words[1]), words[2])
+            except (IndexError, ValueError):
+                raise SearchError(f"batch log line {number}: unparsed {line!r}") from None
+            found[current] = {"results": {}, "errors": [], "done": False}
+            continue
+        if current is None:
+            if ERROR.search(line) and "warning" not in line.lower():
+                raise SearchError(f"batch log line {number}: {line.strip()}")
+            continue
+        segment = found[current]
+        if line.startswith("DONE "):
+            segment["done"] = words[1:3] == [str(current[0]), current[1]]
+            if not segment["done"]:
+                raise SearchError(f"batch log line {number}: {line!r} inside bench {current}")
+        elif line.startswith("RESULT "):
+            try:
+                segment["results"][words[1]] = float(words[2])
+            except (IndexError, ValueError):
+                segment["errors"].append(f"unparsed line {line!r}")
+        elif line.startswith("FAIL "):
+            segment["errors"].append(line[5:].strip())
+        elif ERROR.search(line) and "warning" not in line.lower():
+            segment["errors"].append(line.strip())
+    return found
+
+
+def run_batch(job):
+    """Every trial of a batch at one corner: figures by bench, or the reason
+    that a bench gave none."""
+    space = spaces.load(job.space_path)
+    text, values = render_batch(job, space)
+    workdir = Path(job.workdir)
+    deck = workdir / "batch.sp"
+    deck.write_text(text)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SearchError("ngspice: not found on PATH")
+
+    # stdout line-buffered and stderr into the same file, so that each
+    # error lands inside the trial and bench that caused it
+    log = workdir / "batch.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["stdbuf", "-oL", ngspice, "-b", deck.name], cwd=workdir,
+                                stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode != 0:
+        raise SearchError(f"ngspice: exit {result.returncode} (log {log})")
+    found = segments(log.read_text())
+
+    outcomes = []
+    for index, (number, sizes) in enumerate(job.trials):
+        cell = space.sized(sizes)
+        figures, failures, pelgrom = {}, {}, {}
+        for name in [*BENCHES, OP_BENCH] if job.pelgrom else BENCHES:
+            segment = found.get((index, name))
+            if segment is None:
+                failures[name] = "not run"
+                continue
+            if segment["errors"] or not segment["done"]:
+                failures[name] = "; ".join(segment["errors"]) or "stopped early"
+                continue
+            try:
+                if name == OP_BENCH:
+                    points = hand.points_of(segment["results"])
+                    figured = hand.analyse(cell, points, job.constants, job.corner.temp)
+                    pelgrom = {side: figured[f"{side}_sigma"].value for side in MISMATCH_ROWS}
+                else:
+                    figures[name] = bench.BENCHES[name](values[(index, name)], segment["results"], workdir)
+            except (bench.BenchError, hand.HandError, KeyError) as error:
+                failures[name] = str(error)
+        outcomes.append({"number": number, "figures": figures, "failures": failures, "pelgrom": pelgrom})
+    return outcomes
+
+
+# ============================================================================
+# screens
+# ============================================================================
+
+def pelgrom_floor(cell, constants, temp=27.0):
+    """Least sigma/mean of each ratio that the Pelgrom estimate can give:
+    n at its ceiling and the V_low periphery left out."""
+    sigma = {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
+             for role in ("programmer", "agent_p", "agent_n")}
+    return {"ratio_p": hand.spread(math.hypot(sigma["programmer"], sigma["agent_p"]), N_CEILING, temp),
+            "ratio_n": hand.spread(math.hypot(sigma["programmer"], sigma["agent_n"]), N_CEILING, temp)}
+
+
+@dataclass
+class Trial:
+    number: int
+    sizes: dict
+    area: float
+    status: str = "queued"          # screened, simulated, failed
+    constraints: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)        # corner -> bench -> [(name, value)]
+    failures: dict = field(default_factory=dict)
+    pelgrom: dict = field(default_factory=dict)
+    confirmed: dict | None = None   # 40-seed sigma/mean of each ratio
+
+    @property
+    def passes_screen(self):
+        return self.status == "simulated" and all(value <= 0 for value in self.constraints)
+
+    @property
+    def feasible(self):
+        return self.passes_screen and self.confirmed is not None and \
+            all(value <= self.limit for value in self.confirmed.values())
+
+    limit: float = 0.08
+
+
+# ============================================================================
+# evaluation
+# ============================================================================
+
+class Evaluator:
+    """Runs trials in batches at every corner and keeps the count of
+    ngspice runs and 40-seed confirmations."""
+
+    def __init__(self, space_path, workdir, workers, limits_path, area_path, samples=None):
+        self.space_path = str(space_path)
+        self.space = spaces.load(space_path)
+        self.workdir = Path(workdir).resolve()
+        self.workers = workers
+        self.limits = limits_file.load(limits_path)
+        tables = [self.limits]
+        benches_path = Path(limits_path).with_name(f"{self.space.cell.cell}.benches.toml")
+        if benches_path.is_file():
+            tables.append(limits_file.load(benches_path))
+        self.corners = corners(self.limits)
+        self.rows = rows(tables, self.space.margins)
+        self.sigma_limit = min(spec["max"] for spec in self.limits.get("spec", [])
+                               if spec["name"] in MISMATCH_ROWS.values())
+        self.model = areas.load(area_path)
+        self.allowance = {key: getattr(self.model, key) for key in areas.PARASITICS}
+        self.constants = hand.Constants.read(self.space.cell)
+        self.samples = self.space.samples if samples is None else samples
+        self.runs = 0
+        self.confirmations = 0
+        self.batches = 0
+
+    def area(self, sizes):
+        return self.model.predict(self.space.sized(sizes))
+
+    def constraint_names(self):
+        names = [f"{row.name}@{corner.name}" for row in self.rows for corner in self.corners]
+        return names + [f"pelgrom_{side}" for side in MISMATCH_ROWS]
+
+    def screen(self, trial):
+        """Sim-free Pelgrom floor; a trial under it is simulated."""
+        floor = pelgrom_floor(self.space.sized(trial.sizes), self.constants)
+        worst = max(floor[side] - self.space.margins["pelgrom_sigma"] for side in MISMATCH_ROWS)
+        if worst > 0:
+            trial.status = "screened"
+            trial.pelgrom = floor
+            trial.constraints = [0.0] * (len(self.rows) * len(self.corners)) + \
+                [floor[side] - self.space.margins["pelgrom_sigma"] for side in MISMATCH_ROWS]
+            return False
+        return True
+
+    def evaluate(self, batches):
+        """Simulate a list of batches (each a list of trials) at every corner."""
+        jobs = []
+        for batch in batches:
+            self.batches += 1
+            for corner in self.corners:
+                folder = self.workdir / "batches" / f"{self.batches:04d}_{corner.name}"
+                jobs.append(Job(self.batches, corner, [(t.number, t.sizes) for t in batch], str(folder),
+                                self.space_path, self.allowance, self.constants,
+                                corner.process == "tt" and corner.temp == 27.0))
+        with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, len(jobs))) as pool:
+            results = list(pool.map(run_batch, jobs))
+        self.runs += len(jobs)
+
+        by_number = {trial.number: trial for batch in batches for trial in batch}
+        for job, outcomes in zip(jobs, results):
+            for outcome in outcomes:
+                trial = by_number[outcome["number"]]
+                trial.figures[job.corner.name] = outcome["figures"]
+                for name, reason in outcome["failures"].items():
+                    trial.failures[f"{name}@{job.corner.name}"] = reason
+                if outcome["pelgrom"]:
+                    trial.pelgrom = outcome["pelgrom"]
+        for trial in by_number.values():
+            self.judge(trial)
+
+    def judge(self, trial):
+        trial.status = "simulated" if not trial.failures else "failed"
+        values = []
+        for row in self.rows:
+            for corner in self.corners:
+                figures = trial.figures.get(corner.name, {}).get(row.bench)
+                found = [value for name, value in figures or [] if name == row.figure]
+                values.append(violation(row, found) if figures else FAILED)
+        for side in MISMATCH_ROWS:
+            sigma = trial.pelgrom.get(side)
+            values.append(FAILED if sigma is None else sigma - self.space.margins["pelgrom_sigma"])
+        trial.constraints = values
+        trial.limit = self.sigma_limit
+
+    def confirm(self, trial):
+        """The 40 seeds that CI runs, on the trial's schematic."""
+        self.confirmations += 1
+        folder = self.workdir / "confirm" / f"{trial.number:04d}"
+        spec_path, schematic = write_variant(self.space, trial.sizes, folder, self.allowance)
+        try:
+            summaries = variant.monte_carlo(self.space.cell.cell, spec_path, schematic, folder, self.samples)
+        except variant.VariantError as error:
+            raise SearchError(str(error)) from None
+        trial.confirmed = {side: summaries[side].spread for side in MISMATCH_ROWS}
+        return trial.feasible
+
+
+def write_variant(space, sizes, folder, allowance):
+    """Specification and netlist of one point of the space."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = space.sized(sizes)
+    spec_path = folder / f"{cell.cell}.yaml"
+    shutil.copyfile(space.source, spec_path)
+    spaces.write_sizes(spec_path, cell)
+    schematic = folder / f"{cell.cell}.spice"
+    schematic.write_text(cell_netlist(cell, allowance))
+    return spec_path, schematic
+
+
+# ============================================================================
+# Optuna study
+# ============================================================================
+
+def storage_url(storage, workdir):
+    """SQLite in the work folder unless an RDB URL is given."""
+    if storage:
+        return storage
+    path = Path(workdir).resolve() / "study.db"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return f"sqlite:///{path}"
+
+
+def suggest(trial, space):
+    sizes = {}
+    for name, (low, high) in space.bounds.items():
+        sizes[name] = round(trial.suggest_float(name, low, high, step=space.step), 3)
+    return sizes
+
+
+def concurrent_batches(workers, corners):
+    """Batches in flight together, so that every worker has a deck."""
+    return max(1, -(-workers // corners))
+
+
+class Progress:
+    def __init__(self, label, stream=sys.stdout):
+        self.label, self.stream = label, stream
+        self.best, self.best_runs = None, None
+
+    def update(self, evaluator, trials, total):
+        feasible = [trial for trial in trials if trial.feasible]
+        if feasible:
+            best = min(feasible, key=lambda trial: trial.area)
+            if self.best is None or best.area < self.best.area:
+                self.best, self.best_runs = best, evaluator.runs
+        best = f"{self.best.area:.1f} um2 (trial {self.best.number})" if self.best else "none"
+        print(f"{self.label}: {len(trials)}/{total} trials, {len(feasible)} feasible, best {best}, "
+              f"ngspice runs {evaluator.runs}, 40-seed confirmations {evaluator.confirmations}",
+              file=self.stream, flush=True)
+
+
+def confirm_best(evaluator, trials, best):
+    """Confirm, smallest first, each trial that passes the screen and would
+    become the best; a larger one cannot win, so it is left unconfirmed."""
+    for trial in sorted((t for t in trials if t.passes_screen and t.confirmed is None), key=lambda t: t.area):
+        if best is not None and trial.area >= best.area:
+            break
+        if evaluator.confirm(trial):
+            return trial
+    return best
+
+
+def study(evaluator, trials_count, batch_size, storage, name, seed, progress):
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.TPESampler(seed=seed)
+    optuna_study = optuna.create_study(study_name=name, storage=storage, sampler=sampler,
+                                       direction="minimize", load_if_exists=True)
+    space = evaluator.space
+    if not optuna_study.trials:
+        optuna_study.enqueue_trial(space.sizes_of(space.cell))
+
+    trials, best = [], None
+    in_flight = concurrent_batches(evaluator.workers, len(evaluator.corners))
+    while len(trials) < trials_count:
+        asked, batches = [], []
+        for _ in range(in_flight):
+            batch = []
+            for _ in range(min(batch_size, trials_count - len(trials) - len(asked))):
+                handle = optuna_study.ask()
+                sizes = suggest(handle, space)
+                trial = Trial(handle.number, sizes, evaluator.area(sizes))
+                asked.append((handle, trial))
+                if evaluator.screen(trial):
+                    batch.append(trial)
+            if batch:
+                batches.append(batch)
+        if batches:
+            evaluator.evaluate(batches)
+        trials += [trial for _, trial in asked]
+        best = confirm_best(evaluator, trials, best)
+
+        names = evaluator.constraint_names()
+        for handle, trial in asked:
+            for name, value in zip(names, trial.constraints, strict=True):
+                handle.set_constraint(name, value)
+            confirmed = 0.0 if trial.confirmed is None else max(v - trial.limit for v in trial.confirmed.values())
+            handle.set_constraint("confirmed", confirmed)
+            handle.set_user_attr("status", trial.status)
+            optuna_study.tell(handle, trial.area)
+        progress.update(evaluator, trials, trials_count)
+    return trials, best
+
+
+# ============================================================================
+# coarse grid
+# ============================================================================
+
+def grid_points(space, levels=2):
+    """Every combination of the levels of each parameter: the centres of
+    equal parts of its range, on the step."""
+    axes = []
+    for name, (low, high) in space.bounds.items():
+        values = []
+        for part in range(levels):
+            value = low + (high - low) * (2 * part + 1) / (2 * levels)
+            values.append(round(low + round((value - low) / space.step) * space.step, 3))
+        axes.append(sorted(set(values)))
+    for combination in itertools.product(*axes):
+        yield dict(zip(space.bounds, combination))
+
+
+def grid(evaluator, batch_size, progress, levels=2, max_batches=None):
+    """The grid's points in order of model area, simulated batch by batch
+    until one is feasible, which is then the grid's best."""
+    points = sorted(grid_points(evaluator.space, levels), key=evaluator.area)
+    trials, best, screened = [], None, 0
+    in_flight = concurrent_batches(evaluator.workers, len(evaluator.corners))
+    queue = iter(points)
+    number = 0
+    while best is None:
+        batches = []
+        for _ in range(in_flight):
+            batch = []
+            while len(batch) < batch_size:
+                sizes = next(queue, None)
+                if sizes is None:
+                    break
+                trial = Trial(number, sizes, evaluator.area(sizes))
+                number += 1
+                trials.append(trial)
+                if evaluator.screen(trial):
+                    batch.append(trial)
+                else:
+                    screened += 1
+            if batch:
+                batches.append(batch)
+        if not batches:
+            break
+        if max_batches is not None and evaluator.batches + len(batches) > max_batches:
+            break
+        evaluator.evaluate(batches)
+        best = confirm_best(evaluator, trials, best)
+        progress.update(evaluator, trials, len(points))
+    return trials, best, len(points)
+
+
+# ============================================================================
+# records
+# ============================================================================
+
+def trial_record(trial):
+    return {"number": trial.number, "sizes": trial.sizes, "area_model_um2": round(trial.area, 3),
+            "status": trial.status, "feasible": trial.feasible, "constraints": trial.constraints,
+            "pelgrom": trial.pelgrom, "confirmed": trial.confirmed, "failures": trial.failures}
+
+
+def winner_record(evaluator, trial, folder):
+    """The winner as the re-simulation reads it."""
+    spec_path, schematic = write_variant(evaluator.space, trial.sizes, folder, evaluator.allowance)
+    return {
+        "cell": evaluator.space.cell.cell,
+        "trial": trial.number,
+        "sizes": trial.sizes,
+        "spec": variant.project_path(spec_path),
+        "netlist": variant.project_path(schematic),
+        "area_model_um2": round(trial.area, 3),
+        "corners": {corner.name: {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
+                                  "figures": {name: [[figure, value] for figure, value in figures]
+                                              for name, figures in trial.figures[corner.name].items()}}
+                    for corner in evaluator.corners},
+        "mismatch": {"samples": evaluator.samples, **trial.confirmed},
+        "pelgrom": trial.pelgrom,
+    }
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+# ============================================================================
+# adoption
+# ============================================================================
+
+def adopt(space_path, trials_path, workdir, samples, limit, candidates, spec_out=None):
+    """The smallest feasible trials in turn, drawn and run through a
+    Monte Carlo of the extracted netlist; the first whose every ratio stays
+    at or under the limit is written into the specification."""
+    from . import layout
+
+    space = spaces.load(space_path)
+    try:
+        data = json.loads(Path(trials_path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SearchError(f"{trials_path}: cannot be read ({error})") from None
+    feasible = sorted((t for t in data.get("trials", []) if t.get("feasible")), key=lambda t: t["area_model_um2"])
+    if not feasible:
+        raise SearchError(f"{trials_path}: no feasible trial")
+
+    outcomes = []
+    for record in feasible[:candidates]:
+        folder = Path(workdir).resolve() / f"{record['number']:04d}"
+        cell = space.sized(record["sizes"])
+        spec_path = folder / f"{cell.cell}.yaml"
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(space.source, spec_path)
+        spaces.write_sizes(spec_path, cell)
+        schematic = netlist.write(cell, folder / f"{cell.cell}.spice")
+        gds = folder / "gds" / f"{cell.cell}.gds"
+        try:
+            layout.build(cell, folder / "layout", gds)
+            summaries = variant.monte_carlo(cell.cell, spec_path, schematic, folder / "mc", samples, layout=gds)
+        except (layout.LayoutError, variant.VariantError) as error:
+            raise SearchError(f"trial {record['number']}: {error}") from None
+        spreads = {side: summaries[side].spread for side in MISMATCH_ROWS}
+        passed = all(value <= limit for value in spreads.values())
+        outcomes.append({"number": record["number"], "area_model_um2": record["area_model_um2"],
+                         "drawn_um2": areas.drawn_area(gds, cell.cell), "samples": samples,
+                         **spreads, "adopted": passed})
+        print(f"adopt: trial {record['number']}, ratio_p {100 * spreads['ratio_p']:.2f} %, "
+              f"ratio_n {100 * spreads['ratio_n']:.2f} % over {samples} samples of the extracted netlist, "
+              f"{'adopted' if passed else 'refused'} against {100 * limit:.1f} %", flush=True)
+        if passed:
+            spaces.write_sizes(spec_out or space.source, cell)
+            break
+    return outcomes
+
+
+# ============================================================================
+# report
+# ============================================================================
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SearchError(f"{what} {path}: cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise SearchError(f"{what} {path}: not valid JSON ({error})") from None
+
+
+def _sizes_rows(before, after):
+    return [(name, f"{before[name]:g}", f"{after[name]:g}") for name in before]
+
+
+def _margin_rows(rows, corners, figures):
+    found = []
+    for row in rows:
+        for corner in corners:
+            values = [value for name, value in figures[corner.name].get(row.bench, []) if name == row.figure]
+            if not values:
+                raise SearchError(f"winner: no {row.bench}.{row.figure} at {corner.name}")
+            limit = []
+            if row.low is not None:
+                limit.append(f"at least {row.low:g}")
+            if row.high is not None:
+                limit.append(f"at most {row.high:g}")
+            worst = min(values) if row.low is not None and (row.high is None or
+                                                            min(values) - row.low <= row.high - max(values)) else max(values)
+            found.append((row.name, corner.name, f"{worst:.4g}", " and ".join(limit),
+                          f"{violation(row, values) * -100:.1f} %"))
+    return found
+
+
+def report(space_path, size_dir, grid_dir, area_path, command, commit):
+    """The sizing document: the study, its winner, the re-simulation, the
+    grid beside it and the adoption run."""
+    space = spaces.load(space_path)
+    size_dir, grid_dir = Path(size_dir), Path(grid_dir)
+    study_data = read_json(size_dir / "trials.json", "search")
+    grid_data = read_json(grid_dir / "trials.json", "grid")
+    winner = read_json(size_dir / "winner.json", "winner")
+    adopted = read_json(size_dir / "adopt.json", "adoption")
+    model = areas.load(area_path)
+    resim_path = size_dir / "resim.rst"
+    try:
+        resim_text = resim_path.read_text().strip()
+    except OSError as error:
+        raise SearchError(f"re-simulation {resim_path}: cannot be read ({error.strerror})") from None
+    search_summary, grid_summary = study_data["summary"], grid_data["summary"]
+    limits_path = ROOT / "signoff" / f"{space.cell.cell}.limits.toml"
+    limits = limits_file.load(limits_path)
+    benches_path = limits_path.with_name(f"{space.cell.cell}.benches.toml")
+    tables = [limits] + ([limits_file.load(benches_path)] if benches_path.is_file() else [])
+    found_corners = corners(limits)
+    figures = {name: {bench_name: [(f, v) for f, v in pairs] for bench_name, pairs in entry["figures"].items()}
+               for name, entry in winner["corners"].items()}
+
+    title = f"{space.cell.cell} sizing search"
+    out = [".. Generated by kobfgsizer.search; do not edit.", "", title, "=" * len(title), "",
+           f"Generated by ``{command}`` at commit {commit}. The search ran on the schematic with the "
+           f"parasitic allowance of section 2, at the three locked corners, and the winner was then drawn "
+           f"and run through signoff's Monte Carlo on its extracted netlist.", ""]
+
+    def section(number, name):
+        out.extend([f"{number} {name}", "-" * (len(name) + len(str(number)) + 1), ""])
+
+    # study and winner
+    section(1, "Search")
+    out.append(f"An Optuna study (TPE, seed {search_summary['seed']}) of {search_summary['trials']} trials in batches "
+               f"of {search_summary['batch']} minimised the area model subject to rows 1 to 5 with the margins of "
+               f"{Path(space_path).name}. The table below gives the counts of the run.")
+    out.append("")
+    counts = [("trials", search_summary["trials"]), ("simulated", search_summary["simulated"]),
+              ("passed over by the Pelgrom floor", search_summary["screened"]),
+              ("feasible (40 seeds confirmed)", search_summary["feasible"]),
+              ("ngspice runs", search_summary["ngspice_runs"]),
+              ("ngspice runs to reach the best", search_summary["runs_at_best"]),
+              ("40-seed confirmations", search_summary["confirmations"]),
+              ("workers", search_summary["workers"]),
+              ("wall time (s)", search_summary.get("elapsed_s", "not recorded"))]
+    out += [montecarlo.table(("Item", "Count"), [(name, str(value)) for name, value in counts]), ""]
+    out.append(f"The winner is trial {winner['trial']}, at {winner['area_model_um2']:.1f} um2 by the area model. "
+               "Its sizes are given below beside the sizes that it replaced (um).")
+    out.append("")
+    previous = study_data["trials"][0]["sizes"]
+    out += [montecarlo.table(("Parameter", "Before", "Winner"), _sizes_rows(previous, winner["sizes"])), ""]
+    out.append("Each binding row's worst value at each corner is given below, with its margin to the limit "
+               "as a share of the limit. The search's own figures are those of its batched benches.")
+    out.append("")
+    margin = _margin_rows(rows(tables, space.margins), found_corners, figures)
+    out += [montecarlo.table(("Row", "Corner", "Worst", "Limit", "Margin"), margin), ""]
+    out.append(f"The Pelgrom estimate of the winner is {100 * winner['pelgrom']['ratio_p']:.2f} % (ratio_p) and "
+               f"{100 * winner['pelgrom']['ratio_n']:.2f} % (ratio_n), against the screen of "
+               f"{100 * space.margins['pelgrom_sigma']:.1f} %. The {winner['mismatch']['samples']} seeds of CI gave "
+               f"{100 * winner['mismatch']['ratio_p']:.2f} % and {100 * winner['mismatch']['ratio_n']:.2f} % on its "
+               "schematic.")
+    out.append("")
+
+    # area model
+    section(2, "Area model")
+    out.append(f"The area model ({model.source}) is the product of a width and a height, each the largest of "
+               f"its terms. It was fitted to {model.fit_layouts} generated layouts and held against "
+               f"{model.held_out_layouts} more, with a largest error of {model.fit_error_pct:.3f} % in the fit "
+               f"and {model.held_out_error_pct:.3f} % held out. The search adds the parasitic allowance below to "
+               "the netlist, the largest of each coupling over the same layouts' extraction.")
+    out.append("")
+    out += [montecarlo.table(("Coupling", "Allowance (fF)"),
+                             [("OUTP to fg", f"{1e15 * model.c_outp_fg:.4f}"),
+                              ("OUTN to fg", f"{1e15 * model.c_outn_fg:.4f}"),
+                              ("fg to VSS, all other nets", f"{1e15 * model.c_fg_other:.3f}")]), ""]
+
+    # re-simulation
+    section(3, "Re-simulation")
+    lines = resim_text.splitlines()
+    if len(lines) > 1 and set(lines[1]) == {"-"}:
+        lines = lines[2:]
+    out += ["\n".join(lines).strip(), ""]
+
+    # grid
+    section(4, "Coarse grid")
+    out.append(f"A full grid of {grid_summary['levels']} levels a parameter ({grid_summary['points']} points) was "
+               "walked in order of model area, with the same benches, screen and confirmation, until its first "
+               "feasible point, which is its best. The table below sets it beside the search.")
+    out.append("")
+    grid_best = grid_summary["best_area_um2"]
+    out += [montecarlo.table(("Method", "Best area (um2)", "ngspice runs to reach it", "ngspice runs", "Wall time (s)"), [
+        ("search", f"{search_summary['best_area_um2']:.1f}", str(search_summary["runs_at_best"]),
+         str(search_summary["ngspice_runs"]), str(search_summary.get("elapsed_s", "not recorded"))),
+        ("grid", "none found" if grid_best is None else f"{grid_best:.1f}", str(grid_summary["runs_at_best"]),
+         str(grid_summary["ngspice_runs"]), str(grid_summary.get("elapsed_s", "not recorded")))]), ""]
+
+    # adoption
+    section(5, "Adoption")
+    out.append("Each feasible trial, smallest first, was drawn and run through signoff's Monte Carlo of its "
+               "extracted netlist. The first to stay at or under the adoption limit on both ratios was written "
+               "into the specification.")
+    out.append("")
+    out += [montecarlo.table(("Trial", "Model (um2)", "Drawn (um2)", "Samples", "ratio_p", "ratio_n", "Adopted"), [
+        (str(item["number"]), f"{item['area_model_um2']:.1f}", f"{item['drawn_um2']:.1f}", str(item["samples"]),
+         f"{100 * item['ratio_p']:.2f} %", f"{100 * item['ratio_n']:.2f} %", "yes" if item["adopted"] else "no")
+        for item in adopted]), ""]
+    return "\n".join(out)
+
+
+# ============================================================================
+# command line
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kobfgsizer.search")
+    parser.add_argument("mode", choices=("run", "grid", "adopt", "report"))
+    parser.add_argument("space", help="search space, specs/CELL.search.yaml")
+    parser.add_argument("--work", required=True)
+    parser.add_argument("--trials", type=int, help="trial count (default: the space's)")
+    parser.add_argument("--batch", type=int, help="trials a deck (default: the space's)")
+    parser.add_argument("--samples", type=int, help="Monte Carlo samples of a confirmation (default: the space's)")
+    parser.add_argument("--storage", help="Optuna RDB storage URL (default: SQLite in the work folder)")
+    parser.add_argument("--study", help="study name (default: CELL-seed-SEED)")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--levels", type=int, default=2, help="grid levels a parameter")
+    parser.add_argument("--max-batches", type=int, help="grid: stop after this many batches")
+    parser.add_argument("--area", help="area model (default: specs/CELL.area.yaml)")
+    parser.add_argument("--limits", help="limits file (default: signoff/CELL.limits.toml)")
+    parser.add_argument("--adopt-samples", type=int, default=500)
+    parser.add_argument("--adopt-limit", type=float, default=0.065)
+    parser.add_argument("--candidates", type=int, default=3)
+    parser.add_argument("--grid-work", help="report: the grid's work folder")
+    parser.add_argument("--command", help="report: the command to name in the document")
+    parser.add_argument("-o", "--output", help="report: the document to write")
+    args = parser.parse_args(argv)
+
+    try:
+        space = spaces.load(args.space)
+        cell = space.cell.cell
+        work = Path(args.work)
+        if args.mode == "report":
+            if not (args.grid_work and args.output):
+                raise SearchError("report: --grid-work and -o are needed")
+            try:
+                commit = revision.describe(ROOT)
+            except revision.RevisionError as error:
+                raise SearchError(str(error)) from None
+            text = report(args.space, work, args.grid_work, args.area or ROOT / "specs" / f"{cell}.area.yaml",
+                          args.command or "make size", commit)
+            Path(args.output).write_text(text + "\n")
+            print(f"report: {args.output}")
+            return 0
+        if args.mode == "adopt":
+            outcomes = adopt(args.space, work / "trials.json", work / "adopt", args.adopt_samples,
+                             args.adopt_limit, args.candidates)
+            write_json(work / "adopt.json", outcomes)
+            return 0 if outcomes and outcomes[-1]["adopted"] else 1
+
+        for count in ("trials", "batch", "samples", "workers", "levels"):
+            value = getattr(args, count)
+            if value is not None and value < 1:
+                raise SearchError(f"--{count}: {value} is not a positive count")
+        evaluator = Evaluator(args.space, work, args.workers, args.limits or ROOT / "signoff" / f"{cell}.limits.toml",
+                              args.area or ROOT / "specs" / f"{cell}.area.yaml", args.samples)
+        batch = args.batch or space.batch
+        progress = Progress("grid" if args.mode == "grid" else "search")
+        started = time.monotonic()
+        if args.mode == "grid":
+            trials, best, points = grid(evaluator, batch, progress, args.levels, args.max_batches)
+            summary = {"mode": "grid", "levels": args.levels, "points": points}
+        else:
+            trials_count = args.trials or space.trials
+            name = args.study or f"{cell}-seed-{space.seed}"
+            trials, best = study(evaluator, trials_count, batch, storage_url(args.storage, work), name,
+                                 space.seed, progress)
+            summary = {"mode": "search", "study": name, "seed": space.seed}
+        summary.update(trials=len(trials), simulated=sum(t.status != "screened" for t in trials),
+                       screened=sum(t.status == "screened" for t in trials),
+                       feasible=sum(t.feasible for t in trials), batch=batch,
+                       workers=args.workers, ngspice_runs=evaluator.runs,
+                       confirmations=evaluator.confirmations, samples=evaluator.samples,
+                       runs_at_best=progress.best_runs, elapsed_s=round(time.monotonic() - started),
+                       best=None if best is None else best.number,
+                       best_area_um2=None if best is None else round(best.area, 3))
+        write_json(work / "trials.json", {"summary": summary, "constraints": evaluator.constraint_names() + ["confirmed"],
+                                          "trials": [trial_record(trial) for trial in trials]})
+        if best is None:
+            print(f"{args.mode}: no feasible trial in {len(trials)}", file=sys.stderr)
+            return 1
+        write_json(work / "winner.json", winner_record(evaluator, best, work / "winner"))
+        print(f"{args.mode}: best trial {best.number}, {best.area:.1f} um2 by the area model, "
+              f"{evaluator.runs} ngspice runs ({progress.best_runs} to reach it)")
+    except (SearchError, spaces.SpaceError, areas.AreaError, hand.HandError, limits_file.LimitsError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* typical sample 1
+.option seed=1

@@ -1,0 +1,2 @@
+* typical sample 2
+.option seed=2

@@ -1,0 +1,2 @@
+* typical sample 3
+.option seed=3

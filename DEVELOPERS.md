@@ -29,5 +29,7 @@ The project's own sign-off files are listed below.
 | Crossings and the 500-sample Monte Carlo | `make crossings`, `make mc`, then commit `doc/` |
 | Layout checks of the FG net and the guard ring | `make check` (one check: `make check LAYOUT_CHECKS=fg_net`) |
 | Hand analysis against the benches and Monte Carlo | `make hand`, then commit `doc/` |
+| Area model and parasitic allowance after a layout change | `make area`, then commit `specs/fg_bias_cell.area.yaml` |
+| Sizing search, re-simulation and adoption of the winner | `make size`, `make size-grid`, `make size-report`, then commit `specs/` and `doc/` |
 
 A planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. A patch whose context no longer matches fails the faults check, so a patch is refreshed with the file it touches.

@@ -9,12 +9,15 @@ Two commands set up a fresh machine and run everything.
 | Command | Does |
 |---|---|
 | `make` | installs the Python packages into `.venv`, then writes the netlist and draws the layout of the default specification (`specs/fg_bias_cell.yaml`) into `build/` |
-| `make test` | runs the unit tests, the layout checks of section 4 (`make check`) and `signoff run signoff/fg_bias_cell.toml` |
+| `make test` | runs the unit tests, the layout checks of section 4 (`make check`), an 8-trial smoke run of the sizing search with its re-simulation (`make size-smoke`) and `signoff run signoff/fg_bias_cell.toml` |
 
-`make views` copies the netlist just built into `cells/`, where it is committed. `make SPEC=specs/OTHER.yaml` builds another specification. Three studies run outside CI and write their results into `doc/`.
+`make views` copies the netlist just built into `cells/`, where it is committed. `make SPEC=specs/OTHER.yaml` builds another specification. The sizing commands and three studies run outside CI, and the studies write their results into `doc/`.
 
 | Command | Does |
 |---|---|
+| `make area` | draws 51 layouts across the search space, fits the area model and extracts the FG parasitic allowance into `specs/fg_bias_cell.area.yaml` |
+| `make size` | runs the 300-trial search of section 7, re-simulates its winner through `signoff sim`, and writes the first winner that passes a 500-sample Monte Carlo of its extracted netlist into `specs/fg_bias_cell.yaml`; `STORAGE=URL` shares the study through an Optuna RDB |
+| `make size-grid` | walks a coarse full grid of the same space for comparison with the search |
 | `make crossings` | runs every bench except the mismatch bench once on the extracted netlist at each crossing of the supply, temperature, process and MiM ranges, and writes `doc/crossings.rst` |
 | `make mc` | runs the mismatch bench with 500 samples on the extracted netlist, and writes `doc/fg_bias_cell_mc.rst` with a histogram |
 | `make hand` | runs the hand analysis of section 6 with its comparisons and the headroom at every corner, and writes `doc/fg_bias_cell_hand.rst` |
@@ -28,7 +31,7 @@ The project needs the tools below on the machine. None of them is installed by t
 | Magic 8.3 with the sky130A kit under `$PDK_ROOT` | layout, drawn by a Tcl script that Python writes |
 | `signoff` | DRC (KLayout and Magic), LVS (netgen), extraction, the specification table and the planted faults |
 | ngspice 45 | the testbenches, through `signoff` |
-| Python 3.11 | the package, with PyYAML, Jinja2, KLayout, Matplotlib and pytest from PyPI |
+| Python 3.11 | the package, with PyYAML, Jinja2, KLayout, Matplotlib, NumPy, Optuna and pytest from PyPI |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `.ci/run` prints.
 
@@ -55,23 +58,24 @@ The replicas below drive the cell's bias ports. Their sizes and currents are par
 
 | Replica | Drives | Devices | Current that the bias column supplies |
 |---|---|---|---|
-| CASP | CASP | 3/3 um pFET diode at VDD | 2 uA sunk from the node |
-| CASN | CASN | 2/2 um nFET diode at VSS | 2 uA sourced into the node |
+| CASP | CASP | 2.5/1.25 um pFET diode at VDD | 2 uA sunk from the node |
+| CASN | CASN | 2.75/2.75 um nFET diode at VSS | 2 uA sourced into the node |
 | V_meas | PROG_D of a source cell | ten 3/3 um pFET followers, gates on CASP, drains at VSS | 1 uA sourced into the node, which also takes the programmer's current (up to 100 nA) |
-| V_low | PROG_S of a sink cell, through a unity buffer | sixteen 6/6 um pFET diodes over sixteen 5/5 um nFET diodes | 160 nA (sixteen times the 10 nA crossover current) sourced into the stack, and 4 uA for the buffer, whose tail and bias diode draw 8 uA from VDD; the buffer sources the programmer's current, about 80 nA when the sink agent carries 1 nA |
+| V_low | PROG_S of a sink cell, through a unity buffer | sixteen 5.75/6.25 um pFET diodes over sixteen 3.5/9.25 um nFET diodes | 160 nA (sixteen times the 10 nA crossover current) sourced into the stack, and 4 uA for the buffer, whose tail and bias diode draw 8 uA from VDD; the buffer sources the programmer's current, about 80 nA when the sink agent carries 1 nA |
 
 The programmer's drain-to-well junction must never be forward biased, so PROG_S rises before PROG_D and PROG_D falls before PROG_S.
 
 ### 3.2 Devices
 
-The first sizes are chosen by hand in the specification and are listed below. The pFET cascode is 3/3 um because a 2/2 um cascode let the output current rise by 7 % at OUTP = 0.8 V at fast_cold, where 3/3 um gave 0.06 %.
+The sizes below are the winner of the sizing search of section 7 (trial 280 of the run in `doc/fg_bias_cell_search.rst`), which replaced the first sizes chosen by hand (6/6 um programmer and pFET agent, 3/3 um pFET cascode, 5/5 um nFET agent, 2/2 um nFET cascode). The pFET agent is shorter and wider than the programmer, so it carries 1.70 times the programmer's current, and row 1's gain is taken against that design ratio.
 
 | Device | Kit device | W / L (um) |
 |---|---|---|
-| Programmer, pFET agent | pfet_g5v0d10v5 | 6 / 6 |
-| pFET cascode | pfet_g5v0d10v5 | 3 / 3 |
-| nFET agent | nfet_g5v0d10v5 | 5 / 5 |
-| nFET cascode | nfet_g5v0d10v5 | 2 / 2 |
+| Programmer | pfet_g5v0d10v5 | 5.75 / 6.25 |
+| pFET agent | pfet_g5v0d10v5 | 6.25 / 4 |
+| pFET cascode | pfet_g5v0d10v5 | 2.5 / 1.25 |
+| nFET agent | nfet_g5v0d10v5 | 3.5 / 9.25 |
+| nFET cascode | nfet_g5v0d10v5 | 2.75 / 2.75 |
 | Tunnelling capacitor | pfet_g5v0d10v5 | 1 / 0.5 |
 | Cin | cap_mim_m3_1 | 14 x 14 |
 
@@ -83,20 +87,20 @@ Two layout checks of the project's own run on the GDS that Magic writes (`make c
 
 | Check | Fails when |
 |---|---|
-| fg_net | the net traced from the `fg` label through poly, li1, met1 to met5, their contacts and vias and the MiM top plate reaches a source or drain, a tap or a resistor body, or reaches no MOS gate or no capacitor plate. Via3 over capm joins the top plate to met4 only, so the bottom plate stays off the net. |
+| fg_net | the net traced from the `fg` label through poly, li1, met1 to met5, their contacts and vias and the MiM top plate reaches a source or drain, a tap or a resistor body, reaches no capacitor plate, or reaches another number of MOS gates than the cell's (`--gates`). Via3 over capm joins the top plate to met4 only, so the bottom plate stays off the net. |
 | guard_ring | the p+ tap outside the n-wells is not exactly one closed ring with one hole, a diffusion, gate, n-well, tap or MiM top plate lies outside the hole, or the ring's net carries a label other than VSS |
 
-Signoff does not judge antennas, so the FG check prints the net's antenna ratios against the figures of the antenna section of the kit's Magic technology file, where each layer is judged alone (model partial) and the figure is the ratio of sidewall area (perimeter times thickness) to gate area. The table gives the ratios that `make check` printed for the layout of commit 7710b3f, over 97.5 um2 of connected gate. The cumulative row is held against the top metal's figure.
+Signoff does not judge antennas, so the FG check prints the net's antenna ratios against the figures of the antenna section of the kit's Magic technology file, where each layer is judged alone (model partial) and the figure is the ratio of sidewall area (perimeter times thickness) to gate area. The FG check also requires exactly four MOS gates on the FG (programmer, both agents and the tunnelling device), so an FG split in two fails. The table gives the ratios that `make check` printed for the layout of the adopted sizes (COMMIT), over 93.8 um2 of connected gate. The cumulative row is held against the top metal's figure.
 
 | Layer | Area (um2) | Area ratio | Sidewall ratio | Kit figure |
 |---|---|---|---|---|
-| field poly | 10.54 | 0.108 | 0.138 | 50 |
-| li1 | 2.98 | 0.031 | 0.037 | 75 |
-| met1 | 8.85 | 0.091 | 0.245 | 400 |
+| field poly | 11.88 | 0.127 | 0.163 | 50 |
+| li1 | 3.40 | 0.036 | 0.044 | 75 |
+| met1 | 10.79 | 0.115 | 0.308 | 400 |
 | met2 | 0.36 | 0.004 | 0.009 | 400 |
-| met3 | 0.36 | 0.004 | 0.021 | 400 |
-| met4 | 186.55 | 1.913 | 0.510 | 400 |
-| li1 to met4 | 199.09 | 2.042 | 0.822 | 400 (met4) |
+| met3 | 0.36 | 0.004 | 0.022 | 400 |
+| met4 | 186.55 | 1.989 | 0.530 | 400 |
+| li1 to met4 | 201.46 | 2.147 | 0.913 | 400 (met4) |
 
 ## 5 Testbenches
 
@@ -135,32 +139,53 @@ The Pelgrom estimate of row 5 takes the kit's threshold mismatch over sqrt(W L),
 
 At the specification's sizes the estimate gives 5.49 % for ratio_p and 5.80 % for ratio_n, beside the 5.61 % and 5.80 % of the 500-sample `make mc` run named in section 7. The hand headroom is 15 % to 21 % below the bench's, so it errs on the safe side. Over the locked corners' processes at -40 C, their own temperature and 125 C, each at 3.0 V, 3.3 V and 3.6 V (21 cases), it stays at 6.49 U_T or more for XP and 4.45 U_T or more for XN (ff, 125 C), above the 4 U_T that the own headroom rows require in every case.
 
-## 7 Results
+## 7 Sizing search
 
-`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of commit 7710b3f, which drew the MiM inside the guard ring, gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
+`kobfgsizer.search` sizes the cell over the design space of `specs/fg_bias_cell.search.yaml`: W and L of every device on a 0.25 um step and a square Cin. The VDD well has one n-tap, so the pFET agent's and cascode's lengths together stay under the 15 um latch-up reach (LU.3), and the tunnelling device starts at its present 1/0.5 um. The CASP and CASN replicas follow the cascode's size.
+
+An Optuna study (TPE, fixed seed) minimises the area model subject to rows 1 to 5 and the own headroom rows at the three locked corners. The present sizes are its first trial. Each batch of trials is one ngspice deck a corner, which loops over the trials with alterparam and one reset a trial and runs every bench's own control block from the same templates as sign-off, so the kit's models load once a batch. The search's decks step the sweeps at 1 mV, where sign-off's benches take 0.5 mV. Batches run in a process pool, one single-threaded ngspice a worker in its own folder, with as many workers as the process may use cores. The study is kept in SQLite under `build/size`, and `STORAGE` gives an Optuna RDB URL instead. Every limit is a count of trials.
+
+The search holds these margins beyond the rows:
+
+| Item | Held |
+|---|---|
+| cin_ratio | at least 0.535 at nominal MiM, since the kit's cap-low section gives about 12 % less |
+| Pelgrom estimate of row 5 | at most 6.2 %, with n of each device from an .op at its real current (section 6), so that a winner also meets 6.5 % in a 500-sample Monte Carlo, whose own spread of sigma is 3.2 % |
+| 40 CI seeds | `signoff sim` of the mismatch bench on the trial's schematic, for each trial that passes and would become the best |
+| Parasitics | the netlist carries C(OUTP, fg), C(OUTN, fg) and a capacitance from fg to VSS for all other wiring, each the largest that the extraction of 51 generated layouts gave |
+
+A trial whose Pelgrom estimate cannot pass even with n at 2.6 (above any n that the .op gives) is not simulated. The area model is the product of a width and a height, each the largest of a few terms of the floorplan, fitted by least squares to 36 of the 51 layouts that `make area` draws. Its error on the 15 layouts left out of the fit is below the 5 nm grid.
+
+`kobfgsizer.resim` runs the winner again through `signoff sim` on its schematic at the three corners and with 40 samples, and compares every figure with the search's own at a tolerance stated per figure. A winner replaces the sizes of `specs/fg_bias_cell.yaml` only after its layout is drawn and a 500-sample `signoff sim` of the mismatch bench on its extracted netlist gives at most 6.5 % for both ratios. `make size-grid` walks a coarse full grid of the same space (two levels a parameter) in order of model area with the same benches, screen and confirmation, and stops at its first feasible point.
+
+## 8 Results
+
+`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of the adopted sizes (COMMIT) gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
 
 | Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
 |---|---|---|---|---|---|
-| 1 | transfer_p.slope | 0.9926 | 0.9923 | 0.9944 | 0.9 to 1.1 |
-| 1 | transfer_p.gain | 1.0094 | 1.0093 | 1.0098 | 0.8 to 1.25 |
-| 2 | transfer_n.slope | -0.858 | -0.858 | -0.858 | -2.0 to -0.5 |
-| 3 | output_p.drift_pct | 0.102 % | 0.133 % | 0.101 % | at most 2 % |
-| 3 | output_n.drift_pct | 0.335 % | 0.340 % | 0.341 % | at most 2 % |
-| 3 stretch | output_p.drift_bare_pct | 10.6 % | | | at most 20 % |
-| 3 stretch | output_n.drift_bare_pct | 9.2 % | | | at most 20 % |
-| 4 | coupling.cin_ratio | 0.648 | 0.648 | 0.649 | at least 0.5 |
-| 4 | coupling.fg_step_error_pct | 0.78 % | 0.78 % | 0.80 % | at most 2 % |
-| 5 | mismatch.ratio_p | 5.1 % | | | at most 8 % |
-| 5 | mismatch.ratio_n | 5.9 % | | | at most 8 % |
-| 6 | fg_bias_cell.area_um2 | 401.4 um2 | | | at most 600 um2 (stretch 400 um2, missed) |
-| own | output_p.headroom_ut | 7.65 U_T | 6.96 U_T | 9.34 U_T | at least 4 U_T |
-| own | output_n.headroom_ut | 5.69 U_T | 5.69 U_T | 5.92 U_T | at least 4 U_T |
-| own | mode.run_over_measured | 0.9966 | 0.9957 (3.0 V) | | 0.8 to 1.25 |
+| 1 | transfer_p.slope | 0.9800 | 0.9793 | 0.9793 | 0.9 to 1.1 |
+| 1 | transfer_p.gain | 1.1426 | 1.1427 | 1.1427 | 0.8 to 1.25 |
+| 2 | transfer_n.slope | -0.748 | -0.748 | -0.747 | -2.0 to -0.5 |
+| 3 | output_p.drift_pct | 0.244 % | 0.270 % | 0.270 % | at most 2 % |
+| 3 | output_n.drift_pct | 0.331 % | 0.340 % | 0.333 % | at most 2 % |
+| 3 stretch | output_p.drift_bare_pct | 10.9 % | | | at most 20 % |
+| 3 stretch | output_n.drift_bare_pct | 6.4 % | | | at most 20 % |
+| 4 | coupling.cin_ratio | 0.654 | 0.654 | 0.655 | at least 0.5 |
+| 4 | coupling.fg_step_error_pct | 1.01 % | 1.01 % | 1.02 % | at most 2 % |
+| 5 | mismatch.ratio_p | 7.0 % | | | at most 8 % |
+| 5 | mismatch.ratio_n | 5.5 % | | | at most 8 % |
+| 6 | fg_bias_cell.area_um2 | 332.2 um2 | | | at most 600 um2 (stretch 400 um2, met) |
+| own | output_p.headroom_ut | 5.82 U_T | 5.75 U_T | 6.86 U_T | at least 4 U_T |
+| own | output_n.headroom_ut | 5.68 U_T | 5.68 U_T | 5.94 U_T | at least 4 U_T |
+| own | mode.run_over_measured | 0.9966 | 0.9966 (3.0 V) | | 0.8 to 1.25 |
 
-The planted faults mim_spacing_cut (DRC), agent_w_doubled (transfer_p gain 1.82 to 1.89) and cin_top_plate_open (cin_ratio 0.015 to 0.018) are caught in the same run, and so are fg_diffusion_contact and guard_ring_removed, whose command is `make check` with only the check that each must fail. The bare drift is measured with the FG couplings taken again at the bare operating point, because the agent's drain then follows the output.
+Every worst value lies at fast_cold except the headroom, which is least at slow_hot. The pFET gain is highest there because the shorter agent and the longer programmer differ in threshold. The planted faults mim_spacing_cut (DRC), agent_w_doubled (transfer_p gain 1.91 to 2.11) and cin_top_plate_open (cin_ratio 0.017 to 0.019) are caught in the same run, and so are fg_diffusion_contact and guard_ring_removed, whose command is `make check` with only the check that each must fail. The bare drift is measured with the FG couplings taken again at the bare operating point, because the agent's drain then follows the output.
+
+The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extracted netlist read 6.1 % in the adoption run. The seeds are fixed, so the figure moves when a layout change reorders the extracted devices, and the 500-sample figure is the one that the adoption holds at 6.5 %.
 
 `make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C). Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The least cin_ratio was 0.620 at cap_low_ff_cold. `make mc` gave sigma/mean of 5.61 % (ratio_p) and 5.80 % (ratio_n) over 500 samples, in `doc/fg_bias_cell_mc.rst`. Both studies were run again at commit 7710b3f. Moving the MiM changed the extracted netlist's device order, so the 40 fixed seeds of sign-off land on other devices and read 5.1 % and 5.9 % where the layout before gave 4.8 % and 5.1 %, which is the sampling spread of 40 samples rather than a change of the cell, as the 500-sample runs before and after the move (5.48 % and 5.91 %, then 5.61 % and 5.80 %) show.
 
-## 8 Status
+## 9 Status
 
 DRC, LVS, extraction, rows 1 to 6, the own supply, headroom and run-mode rows and five planted faults pass, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The mirrors, the search, the views and the injection and erase model are not built yet and stand in `signoff/pending`.
