@@ -48,6 +48,12 @@ BY_HAND = {
 }
 
 
+# the first hand sizes of the cell, on which the worked examples rest
+HAND_SIZES = {"w_programmer": 6.0, "l_programmer": 6.0, "w_agent_p": 6.0, "l_agent_p": 6.0,
+              "w_cascode_p": 3.0, "l_cascode_p": 3.0, "w_agent_n": 5.0, "l_agent_n": 5.0,
+              "w_cascode_n": 2.0, "l_cascode_n": 2.0, "w_tunnel": 1.0, "l_tunnel": 0.5, "w_cin": 14.0}
+
+
 @pytest.fixture(scope="module")
 def space():
     return spaces.load(SPACE)
@@ -100,10 +106,10 @@ def test_committed_model_matches_a_drawn_tunnel_below_the_nfet_row(space, tmp_pa
 
 def test_model_predicts_by_hand(space, tmp_path):
     model = area.load(calibration(tmp_path, "model.yaml", BY_HAND))
-    assert model.predict(space.cell) == pytest.approx(25.0 * 16.0)
+    assert model.predict(space.sized(HAND_SIZES)) == pytest.approx(25.0 * 16.0)
 
     # cascode_p is the tallest pFET here and the tunnel hangs below the nFET row
-    sizes = dict(space.sizes_of(space.cell), l_programmer=2.0, l_agent_p=2.0, l_cascode_p=0.5,
+    sizes = dict(HAND_SIZES, l_programmer=2.0, l_agent_p=2.0, l_cascode_p=0.5,
                  w_programmer=2.0, w_agent_p=2.0, w_agent_n=2.0, w_cascode_n=1.0, w_tunnel=2.0,
                  w_cin=16.0)
     values = area.features(space.sized(sizes))["height"]
@@ -113,8 +119,8 @@ def test_model_predicts_by_hand(space, tmp_path):
 
 
 def test_lengths_widen_and_widths_heighten(space):
-    present = space.sizes_of(space.cell)
-    base = area.features(space.cell)
+    present = HAND_SIZES
+    base = area.features(space.sized(present))
     longer = area.features(space.sized(dict(present, l_programmer=present["l_programmer"] + 2)))
     wider = area.features(space.sized(dict(present, w_programmer=present["w_programmer"] + 2)))
     assert longer["width"]["pfet_row"] == base["width"]["pfet_row"] + 2
@@ -236,9 +242,9 @@ def test_point_that_cannot_be_drawn_is_named_by_its_sizes(space, monkeypatch, tm
         raise layout.LayoutError("floorplan: tunnelling device does not fit beside the nFET pair")
 
     monkeypatch.setattr(layout, "build", refuse)
-    point = area.Point(5, "spread", space.sizes_of(space.cell), False)
+    point = area.Point(5, "spread", HAND_SIZES, False)
     with pytest.raises(area.AreaError, match=r"point 5 \(w_programmer 6, .*w_cin 14\): floorplan"):
-        area.measure((point, space.cell, tmp_path / "point_05"))
+        area.measure((point, space.sized(HAND_SIZES), tmp_path / "point_05"))
 
 
 def test_missing_magic(space, monkeypatch, tmp_path):

@@ -41,5 +41,5 @@ def test_sizes_follow_the_specification(raw):
     raw["devices"]["agent_n"]["w"] = 4.5
     raw["devices"]["cin"]["l"] = 12.5
     found = devices(netlist.render(spec.parse(raw, str(DEFAULT))))
-    assert "w=4.5" in found["XAGN"] and "l=5" in found["XAGN"]
+    assert "w=4.5" in found["XAGN"] and f"l={raw['devices']['agent_n']['l']:g}" in found["XAGN"]
     assert "l=12.5" in found["XCIN"]

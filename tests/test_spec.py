@@ -15,7 +15,7 @@ def test_default_loads():
     cell = spec.load(DEFAULT)
     assert cell.cell == "fg_bias_cell"
     assert cell["agent_n"].model == "sky130_fd_pr__nfet_g5v0d10v5"
-    assert (cell["programmer"].w, cell["programmer"].l) == (6.0, 6.0)
+    assert (cell["programmer"].w, cell["programmer"].l) == (5.75, 6.25)
     assert cell["cin"].device == "cap_mim_m3_1"
     assert cell.bias["crossover_current"] == pytest.approx(10e-9)
     assert cell.vdd_range == (3.0, 3.6)

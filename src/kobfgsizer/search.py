@@ -689,22 +689,41 @@ def _sizes_rows(before, after):
 
 
 def _margin_rows(rows, corners, figures):
+    """Each row's value nearest its limit at each corner, with the margin as
+    a share of that limit."""
     found = []
     for row in rows:
         for corner in corners:
             values = [value for name, value in figures[corner.name].get(row.bench, []) if name == row.figure]
             if not values:
                 raise SearchError(f"winner: no {row.bench}.{row.figure} at {corner.name}")
-            limit = []
+            sides, limit = [], []
             if row.low is not None:
+                sides.append(((min(values) - row.low) / max(abs(row.low), 1e-12), min(values)))
                 limit.append(f"at least {row.low:g}")
             if row.high is not None:
+                sides.append(((row.high - max(values)) / max(abs(row.high), 1e-12), max(values)))
                 limit.append(f"at most {row.high:g}")
-            worst = min(values) if row.low is not None and (row.high is None or
-                                                            min(values) - row.low <= row.high - max(values)) else max(values)
-            found.append((row.name, corner.name, f"{worst:.4g}", " and ".join(limit),
-                          f"{violation(row, values) * -100:.1f} %"))
+            margin, worst = min(sides)
+            found.append((row.name, corner.name, f"{worst:.4g}", " and ".join(limit), f"{100 * margin:.1f} %"))
     return found
+
+
+def study_seconds(storage, name):
+    """Wall time of a study from its own trial records, first start to
+    last completion, so that it holds for a study that several machines
+    shared."""
+    import optuna
+
+    try:
+        trials = optuna.load_study(study_name=name, storage=storage).trials
+    except KeyError:
+        raise SearchError(f"study {name} is not in {storage}") from None
+    starts = [trial.datetime_start for trial in trials if trial.datetime_start]
+    ends = [trial.datetime_complete for trial in trials if trial.datetime_complete]
+    if not starts or not ends:
+        raise SearchError(f"study {name} has no finished trial")
+    return round((max(ends) - min(starts)).total_seconds())
 
 
 def report(space_path, size_dir, grid_dir, area_path, command, commit):
@@ -723,6 +742,7 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
     except OSError as error:
         raise SearchError(f"re-simulation {resim_path}: cannot be read ({error.strerror})") from None
     search_summary, grid_summary = study_data["summary"], grid_data["summary"]
+    search_seconds = study_seconds(storage_url(None, size_dir), search_summary["study"])
     limits_path = ROOT / "signoff" / f"{space.cell.cell}.limits.toml"
     limits = limits_file.load(limits_path)
     benches_path = limits_path.with_name(f"{space.cell.cell}.benches.toml")
@@ -753,7 +773,7 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
               ("ngspice runs to reach the best", search_summary["runs_at_best"]),
               ("40-seed confirmations", search_summary["confirmations"]),
               ("workers", search_summary["workers"]),
-              ("wall time (s)", search_summary.get("elapsed_s", "not recorded"))]
+              ("wall time of the study's trials (s)", search_seconds)]
     out += [montecarlo.table(("Item", "Count"), [(name, str(value)) for name, value in counts]), ""]
     out.append(f"The winner is trial {winner['trial']}, at {winner['area_model_um2']:.1f} um2 by the area model. "
                "Its sizes are given below beside the sizes that it replaced (um).")
@@ -774,7 +794,7 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
 
     # area model
     section(2, "Area model")
-    out.append(f"The area model ({model.source}) is the product of a width and a height, each the largest of "
+    out.append(f"The area model ({variant.project_path(model.source)}) is the product of a width and a height, each the largest of "
                f"its terms. It was fitted to {model.fit_layouts} generated layouts and held against "
                f"{model.held_out_layouts} more, with a largest error of {model.fit_error_pct:.3f} % in the fit "
                f"and {model.held_out_error_pct:.3f} % held out. The search adds the parasitic allowance below to "
@@ -799,11 +819,18 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
                "feasible point, which is its best. The table below sets it beside the search.")
     out.append("")
     grid_best = grid_summary["best_area_um2"]
+    walked = [trial["area_model_um2"] for trial in grid_data["trials"] if trial["status"] != "screened"]
     out += [montecarlo.table(("Method", "Best area (um2)", "ngspice runs to reach it", "ngspice runs", "Wall time (s)"), [
         ("search", f"{search_summary['best_area_um2']:.1f}", str(search_summary["runs_at_best"]),
-         str(search_summary["ngspice_runs"]), str(search_summary.get("elapsed_s", "not recorded"))),
-        ("grid", "none found" if grid_best is None else f"{grid_best:.1f}", str(grid_summary["runs_at_best"]),
+         str(search_summary["ngspice_runs"]), str(search_seconds)),
+        ("grid", "none found" if grid_best is None else f"{grid_best:.1f}",
+         "not reached" if grid_best is None else str(grid_summary["runs_at_best"]),
          str(grid_summary["ngspice_runs"]), str(grid_summary.get("elapsed_s", "not recorded")))]), ""]
+    if grid_best is None and walked:
+        out += [f"The grid stopped at its count of batches after simulating {grid_summary['simulated']} points "
+                f"from {min(walked):.1f} um2 to {max(walked):.1f} um2 of model area and passing over "
+                f"{grid_summary['screened']} on the Pelgrom floor. None was feasible, so its best lies above "
+                f"{max(walked):.1f} um2.", ""]
 
     # adoption
     section(5, "Adoption")

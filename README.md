@@ -54,7 +54,7 @@ The cell's ports are given below. PROG_S and PROG_D stay at their measurement va
 
 ### 3.1 Bias periphery
 
-The replicas below drive the cell's bias ports. Their sizes and currents are part of the YAML specification, which gives no bias voltage. The CASP and CASN diodes are the cascode's size and run at twenty times the largest agent current, so XP and XN keep about 0.19 V to 0.26 V and 0.12 V to 0.20 V of headroom to their rails at every corner and supply. The CASP node drives only gates.
+The replicas below drive the cell's bias ports. Their sizes and currents are part of the YAML specification, which gives no bias voltage. The CASP and CASN diodes are the cascode's size and run at twenty times the largest agent current, so XP and XN keep 0.14 V to 0.20 V and 0.12 V to 0.20 V of headroom to their rails at every corner and supply (sign-off of the adopted sizes). The CASP node drives only gates.
 
 | Replica | Drives | Devices | Current that the bias column supplies |
 |---|---|---|---|
@@ -90,7 +90,7 @@ Two layout checks of the project's own run on the GDS that Magic writes (`make c
 | fg_net | the net traced from the `fg` label through poly, li1, met1 to met5, their contacts and vias and the MiM top plate reaches a source or drain, a tap or a resistor body, reaches no capacitor plate, or reaches another number of MOS gates than the cell's (`--gates`). Via3 over capm joins the top plate to met4 only, so the bottom plate stays off the net. |
 | guard_ring | the p+ tap outside the n-wells is not exactly one closed ring with one hole, a diffusion, gate, n-well, tap or MiM top plate lies outside the hole, or the ring's net carries a label other than VSS |
 
-Signoff does not judge antennas, so the FG check prints the net's antenna ratios against the figures of the antenna section of the kit's Magic technology file, where each layer is judged alone (model partial) and the figure is the ratio of sidewall area (perimeter times thickness) to gate area. The FG check also requires exactly four MOS gates on the FG (programmer, both agents and the tunnelling device), so an FG split in two fails. The table gives the ratios that `make check` printed for the layout of the adopted sizes (COMMIT), over 93.8 um2 of connected gate. The cumulative row is held against the top metal's figure.
+Signoff does not judge antennas, so the FG check prints the net's antenna ratios against the figures of the antenna section of the kit's Magic technology file, where each layer is judged alone (model partial) and the figure is the ratio of sidewall area (perimeter times thickness) to gate area. The FG check also requires exactly four MOS gates on the FG (programmer, both agents and the tunnelling device), so an FG split in two fails. The table gives the ratios that `make check` printed for the layout of the adopted sizes (commit 5fd56a4), over 93.8 um2 of connected gate. The cumulative row is held against the top metal's figure.
 
 | Layer | Area (um2) | Area ratio | Sidewall ratio | Kit figure |
 |---|---|---|---|---|
@@ -119,25 +119,25 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 
 `kobfgsizer.hand` works the cell's figures out by hand from ngspice .op runs of the testbench on the schematic and from the kit's model files, which it reads at run time. Each device's slope factor n = I/(gm U_T) is taken at its real current. That is 10 nA in the programmer and the agent of a source cell, in a sink cell the programmer's current when the nFET agent carries 10 nA (9.9 nA at typical, because the V_low replica puts the crossover there), and 100 nA in each cascode. C_T is Cin, from the kit's MiM area constant and edge growth, plus the gate capacitance of every FG device at that point, intrinsic and overlap. The predicted transfer slope is n of the programmer over n of the agent, negative for the nFET agent. The drift over 0.8 V to 2.5 V adds the agent's gds and gm C(X, FG)/C_T, takes it through the cascode's gds/(gm + gmbs + gds), and integrates over three .op points. The headroom of XP and XN comes from the EKV interpolation, since the replica diode and the cascode share their gate voltage and differ only in channel potential at the inversion coefficients that their gm/I gives.
 
-The Pelgrom estimate of row 5 takes the kit's threshold mismatch over sqrt(W L), which is the only mismatch term of the 5 V models (12 mV um for the pFET, 8.2 mV um for the nFET). The mismatch bench sets the FG with one device and reads the other's current, so the spread of ln(ratio) is the root sum of both threshold spreads over n U_T of the device that is read, the pFET agent for ratio_p and the programmer for ratio_n. For ratio_n the spread of PROG_S from the V_low replica and its buffer adds in (1.55 mV at typical).
+The Pelgrom estimate of row 5 takes the kit's threshold mismatch over sqrt(W L), which is the only mismatch term of the 5 V models (12 mV um for the pFET, 8.2 mV um for the nFET). The mismatch bench sets the FG with one device and reads the other's current, so the spread of ln(ratio) is the root sum of both threshold spreads over n U_T of the device that is read, the pFET agent for ratio_p and the programmer for ratio_n. For ratio_n the spread of PROG_S from the V_low replica and its buffer adds in (1.54 mV at typical).
 
-`make hand` compares each hand figure once with a simulation, and `tests/test_hand.py` holds the same comparisons in CI. The table gives the run of `make hand` recorded in `doc/fg_bias_cell_hand.rst`. The benches ran on the schematic at typical, and each Monte Carlo is `signoff sim` of the mismatch bench with the 40 seeds of CI on the schematic, with the nFET agent redrawn at that size against the 6/6 um programmer.
+`make hand` compares each hand figure once with a simulation, and `tests/test_hand.py` holds the same comparisons in CI. The table gives the run of `make hand` at commit 98759fd, recorded in `doc/fg_bias_cell_hand.rst`. The benches ran on the schematic at typical, and each Monte Carlo is `signoff sim` of the mismatch bench with the 40 seeds of CI on the schematic, with the nFET agent redrawn at that size against the 5.75/6.25 um programmer.
 
 | Figure | Hand | Simulated | Error | Tolerance |
 |---|---|---|---|---|
-| transfer_p slope at 10 nA | 0.9992 | 0.9956 | 0.4 % | 3 % |
-| transfer_n slope at 10 nA | -0.9086 | -0.9085 | 0.0 % | 3 % |
-| cin_ratio, source cell | 0.7089 | 0.7122 | 0.5 % | 3 % |
-| cin_ratio, sink cell | 0.6649 | 0.6598 | 0.8 % | 3 % |
-| output_p drift | 0.0681 % | 0.0772 % | 11.7 % | 30 % |
-| output_n drift | 0.2459 % | 0.2464 % | 0.2 % | 30 % |
-| XP headroom to VDD | 7.22 U_T | 8.55 U_T | 15.5 % | 25 % |
-| XN headroom to VSS | 4.59 U_T | 5.81 U_T | 21.0 % | 25 % |
-| ratio_n sigma/mean, 2x2 um agent | 9.46 % | 8.81 % | 7.3 % | 10 % |
-| ratio_n sigma/mean, 3x3 um agent | 7.25 % | 6.92 % | 4.7 % | 10 % |
-| ratio_n sigma/mean, 4x4 um agent | 6.29 % | 6.12 % | 2.7 % | 10 % |
+| transfer_p slope at 10 nA | 1.004 | 1.000 | 0.4 % | 3 % |
+| transfer_n slope at 10 nA | -0.9314 | -0.9311 | 0.0 % | 3 % |
+| cin_ratio, source cell | 0.6978 | 0.7005 | 0.4 % | 3 % |
+| cin_ratio, sink cell | 0.6798 | 0.6694 | 1.5 % | 3 % |
+| output_p drift | 0.183 % | 0.188 % | 2.9 % | 30 % |
+| output_n drift | 0.252 % | 0.253 % | 0.7 % | 30 % |
+| XP headroom to VDD | 4.91 U_T | 6.35 U_T | 22.7 % | 25 % |
+| XN headroom to VSS | 4.61 U_T | 5.82 U_T | 20.8 % | 25 % |
+| ratio_n sigma/mean, 2x2 um agent | 9.43 % | 8.79 % | 7.2 % | 10 % |
+| ratio_n sigma/mean, 3x3 um agent | 7.23 % | 6.90 % | 4.7 % | 10 % |
+| ratio_n sigma/mean, 4x4 um agent | 6.27 % | 6.11 % | 2.7 % | 10 % |
 
-At the specification's sizes the estimate gives 5.49 % for ratio_p and 5.80 % for ratio_n, beside the 5.61 % and 5.80 % of the 500-sample `make mc` run named in section 7. The hand headroom is 15 % to 21 % below the bench's, so it errs on the safe side. Over the locked corners' processes at -40 C, their own temperature and 125 C, each at 3.0 V, 3.3 V and 3.6 V (21 cases), it stays at 6.49 U_T or more for XP and 4.45 U_T or more for XN (ff, 125 C), above the 4 U_T that the own headroom rows require in every case.
+At the specification's sizes the estimate gives 6.07 % for ratio_p and 5.57 % for ratio_n, beside the 6.10 % and 5.55 % of the 500-sample `make mc` run named in section 8. The hand headroom is 21 % to 23 % below the bench's, so it errs on the safe side. Over the locked corners' processes at -40 C, their own temperature and 125 C, each at 3.0 V, 3.3 V and 3.6 V (21 cases), it stays at 4.55 U_T or more for XP and 4.48 U_T or more for XN (ff, 125 C), above the 4 U_T that the own headroom rows require in every case.
 
 ## 7 Sizing search
 
@@ -158,9 +158,11 @@ A trial whose Pelgrom estimate cannot pass even with n at 2.6 (above any n that 
 
 `kobfgsizer.resim` runs the winner again through `signoff sim` on its schematic at the three corners and with 40 samples, and compares every figure with the search's own at a tolerance stated per figure. A winner replaces the sizes of `specs/fg_bias_cell.yaml` only after its layout is drawn and a 500-sample `signoff sim` of the mismatch bench on its extracted netlist gives at most 6.5 % for both ratios. `make size-grid` walks a coarse full grid of the same space (two levels a parameter) in order of model area with the same benches, screen and confirmation, and stops at its first feasible point.
 
+The run recorded in `doc/fg_bias_cell_search.rst` (300 trials in batches of 10, seed 1, 8 workers) took 32 min 42 s and 90 ngspice runs. It simulated 280 trials and passed over 20 on the Pelgrom floor, and 6 trials were feasible after their 40-seed confirmation. The best, trial 280, came in the last round at 332.2 um2 against the 401.9 um2 of the hand sizes (the first trial). `kobfgsizer.resim` found all 104 figures of the winner in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.10 % (ratio_p) and 5.55 % (ratio_n), so it was adopted. The coarse grid (two levels a parameter, 8192 points) simulated 630 points from 301.1 um2 to 357.4 um2 of model area in 180 ngspice runs and 76 min, part of it beside the sign-off and study runs of the adopted cell on the same machine, and stopped at its count of 60 batches with no feasible point. Its best therefore lies above 357.4 um2, where the search reached 332.2 um2 in 90 runs. Most grid points failed the Pelgrom screen, and the rest failed cin_ratio or the pFET gain, because two levels leave no size between them.
+
 ## 8 Results
 
-`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of the adopted sizes (COMMIT) gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
+`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of the adopted sizes (commit 5fd56a4) gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
 
 | Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
 |---|---|---|---|---|---|
@@ -184,8 +186,8 @@ Every worst value lies at fast_cold except the headroom, which is least at slow_
 
 The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extracted netlist read 6.1 % in the adoption run. The seeds are fixed, so the figure moves when a layout change reorders the extracted devices, and the 500-sample figure is the one that the adoption holds at 6.5 %.
 
-`make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C). Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The least cin_ratio was 0.620 at cap_low_ff_cold. `make mc` gave sigma/mean of 5.61 % (ratio_p) and 5.80 % (ratio_n) over 500 samples, in `doc/fg_bias_cell_mc.rst`. Both studies were run again at commit 7710b3f. Moving the MiM changed the extracted netlist's device order, so the 40 fixed seeds of sign-off land on other devices and read 5.1 % and 5.9 % where the layout before gave 4.8 % and 5.1 %, which is the sampling spread of 40 samples rather than a change of the cell, as the 500-sample runs before and after the move (5.48 % and 5.91 %, then 5.61 % and 5.80 %) show.
+`make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C) at commit f1d7732, on the adopted sizes. Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The pFET slope stayed within 0.979 to 1.007, the gain within 1.012 to 1.143, the least cin_ratio was 0.626 at cap_low_ff_cold, and run_over_measured stayed within 0.9965 to 0.997. `make mc` gave sigma/mean of 6.10 % (ratio_p) and 5.55 % (ratio_n) over 500 samples of the extracted netlist, in `doc/fg_bias_cell_mc.rst` (commit 5fd56a4).
 
 ## 9 Status
 
-DRC, LVS, extraction, rows 1 to 6, the own supply, headroom and run-mode rows and five planted faults pass, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The mirrors, the search, the views and the injection and erase model are not built yet and stand in `signoff/pending`.
+DRC, LVS, extraction, rows 1 to 6 (the area stretch row included), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built. The mirrors, the views and the injection and erase model are not built yet and stand in `signoff/pending`.
