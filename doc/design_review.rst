@@ -50,7 +50,7 @@ in the table below.
      - medium
      - At 10 nA of sink current the programmer carries 2.4 nA, where n.UT is 41.5 mV rather than the 53 mV to 57 mV average. A 40-seed Monte Carlo gave ratio_n of 10.9 % (2x2 agent), 8.2 % (3x3) and 7.0 % (4x4), so the screen would let the area search pick the edge.
      - n is taken from an .op at the real current, the screen passes only below 7 %, the nFET agent has at least 16 um2 of gate, and each passing trial is confirmed with the 40 CI seeds (sections 5 and 10). The search (``kobfgsizer.search``) screens at 6.2 % with n from the hand analysis's .op at each trial's real currents, confirms each passing trial that would become the best with the 40 CI seeds on its schematic, and adopts a winner only after a 500-sample Monte Carlo of its extracted netlist gives at most 6.5 %. The adopted nFET agent is 3.5/9.25 um (32 um2).
-     - Mismatch bench (sign-off of the layout of commit 7710b3f, 40 samples): nfet_ratio_sigma 5.9 % and pfet_ratio_sigma 5.1 %. ``make mc`` (500 samples, same layout) gave 5.8 % and 5.6 %. The V_low replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. With the replica the sink cell's programmer carries 9.9 nA at 10 nA of sink current (n U_T 52 mV at typical), so the review's 2.4 nA case no longer arises. The Pelgrom estimate of ``kobfgsizer.hand`` (n from an .op at the real current, PROG_S spread of the replica and buffer included) gave 9.46 %, 7.25 % and 6.29 % against 8.81 %, 6.92 % and 6.12 % from the 40 CI seeds at 2x2, 3x3 and 4x4 um (``make hand`` and pytest, schematic), all within the 10 % that the test requires.
+     - Mismatch bench (sign-off of the adopted sizes, commit 5fd56a4, 40 samples): pfet_ratio_sigma 7.0 % and nfet_ratio_sigma 5.5 %. ``make mc`` (500 samples, same layout) gave 6.10 % and 5.55 %. The V_low replica and buffer of the bench are built from 16 separate devices a side so that their own mismatch stays small. With the replica the sink cell's programmer carries 9.9 nA at 10 nA of sink current (n U_T 52 mV at typical), so the review's 2.4 nA case no longer arises. The Pelgrom estimate of ``kobfgsizer.hand`` (n from an .op at the real current, PROG_S spread of the replica and buffer included) gave 9.43 %, 7.23 % and 6.27 % against 8.79 %, 6.90 % and 6.11 % from the 40 CI seeds at 2x2, 3x3 and 4x4 um against the adopted programmer (``make hand`` at commit 98759fd, and pytest, schematic), all within the 10 % that the test requires. The search's winner read 6.07 % and 5.57 % by Pelgrom, 7.26 % and 5.52 % with the 40 seeds on its schematic, and 6.10 % and 5.55 % over 500 samples of its extracted netlist (``doc/fg_bias_cell_search.rst``).
    * - B3
      - medium
      - A mirror's ratio holds two agent/programmer pairs. Four 6x6 pFETs gave 8.72 % and four 8x8 gave 6.51 %. The nFET mirror gave 8.71 % with 4x4 agents and 7.33 % with 6x6 agents.
@@ -60,12 +60,12 @@ in the table below.
      - medium
      - Row 3 allows only about 0.2 fF from an output to the FG. With C_T at 340 fF and OUTP swept 0.8 V to 2.5 V at 143 nA, the drift is 0.14 % with no added coupling, but 2.32 % (tt) and 2.79 % (ff/-40) with 0.3 fF from OUTP to the FG. That is about 3 um of met1 under a met3 plate, and the FG was on the bottom plate over the devices.
      - The FG is on the top plate of cap_mim_m3_1, so the driven VG bottom plate under it shields the FG. This is in the layout and netlist. No output or drain route may run under FG metal, and the search carries output-to-FG capacitance as a coupling term of its own (sections 1 and 1.4). The search's netlist holds C(OUTP, fg) of 0.023 fF, C(OUTN, fg) of 0.012 fF and 16.1 fF from fg to VSS, the largest that Magic's extraction of the 51 layouts of ``make area`` gave.
-     - output_p and output_n (sign-off): drift at most 0.13 % and 0.34 % over the three corners and the supply rows. The extracted coupling from OUTP and OUTN to the FG is below 0.003 fF. The pytest case with 0.3 fF from OUTP gave 1.81 % at fast_cold and does not fail row 3, because C_T is near 600 fF here. It stays as a listed miss.
+     - output_p and output_n (sign-off of the adopted sizes): drift at most 0.27 % and 0.34 % over the three corners and the supply rows. The extracted coupling from OUTP and OUTN to the FG is below 0.004 fF (out_fg_ratio at most 5.4e-6). The pytest case with 0.3 fF from OUTP gave 1.81 % at fast_cold on the first hand sizes, a listed miss then. On the adopted sizes it gives 2.06 % and fails row 3, as the review asks.
    * - L1
      - high
      - With PROG_S at 1.5 V, tt gives slopes of -0.86 to -0.97, but ss/125 reaches -2.52 (programmer above threshold at 1.13 uA) and ff/-40 reaches -2.87 (programmer at 0.62 pA, under the 1.5 pA of gmin). ss passes only below about 1.43 V and ff only above about 1.55 V. The crossings are worse (-67 at ss/-40, -3.7 at ff/125).
      - V_low comes from a replica, a diode-connected nFET under a diode-connected pFET fed with the crossover current, so that it tracks process and temperature (section 1.3). The YAML specification gives the crossover current (10 nA) rather than a fixed V_low.
-     - transfer_n with the buffered replica (sign-off): local slopes -0.858 to -1.194 at the three corners. The pytest shows a fixed V_low of 1.5 V failing row 2 at slow_hot. ``make crossings`` gave -0.857 to -1.238 at ten crossings, the worst at ss, -40 C, 3.0 V.
+     - transfer_n with the buffered replica (sign-off of the adopted sizes): local slopes -0.748 to -1.206 at the three corners. In the pytest a fixed V_low of 1.5 V starves the programmer under 100 pA at fast_cold, so the bench fails. At slow_hot the same V_low gave -2.52 on the first hand sizes but gives -1.91 on the adopted sizes, a listed miss. ``make crossings`` met row 2 at ten crossings, the value nearest its limit being -0.746.
    * - L2
      - high
      - Going from nFET measurement to run mode moved the FG by 238 mV (58x at tt, 41x at ss/125, 80x at ff/-40). The driven model with fixed C_i misjudges the shift by about 120 mV, which the 0.1 V VG agreement check cannot see. Raising PROG_D before PROG_S forward-biases the programmer's drain junction (12 mA).
@@ -80,7 +80,7 @@ in the table below.
      - low
      - Row 4 was held only at nominal MiM. A 12.5 um Cin gives cin_ratio of 0.523 to 0.535 at the three corners, but the PDK's cap-low section (12 % less) gives 0.487 to 0.502.
      - The search requires cin_ratio of at least 0.535 at nominal MiM, and the crossing study runs cap-low (sections 4 and 7). Both are in place.
-     - Coupling bench in ``make crossings``: cin_ratio 0.620 at cap low with ff, -40 C and 0.692 at cap high with ss, 125 C. At nominal MiM sign-off gave 0.648 to 0.711.
+     - Coupling bench in ``make crossings`` of the adopted sizes: cin_ratio 0.626 at cap low with ff, -40 C and 0.705 at cap high with ss, 125 C. At nominal MiM sign-off gave 0.654 to 0.699, and the search held every trial at 0.535 or more.
    * - O1
      - high
      - Same fault as L1, found on its own. Six size pairings with V_low swept from 1.00 V to 2.00 V in 50 mV steps, and none passes all three corners. With gmin at 1e-15 a window of 1.35 V to 1.40 V passes, but the programmer then carries 20 fA to 50 fA at ff/-40. A replica V_low (1.49 V, 1.33 V and 1.59 V at tt, ss and ff) gave slopes of -0.96 to -0.83 with the programmer at 9 pA or more.
@@ -95,12 +95,12 @@ in the table below.
      - medium
      - Same fault as B4. At 100 nA gm/I is 16.6 /V to 22.9 /V, so C(OUT, FG)/C_T may be at most 5.1e-4 (0.23 fF at a C_T of 440 fF, about 2.3 um of met2 or 4 um of met1 under the plate). 0.25 fF from OUTN to the FG gives 2.2 % at ff/-40 with the cascode in place.
      - As B4.
-     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.84 % at fast_cold and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. The coupling bench prints C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio), at most 4.0e-6 on the extracted netlist at typical and fast_cold (``signoff sim``). No row or test holds it under 5e-4 yet, because sign-off goals read only row figures.
+     - The pytest that adds 0.25 fF from OUTN to the FG gave 1.65 % at fast_cold on the adopted sizes and does not fail row 3 with C_T near 600 fF. It stays as a listed miss. The coupling bench prints C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio), at most 5.4e-6 on the extracted netlist of the adopted sizes (sign-off). No row or test holds it under 5e-4 yet, because sign-off goals read only row figures. The search carries both couplings in its netlist (B4).
    * - O4
      - low
      - The budgets assumed 1 s an ngspice run, but loading the PDK's models alone costs about 9.5 s (9.0 s to 9.7 s for a deck with one resistor and the tt section). The 300-trial search would take about 53 minutes a cell, and CI about 40 minutes rather than 28.
      - Batch decks loop over trials with alterparam and reset, so the models load once per batch and corner, and the budgets are reset from measured times (sections 5 and 10). The search's decks do this with one reset a trial (about 1.3 s, since a reset parses the models again) and 1 mV sweep steps.
-     - Loading the models through the combined corner files took 0.84 s here, one transfer_p bench about 4 s and one mismatch sample 1.3 s. A whole sign-off run took 43 s on 8 cores. Section 10 is not recomputed yet.
+     - Loading the models through the combined corner files took 0.84 s here at the first landing, one transfer_p bench about 4 s and one mismatch sample 1.3 s. A whole sign-off run took 43 s on 8 cores. On this machine's later runs a bench deck with the tt section took 7 s to 8 s to load, and one trial of the search's batch deck about 11 s a corner (about 1.3 s of it its reset), so the 300-trial search took 33 minutes on 8 cores (``doc/fg_bias_cell_search.rst``). Section 10 is not recomputed yet.
 
 2  Second review
 ================
@@ -140,7 +140,7 @@ test that covers each. S3 belongs to the mirrors, which are not built yet.
      - high
      - V_meas taken from the CASP replica node. In the review's case, a 0.42/3 um pFET diode fed with 100 nA, the programmer's current starves the diode, CASP rises, XP goes to VDD and row 1 falls below 0.9 at 31 nA to 33 nA. The CASP node also sits 1.0 V to 1.2 V below XP.
      - Fixed. PROG_D of a source cell comes from ten 3/3 um pFET followers with their gates on CASP, biased with 1 uA from VDD, ten times the largest programmer current, so V_meas sits at the level of XP. The CASP node drives only gates. The specification reader refuses a follower current under 1 uA.
-     - The pytest that ties PROG_D to the CASP node does not fail row 1 with the 2 uA replica (gain 0.923 at tt, 0.893 at ss, -40 C, 3.0 V), because the programmer's current is at most 5 % of the replica's. It stays as a listed miss. transfer_p with the follower meets row 1 at every supply row (sign-off).
+     - The pytest that ties PROG_D to the CASP node does not fail row 1 with the 2 uA replica (gain 0.968 at tt, 0.972 at ss and 1.006 at ff, -40 C, 3.0 V, on the adopted sizes), because the programmer's current is at most 5 % of the replica's. It stays as a listed miss. transfer_p with the follower meets row 1 at every supply row (sign-off).
    * - S2
      - medium
      - A width-ratio replica cannot reach 4 U_T of headroom. The kit's 0.42 um minimum width limits the ratio to about 7 for the 3 um pFET cascode, which leaves XP 50 mV to 82 mV below VDD and gives pfet_drift of 2.25 % at tt and 2.95 % at ff/-40.

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import DEFAULT
-from kobfgsizer import bench, spec
+from kobfgsizer import bench, hand, spec
 
 CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 125), "fast_cold": ("ff", -40)}
 COX = 3.9 * 8.854e-12 / 11.6e-9 * 1e3     # fF/um2, toxe of the 5 V devices
@@ -30,9 +30,18 @@ def dict_of(figures):
 
 # ---------------------------------------------------------------- L1, O1
 
+# Listed miss: on the first hand sizes a fixed 1.5 V V_low gave slopes down to
+# -2.52 at slow_hot; on the adopted sizes it gives -1.91, inside row 2.
+@pytest.mark.xfail(reason="listed miss: a fixed 1.5 V V_low gives -1.91 at slow_hot on the adopted sizes",
+                   strict=False)
 def test_fixed_v_low_fails_row_2_at_slow_hot(tmp_path):
     _, figures, _ = run(tmp_path, "transfer_n", "slow_hot", vlow_fixed=1.5)
     assert min(figures["slope"]) < -2.0
+
+
+def test_fixed_v_low_starves_the_programmer_at_fast_cold(tmp_path):
+    with pytest.raises(bench.BenchError, match="under 100 pA"):
+        run(tmp_path, "transfer_n", "fast_cold", vlow_fixed=1.5)
 
 
 def test_replica_v_low_meets_row_2_at_slow_hot(tmp_path):
@@ -41,17 +50,16 @@ def test_replica_v_low_meets_row_2_at_slow_hot(tmp_path):
 
 
 # ---------------------------------------------------------------- B4, O3
-# Listed misses: the review's cases assumed C_T of 340 fF to 440 fF. With this
-# cell's C_T near 600 fF, 0.25 fF from OUTN gave 1.84 % and 0.3 fF from OUTP
-# gave 1.81 % at fast_cold, just inside row 3.
+# The review's cases assumed C_T of 340 fF to 440 fF; this cell's is near
+# 600 fF. On the adopted sizes 0.3 fF from OUTP gives 2.06 % at fast_cold and
+# fails row 3, but 0.25 fF from OUTN gives 1.65 %, a listed miss.
 
-@pytest.mark.xfail(reason="listed miss: 0.25 fF OUTN-FG gives 1.84 % with C_T near 600 fF", strict=False)
+@pytest.mark.xfail(reason="listed miss: 0.25 fF OUTN-FG gives 1.65 % with C_T near 600 fF", strict=False)
 def test_outn_to_fg_coupling_fails_row_3(tmp_path):
     _, figures, _ = run(tmp_path, "output_n", "fast_cold", extra="Cofg OUTN fg 0.25f\n")
     assert figures["drift_pct"][0] > 2.0
 
 
-@pytest.mark.xfail(reason="listed miss: 0.3 fF OUTP-FG gives 1.81 % with C_T near 600 fF", strict=False)
 def test_outp_to_fg_coupling_fails_row_3(tmp_path):
     _, figures, _ = run(tmp_path, "output_p", "fast_cold", extra="Copg OUTP fg 0.3f\n")
     assert figures["drift_pct"][0] > 2.0
@@ -123,9 +131,10 @@ def test_replica_casp_meets_row_1_cold_at_low_supply(tmp_path):
 
 
 # Listed miss: with the CASP replica at 2 uA the programmer's current no longer
-# starves it, so PROG_D on the CASP node only costs gain (0.923 at typical,
-# 0.893 at ss, -40 C, 3.0 V) and row 1 still holds.
-@pytest.mark.xfail(reason="listed miss: PROG_D on a 2 uA CASP replica gives gain 0.89 to 0.95, inside row 1",
+# starves it, so PROG_D on the CASP node only moves the gain (0.968 at
+# typical, 0.972 at ss and 1.006 at ff, -40 C, 3.0 V, on the adopted sizes)
+# and row 1 still holds.
+@pytest.mark.xfail(reason="listed miss: PROG_D on a 2 uA CASP replica gives gain 0.97 to 1.01, inside row 1",
                    strict=False)
 def test_prog_d_on_the_casp_node_fails_row_1(tmp_path):
     _, figures, _ = run(tmp_path, "transfer_p", "typical", edit=prog_d_on_casp)
@@ -133,9 +142,9 @@ def test_prog_d_on_the_casp_node_fails_row_1(tmp_path):
     assert min(slopes) < 0.9 or max(slopes) > 1.1 or not 0.8 <= gain <= 1.25
 
 
-# A CASP replica at 0.55 uA leaves XP 3.96 U_T below VDD at ff, -40 C, 3.0 V,
-# and 0.58 uA leaves 4.13 U_T.
-@pytest.mark.parametrize("current, past", [(0.55e-6, True), (0.58e-6, False)])
+# A CASP replica at 0.79 uA leaves XP 3.996 U_T below VDD at ff, -40 C, 3.0 V,
+# and 0.80 uA leaves 4.03 U_T.
+@pytest.mark.parametrize("current, past", [(0.79e-6, True), (0.80e-6, False)])
 def test_starved_casp_replica_fails_the_headroom(tmp_path, raw, current, past):
     raw["replicas"]["casp"]["current"] = current
     cell = spec.parse(raw, str(DEFAULT))
@@ -144,11 +153,11 @@ def test_starved_casp_replica_fails_the_headroom(tmp_path, raw, current, past):
 
 
 # ---------------------------------------------------------------- replica mismatch
-# The kit gives a 5 V pFET 12 mV um and a 5 V nFET 8.2 mV um of threshold
-# mismatch, so one 3/3 um CASP diode spreads by 4 mV and one 2/2 um CASN
-# diode by 4.1 mV. Each replica's output is moved by 12 mV, three sigma of a
-# single device, and the cell's ratios must move by under a tenth of their
-# own 40-sample sigma (about 5 %).
+# Each replica's output is moved by three sigma of the threshold spread of one
+# of its devices, from the kit's mismatch constant (20 mV for the 2.5/1.25 um
+# CASP diode, 12 mV for a 3/3 um V_meas follower, 9 mV for the 2.75/2.75 um
+# CASN diode), and the cell's ratios must move by under a tenth of their own
+# 40-sample sigma (about 5 %).
 
 def offset(port, node, volts):
     def edit(text):
@@ -157,10 +166,16 @@ def offset(port, node, volts):
     return edit
 
 
-@pytest.mark.parametrize("port, node, ratio", [("casp", "casp", "ratio_p"), ("pd", "progm", "ratio_p"),
-                                               ("casn", "casn", "ratio_n")])
-def test_replica_offset_moves_the_ratios_little(tmp_path, port, node, ratio):
+@pytest.mark.parametrize("port, node, ratio, replica", [("casp", "casp", "ratio_p", "casp"),
+                                                        ("pd", "progm", "ratio_p", "v_meas"),
+                                                        ("casn", "casn", "ratio_n", "casn")])
+def test_replica_offset_moves_the_ratios_little(tmp_path, port, node, ratio, replica):
+    cell = spec.load(DEFAULT)
+    device = cell.replicas[replica]
+    constants = hand.Constants.read(cell)
+    volts = 3 * hand.threshold_sigma(constants.mismatch[device.model], constants.factor, device.w, device.l)
+    assert 0.008 < volts < 0.021
     _, nominal, _ = run(tmp_path / "nominal", "mismatch", "typical")
-    _, moved, _ = run(tmp_path / "moved", "mismatch", "typical", edit=offset(port, node, 0.012))
+    _, moved, _ = run(tmp_path / "moved", "mismatch", "typical", edit=offset(port, node, f"{volts:.4f}"))
     assert moved[ratio][0] != nominal[ratio][0]
     assert abs(moved[ratio][0] / nominal[ratio][0] - 1) < 0.005
