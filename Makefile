@@ -65,9 +65,10 @@ size: setup
 	$(RESIM) build/size/winner.json --work build/size/resim -o build/size/resim.rst
 	$(SIZE) adopt $(SEARCH) --work build/size
 
+# the grid stops at twice the search's 30 batches if no point is feasible
 size-grid: setup
 	rm -rf build/grid
-	$(SIZE) grid $(SEARCH) --work build/grid
+	$(SIZE) grid $(SEARCH) --work build/grid --max-batches 60
 
 size-report: setup
 	$(SIZE) report $(SEARCH) --work build/size --grid-work build/grid \

@@ -27,7 +27,7 @@ ERROR = re.compile(r"singular matrix|timestep too small|no convergence|error", r
 MARKER = re.compile(r"(?:BENCH|DONE|RESULT|FAIL) \S.*$")
 
 # The sim-free screen takes n above any that the .op gives (2.0 to 2.3 at
-# tt), so it can only pass a trial that the full screen would judge.
+# tt), so a trial that it passes over would fail the full screen too.
 N_CEILING = 2.6
 FAILED = 1.0                # constraint value of a row that could not be measured
 
@@ -180,7 +180,9 @@ def render_batch(job, space):
     first = values[(0, BENCHES[0])]
     deck = dict(first)
     deck["replicas"] = {role: _parametric(replica, spaces.FOLLOWERS.get(role)) for role, replica in first["replicas"].items()}
-    deck["replica"] = {"pw": "{w_programmer}", "pl": "{l_programmer}", "nw": "{w_agent_n}", "nl": "{l_agent_n}"}
+    deck["replica"] = {key: f"{{{netlist.parameter(kind, role)}}}" for key, kind, role in
+                       (("pw", "w", "programmer"), ("pl", "l", "programmer"), ("nw", "w", "agent_n"),
+                        ("nl", "l", "agent_n"))}
     deck.update(bench="search", params=trials[0]["params"], trials=trials,
                 vg_step=_block(environment, "coupling", "vg_step", first))
     text = environment.get_template("search.sp.j2").render(**deck)
@@ -310,6 +312,7 @@ class Trial:
     failures: dict = field(default_factory=dict)
     pelgrom: dict = field(default_factory=dict)
     confirmed: dict | None = None   # 40-seed sigma/mean of each ratio
+    limit: float = 0.08             # row 5, set from the limits file
 
     @property
     def passes_screen(self):
@@ -319,8 +322,6 @@ class Trial:
     def feasible(self):
         return self.passes_screen and self.confirmed is not None and \
             all(value <= self.limit for value in self.confirmed.values())
-
-    limit: float = 0.08
 
 
 # ============================================================================
