@@ -83,6 +83,8 @@ The sizes below are the winner of the sizing search of section 7 (trial 280 of t
 
 The programmer's n-well (PROG_S) and the n-well of the pFET agent and cascode (VDD) form the upper row, 2.0 um apart. The nFET cascode and agent sit below them in the substrate, beside the tunnelling capacitor's own n-well (VTUN). One closed p+ ring at VSS surrounds the cell, and Cin lies inside it over the devices, its bottom plate (VG) between the FG top plate and every route below. The FG leaves the top plate on met4 and drops to met1 through a via stack outside the bottom plate, and no OUTP, OUTN, xp or xn route runs under FG metal.
 
+The floorplan draws every point of the search space of section 7. The FG channel between the rows runs 0.2 um above the nFET gate strips and reaches the drop from the pFET row wherever it falls, the pFET row is as tall as its tallest device with the cascode counted, and the tunnelling well may reach below the nFET row. Magic's full DRC found no error in any of the 51 layouts that `make area` drew with these rules, and every one had four MOS gates on its extracted FG net.
+
 Two layout checks of the project's own run on the GDS that Magic writes (`make check`, part of `make test`). Layer numbers come from the kit's KLayout layer properties.
 
 | Check | Fails when |
@@ -156,9 +158,9 @@ The search holds these margins beyond the rows:
 
 A trial whose Pelgrom estimate cannot pass even with n at 2.6 (above any n that the .op gives) is not simulated. The area model is the product of a width and a height, each the largest of a few terms of the floorplan, fitted by least squares to 36 of the 51 layouts that `make area` draws. Its error on the 15 layouts left out of the fit is below the 5 nm grid.
 
-`kobfgsizer.resim` runs the winner again through `signoff sim` on its schematic at the three corners and with 40 samples, and compares every figure with the search's own at a tolerance stated per figure. A winner replaces the sizes of `specs/fg_bias_cell.yaml` only after its layout is drawn and a 500-sample `signoff sim` of the mismatch bench on its extracted netlist gives at most 6.5 % for both ratios. `make size-grid` walks a coarse full grid of the same space (two levels a parameter) in order of model area with the same benches, screen and confirmation, and stops at its first feasible point.
+`kobfgsizer.resim` runs the winner again through `signoff sim` on its schematic at the three corners and with 40 samples, and compares every figure with the search's own at a tolerance stated per figure. A winner replaces the sizes of `specs/fg_bias_cell.yaml` only after its layout is drawn and a 500-sample `signoff sim` of the mismatch bench on its extracted netlist gives at most 6.5 % for both ratios. `make size-grid` walks a coarse full grid of the same space (two levels a parameter) in order of model area with the same benches, screen and confirmation, and stops at its first feasible point or after 60 batches.
 
-The run recorded in `doc/fg_bias_cell_search.rst` (300 trials in batches of 10, seed 1, 8 workers) took 32 min 42 s and 90 ngspice runs. It simulated 280 trials and passed over 20 on the Pelgrom floor, and 6 trials were feasible after their 40-seed confirmation. The best, trial 280, came in the last round at 332.2 um2 against the 401.9 um2 of the hand sizes (the first trial). `kobfgsizer.resim` found all 104 figures of the winner in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.10 % (ratio_p) and 5.55 % (ratio_n), so it was adopted. The coarse grid (two levels a parameter, 8192 points) simulated 630 points from 301.1 um2 to 357.4 um2 of model area in 180 ngspice runs and 76 min, part of it beside the sign-off and study runs of the adopted cell on the same machine, and stopped at its count of 60 batches with no feasible point. Its best therefore lies above 357.4 um2, where the search reached 332.2 um2 in 90 runs. Most grid points failed the Pelgrom screen, and the rest failed cin_ratio or the pFET gain, because two levels leave no size between them.
+The run recorded in `doc/fg_bias_cell_search.rst` (300 trials in batches of 10, seed 1, 8 workers) took 32 min 42 s and 90 ngspice runs. It simulated 280 trials and passed over 20 on the Pelgrom floor, and 6 trials were feasible after their 40-seed confirmation. The best, trial 280, came in the last round at 332.2 um2 against the 401.9 um2 of the hand sizes (the first trial; 401.4 um2 before the floorplan changes of section 4). `kobfgsizer.resim` found all 104 figures of the winner in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.10 % (ratio_p) and 5.55 % (ratio_n), so it was adopted. The coarse grid (two levels a parameter, 8192 points) simulated 630 points from 301.1 um2 to 357.4 um2 of model area in 180 ngspice runs and 76 min, part of it beside the sign-off and study runs of the adopted cell on the same machine, and stopped at its count of 60 batches with no feasible point. Its best therefore lies above 357.4 um2, where the search reached 332.2 um2 in 90 runs. Of the 630 simulated grid points, 504 failed the Pelgrom screen of ratio_p, 274 cin_ratio and 216 the pFET gain (a point can fail several), since two levels leave no size between the small and the large device.
 
 ## 8 Results
 
