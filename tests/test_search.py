@@ -304,6 +304,19 @@ def test_grid_stops_at_its_first_feasible_point_in_area_order(tmp_path, monkeypa
     assert evaluator.runs == 3 * 2
 
 
+def test_grid_records_no_round_past_its_count_of_batches(tmp_path, monkeypatch):
+    points = [{"w_programmer": 4.0, "x": 1.0}, {"w_programmer": 6.0, "x": 9.0}, {"w_programmer": 5.0, "x": 1.0},
+              {"w_programmer": 2.0, "x": 0.0}]
+    monkeypatch.setattr(search, "grid_points", lambda space, levels: iter(points))
+    evaluator = FakeEvaluator(workers=1)
+    progress = search.Progress("grid", stream=open(tmp_path / "progress.txt", "w"))
+    trials, best, _ = search.grid(evaluator, 2, progress, max_batches=1)
+    assert best is None
+    assert [t.area for t in trials] == [2.0, 5.0]
+    assert all(t.status == "simulated" for t in trials)
+    assert evaluator.runs == 3
+
+
 # ---------------------------------------------------------------- adoption and report
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -353,7 +366,7 @@ def test_adoption_without_a_feasible_trial_fails(tmp_path):
     with pytest.raises(search.SearchError, match="no feasible trial"):
         search.adopt(SPACE, tmp_path / "trials.json", tmp_path / "adopt", 500, 0.065, 3)
     (tmp_path / "trials.json").write_text('{"trials": [')
-    with pytest.raises(search.SearchError, match="cannot be read"):
+    with pytest.raises(search.SearchError, match="trials .*trials.json: not valid JSON"):
         search.adopt(SPACE, tmp_path / "trials.json", tmp_path / "adopt", 500, 0.065, 3)
 
 

@@ -195,10 +195,6 @@ def project_file(path):
     return path if path.is_absolute() else ROOT / path
 
 
-def limits_path(cell):
-    return ROOT / "signoff" / f"{cell}.limits.toml"
-
-
 def locked_corners(limits):
     try:
         corners = limits_file.load(limits).get("corner", [])
@@ -386,7 +382,7 @@ def compare_mismatch(record, corner, summaries):
 def run(record_path, workdir, corners=None):
     """Simulate the record's winner again and compare every figure."""
     record = read_record(record_path)
-    limits = limits_path(record["cell"])
+    limits = variant.limits_path(record["cell"])
     chosen = choose_corners(record, limits, corners)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)

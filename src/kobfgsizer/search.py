@@ -63,6 +63,16 @@ class Row:
     high: float | None
 
 
+def limit_tables(limits_path, cell):
+    """The locked limits and, where the cell has one, its benches file with
+    the own rows."""
+    tables = [limits_file.load(limits_path)]
+    benches_path = Path(limits_path).with_name(f"{cell}.benches.toml")
+    if benches_path.is_file():
+        tables.append(limits_file.load(benches_path))
+    return tables
+
+
 def corners(limits):
     found = [Corner(c["name"], c["process"], float(c["temp"]), float(c["vdd"])) for c in limits.get("corner", [])]
     if not found:
@@ -337,11 +347,8 @@ class Evaluator:
         self.space = spaces.load(space_path)
         self.workdir = Path(workdir).resolve()
         self.workers = workers
-        self.limits = limits_file.load(limits_path)
-        tables = [self.limits]
-        benches_path = Path(limits_path).with_name(f"{self.space.cell.cell}.benches.toml")
-        if benches_path.is_file():
-            tables.append(limits_file.load(benches_path))
+        tables = limit_tables(limits_path, self.space.cell.cell)
+        self.limits = tables[0]
         self.corners = corners(self.limits)
         self.rows = rows(tables, self.space.margins)
         self.sigma_limit = min(spec["max"] for spec in self.limits.get("spec", [])
@@ -426,8 +433,9 @@ class Evaluator:
         return trial.feasible
 
 
-def write_variant(space, sizes, folder, allowance):
-    """Specification and netlist of one point of the space."""
+def write_variant(space, sizes, folder, allowance=None):
+    """Specification and netlist of one point of the space; the netlist
+    carries the parasitic allowance when one is given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = space.sized(sizes)
@@ -435,7 +443,7 @@ def write_variant(space, sizes, folder, allowance):
     shutil.copyfile(space.source, spec_path)
     spaces.write_sizes(spec_path, cell)
     schematic = folder / f"{cell.cell}.spice"
-    schematic.write_text(cell_netlist(cell, allowance))
+    schematic.write_text(netlist.render(cell) if allowance is None else cell_netlist(cell, allowance))
     return spec_path, schematic
 
 
@@ -557,12 +565,12 @@ def grid(evaluator, batch_size, progress, levels=2, max_batches=None):
     """The grid's points in order of model area, simulated batch by batch
     until one is feasible, which is then the grid's best."""
     points = sorted(grid_points(evaluator.space, levels), key=evaluator.area)
-    trials, best, screened = [], None, 0
+    trials, best = [], None
     in_flight = concurrent_batches(evaluator.workers, len(evaluator.corners))
     queue = iter(points)
     number = 0
     while best is None:
-        batches = []
+        batches, walked = [], []
         for _ in range(in_flight):
             batch = []
             while len(batch) < batch_size:
@@ -571,17 +579,15 @@ def grid(evaluator, batch_size, progress, levels=2, max_batches=None):
                     break
                 trial = Trial(number, sizes, evaluator.area(sizes))
                 number += 1
-                trials.append(trial)
+                walked.append(trial)
                 if evaluator.screen(trial):
                     batch.append(trial)
-                else:
-                    screened += 1
             if batch:
                 batches.append(batch)
-        if not batches:
+        # a round past the count of batches is left out of the record whole
+        if not batches or max_batches is not None and evaluator.batches + len(batches) > max_batches:
             break
-        if max_batches is not None and evaluator.batches + len(batches) > max_batches:
-            break
+        trials += walked
         evaluator.evaluate(batches)
         best = confirm_best(evaluator, trials, best)
         progress.update(evaluator, trials, len(points))
@@ -635,10 +641,7 @@ def adopt(space_path, trials_path, workdir, samples, limit, candidates, spec_out
     from . import layout
 
     space = spaces.load(space_path)
-    try:
-        data = json.loads(Path(trials_path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise SearchError(f"{trials_path}: cannot be read ({error})") from None
+    data = read_json(trials_path, "trials")
     feasible = sorted((t for t in data.get("trials", []) if t.get("feasible")), key=lambda t: t["area_model_um2"])
     if not feasible:
         raise SearchError(f"{trials_path}: no feasible trial")
@@ -647,11 +650,7 @@ def adopt(space_path, trials_path, workdir, samples, limit, candidates, spec_out
     for record in feasible[:candidates]:
         folder = Path(workdir).resolve() / f"{record['number']:04d}"
         cell = space.sized(record["sizes"])
-        spec_path = folder / f"{cell.cell}.yaml"
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(space.source, spec_path)
-        spaces.write_sizes(spec_path, cell)
-        schematic = netlist.write(cell, folder / f"{cell.cell}.spice")
+        spec_path, schematic = write_variant(space, record["sizes"], folder)
         gds = folder / "gds" / f"{cell.cell}.gds"
         try:
             layout.build(cell, folder / "layout", gds)
@@ -744,11 +743,8 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
         raise SearchError(f"re-simulation {resim_path}: cannot be read ({error.strerror})") from None
     search_summary, grid_summary = study_data["summary"], grid_data["summary"]
     search_seconds = study_seconds(storage_url(None, size_dir), search_summary["study"])
-    limits_path = ROOT / "signoff" / f"{space.cell.cell}.limits.toml"
-    limits = limits_file.load(limits_path)
-    benches_path = limits_path.with_name(f"{space.cell.cell}.benches.toml")
-    tables = [limits] + ([limits_file.load(benches_path)] if benches_path.is_file() else [])
-    found_corners = corners(limits)
+    tables = limit_tables(variant.limits_path(space.cell.cell), space.cell.cell)
+    found_corners = corners(tables[0])
     figures = {name: {bench_name: [(f, v) for f, v in pairs] for bench_name, pairs in entry["figures"].items()}
                for name, entry in winner["corners"].items()}
 
@@ -796,9 +792,10 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
     # area model
     section(2, "Area model")
     out.append(f"The area model ({variant.project_path(model.source)}) is the product of a width and a height, each the largest of "
-               f"its terms. It was fitted to {model.fit_layouts} generated layouts and held against "
-               f"{model.held_out_layouts} more, with a largest error of {model.fit_error_pct:.3f} % in the fit "
-               f"and {model.held_out_error_pct:.3f} % held out. The search adds the parasitic allowance below to "
+               f"its terms, which follow the floorplan code. Its coefficients were fitted to {model.fit_layouts} "
+               f"generated layouts, and {model.held_out_layouts} more were left out of the fit and compared "
+               f"with it afterwards. The largest error was {model.fit_error_pct:.3f} % on the fitted layouts "
+               f"and {model.held_out_error_pct:.3f} % on those left out. The search adds the parasitic allowance below to "
                "the netlist, the largest of each coupling over the same layouts' extraction.")
     out.append("")
     out += [montecarlo.table(("Coupling", "Allowance (fF)"),
@@ -820,7 +817,8 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
                "feasible point, which is its best. The table below sets it beside the search.")
     out.append("")
     grid_best = grid_summary["best_area_um2"]
-    walked = [trial["area_model_um2"] for trial in grid_data["trials"] if trial["status"] != "screened"]
+    walked = [trial["area_model_um2"] for trial in grid_data["trials"] if trial["status"] in ("simulated", "failed")]
+    passed_over = sum(trial["status"] == "screened" for trial in grid_data["trials"])
     out += [montecarlo.table(("Method", "Best area (um2)", "ngspice runs to reach it", "ngspice runs", "Wall time (s)"), [
         ("search", f"{search_summary['best_area_um2']:.1f}", str(search_summary["runs_at_best"]),
          str(search_summary["ngspice_runs"]), str(search_seconds)),
@@ -828,9 +826,9 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
          "not reached" if grid_best is None else str(grid_summary["runs_at_best"]),
          str(grid_summary["ngspice_runs"]), str(grid_summary.get("elapsed_s", "not recorded")))]), ""]
     if grid_best is None and walked:
-        out += [f"The grid stopped at its count of batches after simulating {grid_summary['simulated']} points "
+        out += [f"The grid stopped at its count of batches after simulating {len(walked)} points "
                 f"from {min(walked):.1f} um2 to {max(walked):.1f} um2 of model area and passing over "
-                f"{grid_summary['screened']} on the Pelgrom floor. None was feasible, so its best lies above "
+                f"{passed_over} on the Pelgrom floor. None was feasible, so its best lies above "
                 f"{max(walked):.1f} um2.", ""]
 
     # adoption
@@ -899,7 +897,7 @@ def main(argv=None):
             value = getattr(args, count)
             if value is not None and value < 1:
                 raise SearchError(f"--{count}: {value} is not a positive count")
-        evaluator = Evaluator(args.space, work, args.workers, args.limits or ROOT / "signoff" / f"{cell}.limits.toml",
+        evaluator = Evaluator(args.space, work, args.workers, args.limits or variant.limits_path(cell),
                               args.area or ROOT / "specs" / f"{cell}.area.yaml", args.samples)
         batch = args.batch or space.batch
         progress = Progress("grid" if args.mode == "grid" else "search")
@@ -913,7 +911,7 @@ def main(argv=None):
             trials, best = study(evaluator, trials_count, batch, storage_url(args.storage, work), name,
                                  space.seed, progress)
             summary = {"mode": "search", "study": name, "seed": space.seed}
-        summary.update(trials=len(trials), simulated=sum(t.status != "screened" for t in trials),
+        summary.update(trials=len(trials), simulated=sum(t.status in ("simulated", "failed") for t in trials),
                        screened=sum(t.status == "screened" for t in trials),
                        feasible=sum(t.feasible for t in trials), batch=batch,
                        workers=args.workers, ngspice_runs=evaluator.runs,

@@ -18,6 +18,11 @@ class VariantError(Exception):
     pass
 
 
+def limits_path(cell):
+    """The locked limits file of a cell, as copied into signoff/."""
+    return ROOT / "signoff" / f"{cell}.limits.toml"
+
+
 def project_path(path):
     """A path as signoff reads it: from the project's root where it lies inside."""
     path = Path(path).resolve()
@@ -28,7 +33,7 @@ def write_config(path, cell, spec, schematic, benches, layout=""):
     """A signoff configuration of one variant: the locked limits, the
     variant's own schematic (and layout, if drawn) and benches run with its
     specification."""
-    limits = ROOT / "signoff" / f"{cell}.limits.toml"
+    limits = limits_path(cell)
     lines = [f"name    = {json.dumps(cell)}", f"include = {json.dumps(project_path(limits))}", "",
              "[library]", f"cells     = [{json.dumps(cell)}]",
              f"layout    = {json.dumps(project_path(layout) if layout else '')}",
@@ -81,7 +86,7 @@ def monte_carlo(cell, spec, schematic, workdir, samples, layout=""):
     # the run counts only if signoff's verdicts agree with the samples
     try:
         summaries = montecarlo.summarize(montecarlo.read_run(out, samples))
-        montecarlo.read_verdicts(log, montecarlo.read_limits(ROOT / "signoff" / f"{cell}.limits.toml"), summaries)
+        montecarlo.read_verdicts(log, montecarlo.read_limits(limits_path(cell)), summaries)
     except montecarlo.MonteCarloError as error:
         raise VariantError(f"Monte Carlo of {project_path(spec)}: {error} (log {log})") from None
     return summaries

@@ -156,11 +156,11 @@ The search holds these margins beyond the rows:
 | 40 CI seeds | `signoff sim` of the mismatch bench on the trial's schematic, for each trial that passes and would become the best |
 | Parasitics | the netlist carries C(OUTP, fg), C(OUTN, fg) and a capacitance from fg to VSS for all other wiring, each the largest that the extraction of 51 generated layouts gave |
 
-A trial whose Pelgrom estimate cannot pass even with n at 2.6 (above any n that the .op gives) is not simulated. The area model is the product of a width and a height, each the largest of a few terms of the floorplan, fitted by least squares to 36 of the 51 layouts that `make area` draws. Its error on the 15 layouts left out of the fit is below the 5 nm grid.
+A trial whose Pelgrom estimate cannot pass even with n at 2.6 (above any n that the .op gives) is not simulated. The area model is the product of a width and a height, each the largest of a few terms of the floorplan, fitted by least squares to 36 of the 51 layouts that `make area` draws. The terms follow the floorplan code, and the error on the 15 layouts left out of the fit is below the 5 nm grid.
 
 `kobfgsizer.resim` runs the winner again through `signoff sim` on its schematic at the three corners and with 40 samples, and compares every figure with the search's own at a tolerance stated per figure. A winner replaces the sizes of `specs/fg_bias_cell.yaml` only after its layout is drawn and a 500-sample `signoff sim` of the mismatch bench on its extracted netlist gives at most 6.5 % for both ratios. `make size-grid` walks a coarse full grid of the same space (two levels a parameter) in order of model area with the same benches, screen and confirmation, and stops at its first feasible point or after 60 batches.
 
-The run recorded in `doc/fg_bias_cell_search.rst` (300 trials in batches of 10, seed 1, 8 workers) took 32 min 42 s and 90 ngspice runs. It simulated 280 trials and passed over 20 on the Pelgrom floor, and 6 trials were feasible after their 40-seed confirmation. The best, trial 280, came in the last round at 332.2 um2 against the 401.9 um2 of the hand sizes (the first trial; 401.4 um2 before the floorplan changes of section 4). `kobfgsizer.resim` found all 104 figures of the winner in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.10 % (ratio_p) and 5.55 % (ratio_n), so it was adopted. The coarse grid (two levels a parameter, 8192 points) simulated 630 points from 301.1 um2 to 357.4 um2 of model area in 180 ngspice runs and 76 min, part of it beside the sign-off and study runs of the adopted cell on the same machine, and stopped at its count of 60 batches with no feasible point. Its best therefore lies above 357.4 um2, where the search reached 332.2 um2 in 90 runs. Of the 630 simulated grid points, 504 failed the Pelgrom screen of ratio_p, 274 cin_ratio and 216 the pFET gain (a point can fail several), since two levels leave no size between the small and the large device.
+The run recorded in `doc/fg_bias_cell_search.rst` (300 trials in batches of 10, seed 1, 8 workers) took 32 min 42 s and 90 ngspice runs. It simulated 280 trials and passed over 20 on the Pelgrom floor, and 6 trials were feasible after their 40-seed confirmation. The best, trial 280, came in the last round at 332.2 um2 against the 401.9 um2 of the hand sizes (the first trial; 401.4 um2 before the floorplan changes of section 4). `kobfgsizer.resim` found all 104 figures of the winner in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.10 % (ratio_p) and 5.55 % (ratio_n), so it was adopted. The coarse grid (two levels a parameter, 8192 points) simulated 600 points from 301.1 um2 to 355.7 um2 of model area in 180 ngspice runs and 76 min, part of it beside the sign-off and study runs of the adopted cell on the same machine, and stopped at its count of 60 batches with no feasible point. Its best therefore lies above 355.7 um2, where the search reached 332.2 um2 in 90 runs. Of the 600 simulated grid points, 504 failed the Pelgrom screen of ratio_p, 274 cin_ratio and 216 the pFET gain (a point can fail several), since two levels leave no size between the small and the large device.
 
 ## 8 Results
 
