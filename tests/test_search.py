@@ -291,12 +291,17 @@ def test_study_is_the_same_for_the_same_seed(tmp_path):
     assert runs[0] == runs[1]
 
 
+GRID_POINTS = [{"w_programmer": 4.0, "x": 1.0}, {"w_programmer": 6.0, "x": 9.0}, {"w_programmer": 5.0, "x": 1.0},
+               {"w_programmer": 2.0, "x": 0.0}]
+
+
+def fake_grid(tmp_path, monkeypatch):
+    monkeypatch.setattr(search, "grid_points", lambda space, levels: iter(GRID_POINTS))
+    return FakeEvaluator(workers=1), search.Progress("grid", stream=open(tmp_path / "progress.txt", "w"))
+
+
 def test_grid_stops_at_its_first_feasible_point_in_area_order(tmp_path, monkeypatch):
-    points = [{"w_programmer": 4.0, "x": 1.0}, {"w_programmer": 6.0, "x": 9.0}, {"w_programmer": 5.0, "x": 1.0},
-              {"w_programmer": 2.0, "x": 0.0}]
-    monkeypatch.setattr(search, "grid_points", lambda space, levels: iter(points))
-    evaluator = FakeEvaluator(workers=1)
-    progress = search.Progress("grid", stream=open(tmp_path / "progress.txt", "w"))
+    evaluator, progress = fake_grid(tmp_path, monkeypatch)
     trials, best, count = search.grid(evaluator, 2, progress)
     assert count == 4
     assert best.sizes == {"w_programmer": 5.0, "x": 1.0}
@@ -305,11 +310,7 @@ def test_grid_stops_at_its_first_feasible_point_in_area_order(tmp_path, monkeypa
 
 
 def test_grid_records_no_round_past_its_count_of_batches(tmp_path, monkeypatch):
-    points = [{"w_programmer": 4.0, "x": 1.0}, {"w_programmer": 6.0, "x": 9.0}, {"w_programmer": 5.0, "x": 1.0},
-              {"w_programmer": 2.0, "x": 0.0}]
-    monkeypatch.setattr(search, "grid_points", lambda space, levels: iter(points))
-    evaluator = FakeEvaluator(workers=1)
-    progress = search.Progress("grid", stream=open(tmp_path / "progress.txt", "w"))
+    evaluator, progress = fake_grid(tmp_path, monkeypatch)
     trials, best, _ = search.grid(evaluator, 2, progress, max_batches=1)
     assert best is None
     assert [t.area for t in trials] == [2.0, 5.0]
