@@ -4,14 +4,16 @@
 
 SPEC   ?= specs/fg_bias_cell.yaml
 CELL   := $(basename $(notdir $(SPEC)))
+VIEWS  := specs/$(CELL).views.yaml
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
 MODULE := PYTHONPATH=src $(PYTHON) -m
 RUN    := $(MODULE) kobfgsizer
 
-.PHONY: all setup netlist layout views check test pytest signoff area size size-grid size-report size-smoke crossings hand mc clean
+.PHONY: all setup netlist layout lef symbol views datasheet check test pytest signoff area size size-grid \
+	size-report size-smoke crossings hand mc clean
 
-all: netlist layout
+all: netlist layout lef symbol
 
 # ---------------------------------------------------------------- set-up
 setup: $(VENV)/.installed
@@ -37,9 +39,32 @@ check: layout
 	$(MODULE) kobfgsizer.layoutcheck build/gds/$(CELL).gds --cell $(CELL) \
 		--fg $(FG_NETS_$(CELL)) --gates $(FG_GATES_$(CELL)) --only $(LAYOUT_CHECKS)
 
-# refresh the committed views from the last build
-views: netlist
+# ---------------------------------------------------------------- views
+lef: layout
+	$(MODULE) kobfgsizer.lef build/gds/$(CELL).gds --netlist build/cells/$(CELL).spice --views $(VIEWS) \
+		--work build/lef/work -o build/lef/$(CELL).lef
+
+symbol: netlist
+	$(MODULE) kobfgsizer.symbol --netlist build/cells/$(CELL).spice --views $(VIEWS) -o build/cells/$(CELL).sym
+
+# refresh the committed views from this build
+views: netlist lef symbol
 	cp build/cells/$(CELL).spice cells/$(CELL).spice
+	cp build/lef/$(CELL).lef cells/$(CELL).lef
+	cp build/cells/$(CELL).sym cells/$(CELL).sym
+
+# One whole sign-off run in a folder of its own, which no other run empties,
+# and the datasheet from its figures and bench data. A failing run still
+# gets a datasheet, which states its verdict and every missed row.
+DATASHEET_RUN := signoff run signoff/$(CELL).toml --out build/datasheet/$(CELL)
+
+datasheet: all
+	mkdir -p build/datasheet
+	-$(DATASHEET_RUN) > build/datasheet/$(CELL).out 2>&1
+	tail -n 1 build/datasheet/$(CELL).out
+	$(MODULE) kobfgsizer.datasheet build/datasheet/$(CELL) --config signoff/$(CELL).toml --spec $(SPEC) \
+		--views $(VIEWS) --netlist cells/$(CELL).spice --gds build/gds/$(CELL).gds \
+		--command "$(DATASHEET_RUN)" -o doc/$(CELL).rst
 
 # ---------------------------------------------------------------- tests
 test: pytest check size-smoke signoff

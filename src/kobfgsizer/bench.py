@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import netlist, spec as specs
+from . import netlist, spec as specs, views
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates" / "benches"
@@ -58,23 +58,10 @@ class BenchError(Exception):
 # netlist
 # ============================================================================
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def fg_inputs(text, cell, fg="fg"):
     """Ports and nets that couple to the floating gate, from a netlist."""
     ports, body, inside = None, [], False
-    for line in _logical_lines(text):
+    for line in views.logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1] == cell:

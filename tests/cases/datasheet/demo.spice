@@ -1,0 +1,3 @@
+* demo.spice   port order of the datasheet tests' cell
+.subckt demo_cell VSS OUT VDD
+.ends

@@ -24,7 +24,8 @@ The project's own sign-off files are listed below.
 | Only DRC, LVS and extraction | `signoff run signoff/fg_bias_cell.toml --only drc,lvs,pex -v` |
 | Unit tests | `make pytest` |
 | Whole sign-off | `make test` |
-| Commit a changed netlist | `make views`, then commit `cells/` |
+| Commit changed views (netlist, LEF, symbol) | `make views`, then commit `cells/` |
+| Datasheet from one whole sign-off run | `make datasheet`, then commit `doc/` |
 | One bench at a crossing | `signoff sim signoff/fg_bias_cell_crossings.toml transfer_p --corner ss_cold_3v0` |
 | Crossings and the 500-sample Monte Carlo | `make crossings`, `make mc`, then commit `doc/` |
 | Layout checks of the FG net and the guard ring | `make check` (one check: `make check LAYOUT_CHECKS=fg_net`) |

@@ -8,10 +8,10 @@ Two commands set up a fresh machine and run everything.
 
 | Command | Does |
 |---|---|
-| `make` | installs the Python packages into `.venv`, then writes the netlist and draws the layout of the default specification (`specs/fg_bias_cell.yaml`) into `build/` |
+| `make` | installs the Python packages into `.venv`, then writes the netlist, draws the layout and writes the LEF abstract and xschem symbol of the default specification (`specs/fg_bias_cell.yaml`) into `build/` |
 | `make test` | runs the unit tests, the layout checks of section 4 (`make check`), an 8-trial smoke run of the sizing search with its re-simulation (`make size-smoke`) and `signoff run signoff/fg_bias_cell.toml` |
 
-`make views` copies the netlist just built into `cells/`, where it is committed. `make SPEC=specs/OTHER.yaml` builds another specification. The sizing commands and three studies run outside CI, and the studies write their results into `doc/`.
+`make views` copies the netlist, LEF and symbol just built into `cells/`, where they are committed (section 9). `make SPEC=specs/OTHER.yaml` builds another specification. The sizing commands, the datasheet and three studies run outside CI, and write their results into `doc/`.
 
 | Command | Does |
 |---|---|
@@ -21,6 +21,7 @@ Two commands set up a fresh machine and run everything.
 | `make crossings` | runs every bench except the mismatch bench once on the extracted netlist at each crossing of the supply, temperature, process and MiM ranges, and writes `doc/crossings.rst` |
 | `make mc` | runs the mismatch bench with 500 samples on the extracted netlist, and writes `doc/fg_bias_cell_mc.rst` with a histogram |
 | `make hand` | runs the hand analysis of section 6 with its comparisons and the headroom at every corner, and writes `doc/fg_bias_cell_hand.rst` |
+| `make datasheet` | runs `signoff run` once into `build/datasheet/`, and writes `doc/fg_bias_cell.rst` and its four plots from that run's figures and bench data |
 
 ## 2 Tools
 
@@ -29,6 +30,7 @@ The project needs the tools below on the machine. None of them is installed by t
 | Tool | Used for |
 |---|---|
 | Magic 8.3 with the sky130A kit under `$PDK_ROOT` | layout, drawn by a Tcl script that Python writes |
+| xschem 3.4 | netlisting the symbol's testbench in batch, in the tests |
 | `signoff` | DRC (KLayout and Magic), LVS (netgen), extraction, the specification table and the planted faults |
 | ngspice 45 | the testbenches, through `signoff` |
 | Python 3.11 | the package, with PyYAML, Jinja2, KLayout, Matplotlib, NumPy, Optuna and pytest from PyPI |
@@ -190,6 +192,24 @@ The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extract
 
 `make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C) at commit f1d7732, on the adopted sizes. Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The pFET slope stayed within 0.979 to 1.007, the gain within 1.012 to 1.143, the least cin_ratio was 0.626 at cap_low_ff_cold, and run_over_measured stayed within 0.9965 to 0.997. `make mc` gave sigma/mean of 6.10 % (ratio_p) and 5.55 % (ratio_n) over 500 samples of the extracted netlist, in `doc/fg_bias_cell_mc.rst` (commit 5fd56a4).
 
-## 9 Status
+## 9 Views
 
-DRC, LVS, extraction, rows 1 to 6 (the area stretch row included), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built. The mirrors, the views and the injection and erase model are not built yet and stand in `signoff/pending`.
+Each view below is written from the cell's netlist, its layout and `specs/fg_bias_cell.views.yaml`, which gives every port's direction and use and the names of the devices. The port order is always that of the `.subckt` in the netlist. No view code holds anything of the bias cell, so a mirror gets its views from the same modules and its own views file.
+
+| View | Lies in | Built by | Written by |
+|---|---|---|---|
+| Netlist | `cells/fg_bias_cell.spice` | `make` | `kobfgsizer.netlist`, from the specification |
+| LEF abstract | `cells/fg_bias_cell.lef` | `make` | `kobfgsizer.lef`: Magic reads the GDS, makes each port label a pin in netlist order with its class and use, and runs `lef write`, so every other shape is an obstruction |
+| xschem symbol | `cells/fg_bias_cell.sym` | `make` | `kobfgsizer.symbol`, one pin a port in netlist order, inputs left, outputs right, VDD on top and VSS below |
+| Symbol testbench | `cells/fg_bias_cell_tb.sch` | kept as source | the source cell at one point of transfer_p |
+| Datasheet | `doc/fg_bias_cell.rst` with `doc/fg_bias_cell_*.png` | `make datasheet` | `kobfgsizer.datasheet`, from one `signoff run` |
+
+`make` builds the netlist, LEF and symbol into `build/`, and `make views` copies them into `cells/`. Signoff's `[[rebuilt]]` check holds each committed view equal to the one just built, and its lef check judges the committed LEF (size, pins on their own nets, every piece of metal under a pin or an obstruction). Magic's own cell extent leaves out the hvi that GDS output grows around the thick-oxide tap, so the abstract's size is set to the GDS bounding box, 21.27 x 15.62 um, whose 332.24 um2 the area row holds. `tests/test_lef.py` holds the abstract to that box and fails a port without a label.
+
+xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and its gain at 10 nA of programmer current is 1.033, inside row 1's window. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
+
+The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
+
+## 10 Status
+
+DRC, LVS, extraction, the LEF abstract, rows 1 to 6 (the area stretch row included), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built, and so are the LEF, symbol and datasheet views. The mirrors, the Verilog-A model and the injection and erase model are not built yet and stand in `signoff/pending`.
