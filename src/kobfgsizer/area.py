@@ -238,8 +238,9 @@ def describe(sizes):
 # drawn box
 # ============================================================================
 
-def drawn_box(gds, cell):
-    """Width and height of a cell's bounding box in a GDS file, um."""
+def drawn_bounds(gds, cell):
+    """Left, bottom, right and top of a cell's bounding box in a GDS file,
+    every layer counted, um."""
     import klayout.db as db
 
     gds = Path(gds)
@@ -255,7 +256,13 @@ def drawn_box(gds, cell):
     bounds = library.cell(cell).dbbox()
     if bounds.empty() or bounds.width() <= 0 or bounds.height() <= 0:
         raise AreaError(f"{gds}: cell {cell} is empty")
-    return bounds.width(), bounds.height()
+    return bounds.left, bounds.bottom, bounds.right, bounds.top
+
+
+def drawn_box(gds, cell):
+    """Width and height of a cell's bounding box in a GDS file, um."""
+    left, bottom, right, top = drawn_bounds(gds, cell)
+    return right - left, top - bottom
 
 
 def drawn_area(gds, cell):

@@ -11,7 +11,6 @@ import math
 import os
 import shlex
 import sys
-import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -607,30 +606,6 @@ def draw_layout(gds, cell, properties, area, path):
 
 # ---------------------------------------------------------------- document
 
-def table(header, rows, wrap=None):
-    """Simple RST table; with wrap, the last column's text runs on over
-    continuation lines, which leave the first column blank."""
-    lines = []
-    for row in rows:
-        if wrap and row[-1]:
-            pieces = textwrap.wrap(row[-1], wrap)
-            lines.append([*row[:-1], pieces[0]])
-            lines += [[""] * (len(row) - 1) + [piece] for piece in pieces[1:]]
-        else:
-            lines.append(list(row))
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *(line(cells) for cells in lines), rule])
-
-
-def heading(title, underline):
-    return f"{title}\n{underline * len(title)}"
-
-
 def escape(text):
     for mark in ("\\", "*", "`", "|"):
         text = text.replace(mark, "\\" + mark)
@@ -781,15 +756,15 @@ def render(name, inputs):
     ]
 
     # description
-    parts += [heading("1  Description", "="), escape(views.description)]
+    parts += [montecarlo.heading("1  Description", "="), escape(views.description)]
     if "transfer" in inputs.plots:
         parts += ["The transfer curves of the run are shown below."] + place("transfer")
 
     # ports
     lines = [[port.name, port.direction, escape(port.run), escape(port.measure)] for port in views.ports]
-    parts += [heading("2  Ports", "="),
+    parts += [montecarlo.heading("2  Ports", "="),
               "The ports are listed below in the order of the netlist's subcircuit.",
-              table(["Port", "Direction", "Run mode", "Programming measurement"], lines)]
+              montecarlo.table(["Port", "Direction", "Run mode", "Programming measurement"], lines)]
 
     # devices
     lines = []
@@ -797,10 +772,10 @@ def render(name, inputs):
         size = (f"{device.w:g} x {device.l:g}" if device.device in spec.kit.capacitors
                 else f"{device.w:g} / {device.l:g}")
         lines.append([views.devices.get(role, role), device.device, size])
-    parts += [heading("3  Devices", "="),
+    parts += [montecarlo.heading("3  Devices", "="),
               f"The devices of the {spec.kit.name} kit are sized as below. A capacitor is given as its "
               "plate's W x L.",
-              table(["Device", "Kit device", "W / L (um)"], lines)]
+              montecarlo.table(["Device", "Kit device", "W / L (um)"], lines)]
 
     # operating conditions
     supply = [["Supply, nominal", quantity(spec.vdd, "V")],
@@ -811,16 +786,16 @@ def render(name, inputs):
     bias = [[key, quantity(value, "V" if key in spec_file.VOLTAGES else "A")] for key, value in spec.bias.items()]
     replicas = [[role, replica.device, f"{replica.w:g} / {replica.l:g}", str(replica.copies),
                  quantity(replica.current, "A")] for role, replica in spec.replicas.items()]
-    parts += [heading("4  Operating conditions", "="),
+    parts += [montecarlo.heading("4  Operating conditions", "="),
               "The cell is specified over the supply and temperature below.",
-              table(["Condition", "Value"], supply),
+              montecarlo.table(["Condition", "Value"], supply),
               "Sign-off runs every row at the corners below, unless the row names its own. A row that holds at "
               "another supply or temperature gives it in its Where column (vdd=3.0 for VDD at 3.0 V).",
-              table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Specification"], corners),
+              montecarlo.table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Specification"], corners),
               "The bias values of the specification are given below.",
-              table(["Bias", "Value"], bias),
+              montecarlo.table(["Bias", "Value"], bias),
               "The bias ports come from the replicas below, whose current is the total shared by the copies.",
-              table(["Replica", "Kit device", "W / L (um)", "Copies", "Current"], replicas)]
+              montecarlo.table(["Replica", "Kit device", "W / L (um)", "Copies", "Current"], replicas)]
 
     # performance
     missed = [result.row.name for result in inputs.results if result.row.edges and not result.met]
@@ -833,7 +808,7 @@ def render(name, inputs):
                    "rows have no limit and are measured only.")
     else:
         summary = f"Every one of the {len(inputs.results)} rows is met in this run."
-    parts += [heading("5  Performance", "="),
+    parts += [montecarlo.heading("5  Performance", "="),
               "Each row of the sign-off configuration is given with its worst value over every corner and "
               "condition at which the run measured it. The worst value is the one that lies nearest a limit "
               "in the row's unit, as signoff picks it, and Where gives its corner. The margin is the worst "
@@ -845,12 +820,13 @@ def render(name, inputs):
         results = [result for result in inputs.results if result.row.locked == locked]
         if not results:
             continue
-        parts.append(heading(f"5.{number}  {title_text}", "-"))
+        parts.append(montecarlo.heading(f"5.{number}  {title_text}", "-"))
         parts.append("The rows below are those of the locked specification, which are never revised."
                      if locked else "The rows below are the configuration's own, which hold the cell to "
                                     "further limits and conditions.")
         for chunk, plot in segments(results, beside, placed):
-            parts += [segment_intro(chunk, config.benches), table(ROW_HEADER, row_lines(chunk), wrap=48)]
+            parts += [segment_intro(chunk, config.benches),
+                      montecarlo.table(ROW_HEADER, row_lines(chunk), wrap=48)]
             if plot is not None:
                 parts += place(plot)
     for plot in BESIDE_ROWS:
@@ -858,21 +834,22 @@ def render(name, inputs):
             parts += place(plot)
 
     # layout
-    parts += [heading("6  Layout", "="),
+    parts += [montecarlo.heading("6  Layout", "="),
               f"The cell's bounding box covers {report.area:.2f} um2, as the run's report gives it."]
     parts += place("layout")
 
     # run
     lines = [["Run folder", str(inputs.run)], ["Commit", inputs.revision], ["Verdict", verdict]]
-    parts += [heading("7  Run", "="),
+    parts += [montecarlo.heading("7  Run", "="),
               "The run is described below. Its report names no commit, so the commit is that of the work "
               "tree when this datasheet was written, right after the run.",
-              table(["Item", "Value"], lines),
+              montecarlo.table(["Item", "Value"], lines),
               "The run was made from the project's root by the command below.",
               "::\n\n    " + inputs.command,
               "The plots were drawn from the run folders below.",
-              table(["Plot", "Benches", "Folders"], [[image, words(benches) or "none, the GDS", folders]
-                                                     for image, benches, folders in inputs.plots.values()]),
+              montecarlo.table(["Plot", "Benches", "Folders"],
+                               [[image, words(benches) or "none, the GDS", folders]
+                                for image, benches, folders in inputs.plots.values()]),
               "This datasheet was written by the command below.",
               "::\n\n    " + inputs.module_command]
     return "\n\n".join(parts) + "\n"

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit as kits, layout, views
+from . import area, kit as kits, layout, views
 
 # LEF pin class and use of each port direction
 PIN_KIND = {
@@ -29,23 +29,6 @@ class LefError(Exception):
 # ============================================================================
 # Magic script
 # ============================================================================
-
-def bounding_box(gds, cell):
-    """Bounding box of the cell in the GDS, every layer counted (um)."""
-    import klayout.db as db
-
-    found = db.Layout()
-    try:
-        found.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds} cannot be read ({error})") from None
-    if not found.has_cell(cell):
-        raise LefError(f"{gds} holds no cell {cell}")
-    extent = found.cell(cell).dbbox()
-    if extent.empty():
-        raise LefError(f"{gds}: cell {cell} is empty")
-    return extent.left, extent.bottom, extent.right, extent.top
-
 
 def script(cell, ports, gds, lef, extent):
     """Read the GDS, turn each port's label into a pin in netlist order,
@@ -122,7 +105,11 @@ def write(kit, cell, ports, gds, lef, workdir):
     lef.unlink(missing_ok=True)
 
     path = workdir / f"{cell}.lef.tcl"
-    path.write_text(script(cell, ports, gds, lef, bounding_box(gds, cell)))
+    try:
+        extent = area.drawn_bounds(gds, cell)
+    except area.AreaError as error:
+        raise LefError(str(error)) from None
+    path.write_text(script(cell, ports, gds, lef, extent))
     # Magic goes on past a missing label and still writes the abstract, so
     # the log decides, and a failed run leaves no file behind.
     try:

@@ -9,6 +9,7 @@ import re
 import shlex
 import statistics
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -202,15 +203,24 @@ def commit():
 
 # ---------------------------------------------------------------- document
 
-def table(header, rows):
-    columns = list(zip(header, *rows))
-    widths = [max(len(cell) for cell in column) for column in columns]
+def table(header, rows, wrap=None):
+    """Simple RST table; with wrap, the last column's text runs on over
+    continuation lines, which leave the other columns blank."""
+    lines = []
+    for row in rows:
+        if wrap and row[-1]:
+            pieces = textwrap.wrap(row[-1], wrap)
+            lines.append([*row[:-1], pieces[0]])
+            lines += [[""] * (len(row) - 1) + [piece] for piece in pieces[1:]]
+        else:
+            lines.append(list(row))
+    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
 
     def line(cells):
         return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
-    return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
+    return "\n".join([rule, line(header), rule, *(line(cells) for cells in lines), rule])
 
 
 def heading(title, underline):
