@@ -206,7 +206,7 @@ Each view below is written from the cell's netlist, its layout and `specs/fg_bia
 
 `make` builds the netlist, LEF and symbol into `build/`, and `make views` copies them into `cells/`. Signoff's `[[rebuilt]]` check holds each committed view equal to the one just built, and its lef check judges the committed LEF (size, pins on their own nets, every piece of metal under a pin or an obstruction). Magic's own cell extent leaves out the hvi that GDS output grows around the thick-oxide tap, so the abstract's size is set to the GDS bounding box, 21.27 x 15.62 um, whose 332.24 um2 the area row holds. `tests/test_lef.py` holds the abstract to that box and fails a port without a label.
 
-xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and its gain at 10 nA of programmer current is 1.033, inside row 1's window. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
+xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and the test holds its gain at 10 nA of programmer current inside row 1's window of 0.8 to 1.25. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
 
 `doc/fg_bias_cell.rst` was written by `make datasheet` from the whole sign-off run of commit 9512969, which ended in `SIGNOFF PASS` with the lef check and the three `[[rebuilt]]` views passing. Its figures are those of section 8 and its plots come from the same run. The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
 
