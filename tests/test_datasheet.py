@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from kobfgsizer import datasheet
+from kobfgsizer import datasheet, montecarlo
 
 CASE = CASES / "datasheet"
 COMMAND = "signoff run tests/cases/datasheet/demo.toml"
@@ -228,7 +228,7 @@ def test_document_and_plots(tmp_path, run, gds, capsys):
     for plot in datasheet.PLOTS:
         image = Path(f"{stem}_{plot}.png")
         assert image.read_bytes()[:8] == PNG
-        assert image.stat().st_size < datasheet.PLOT_BYTES
+        assert image.stat().st_size < montecarlo.PLOT_BYTES
 
     # provenance
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -443,7 +443,7 @@ def test_gds_without_the_cell_fails(tmp_path, run, capsys):
 # ---------------------------------------------------------------- outputs
 
 def test_plot_over_size_writes_nothing(tmp_path, run, gds, capsys, monkeypatch):
-    monkeypatch.setattr(datasheet, "PLOT_BYTES", 1000)
+    monkeypatch.setattr(montecarlo, "PLOT_BYTES", 1000)
     code, document = generate(tmp_path, run, gds)
     assert code == 1
     assert "byte limit" in capsys.readouterr().err

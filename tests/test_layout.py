@@ -12,16 +12,8 @@ PORTS = {"VDD", "VSS", "VG", "VTUN", "PROG_S", "PROG_D", "CASP", "CASN", "OUTP",
 METAL = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (68, 16), (69, 16), (70, 16), (71, 16)}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    work = tmp_path_factory.mktemp("layout")
-    cell = spec.load(DEFAULT)
-    plan = layout.build(cell, work / "work", work / "fg_bias_cell.gds")
-    return cell, plan, work / "fg_bias_cell.gds"
-
-
-def test_every_port_and_inner_net_is_labelled_on_metal(built):
-    _, _, gds = built
+def test_every_port_and_inner_net_is_labelled_on_metal(drawn_layout):
+    _, _, gds = drawn_layout
     found = db.Layout()
     found.read(str(gds))
     top = found.top_cell()
@@ -34,8 +26,8 @@ def test_every_port_and_inner_net_is_labelled_on_metal(built):
     assert PORTS | {"fg", "xp", "xn"} <= texts
 
 
-def test_no_output_or_drain_route_under_fg_metal(built):
-    _, plan, _ = built
+def test_no_output_or_drain_route_under_fg_metal(drawn_layout):
+    _, plan, _ = drawn_layout
     fg = plan.metal("fg")
     assert fg
     for net in ("OUTP", "OUTN", "xp", "xn"):

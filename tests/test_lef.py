@@ -5,8 +5,8 @@
 import klayout.db as db
 import pytest
 
-from conftest import DEFAULT, ROOT
-from kobfgsizer import layout, lef, spec, views
+from conftest import ROOT
+from kobfgsizer import lef, views
 
 NETLIST = ROOT / "cells" / "fg_bias_cell.spice"
 VIEWS = ROOT / "specs" / "fg_bias_cell.views.yaml"
@@ -14,11 +14,9 @@ COMMITTED = ROOT / "cells" / "fg_bias_cell.lef"
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    work = tmp_path_factory.mktemp("lef")
-    cell = spec.load(DEFAULT)
-    layout.build(cell, work / "layout", work / "fg_bias_cell.gds")
-    return cell, views.load(VIEWS, NETLIST), work / "fg_bias_cell.gds"
+def drawn(drawn_layout):
+    cell, _, gds = drawn_layout
+    return cell, views.load(VIEWS, NETLIST), gds
 
 
 def abstract(ports, size="SIZE 21.270 BY 15.620 ;"):
@@ -76,7 +74,7 @@ def test_port_without_a_label_fails(drawn, tmp_path):
 
 def test_missing_gds_fails(drawn, tmp_path):
     cell, text, _ = drawn
-    with pytest.raises(lef.LefError, match="does not exist"):
+    with pytest.raises(lef.LefError, match="absent.gds: missing"):
         lef.write(cell.kit, text.cell, text.ports, tmp_path / "absent.gds", tmp_path / "cell.lef", tmp_path)
 
 

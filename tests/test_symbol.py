@@ -114,9 +114,16 @@ def test_command_line(tmp_path, capsys):
 
 # ---------------------------------------------------------------- testbench
 
-def test_testbench_netlists_in_port_order(tmp_path):
-    written = symbol.check_schematic(TESTBENCH, tmp_path, ROOT / "cells", NETLIST, CELL, "xdut")
-    assert symbol.instance_nets(written.read_text(), "xdut", CELL) == PORTS
+@pytest.fixture(scope="module")
+def netlisted(tmp_path_factory):
+    """The committed testbench netlisted by xschem with the committed symbol,
+    after the port-order check."""
+    run = tmp_path_factory.mktemp("testbench")
+    return symbol.check_schematic(TESTBENCH, run, ROOT / "cells", NETLIST, CELL, "xdut")
+
+
+def test_testbench_netlists_in_port_order(netlisted):
+    assert symbol.instance_nets(netlisted.read_text(), "xdut", CELL) == PORTS
 
 
 def test_swapped_symbol_fails_port_check(tmp_path):
@@ -125,10 +132,9 @@ def test_swapped_symbol_fails_port_check(tmp_path):
         symbol.check_schematic(schematic, tmp_path / "netlist", schematic.parent, NETLIST, CELL, "xdut")
 
 
-def test_testbench_gain_at_tt(tmp_path):
+def test_testbench_gain_at_tt(netlisted):
     cell = spec.load(DEFAULT)
-    run = tmp_path / "run"
-    written = symbol.check_schematic(TESTBENCH, run, ROOT / "cells", NETLIST, CELL, "xdut")
+    run, written = netlisted.parent, netlisted
 
     # header that the schematic's code block includes
     header = bench.kit_header(run / "header.spice", cell, "tt", 27, 3.3)

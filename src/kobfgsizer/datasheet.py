@@ -8,7 +8,6 @@ import decimal
 import io
 import json
 import math
-import os
 import shlex
 import sys
 from dataclasses import dataclass
@@ -18,7 +17,6 @@ from . import bench, layout as layout_file, limits as limits_file, montecarlo, r
     views as views_file
 
 ROOT = Path(__file__).resolve().parents[2]
-PLOT_BYTES = 200_000
 LOCKED_SUFFIX = ".limits.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -855,33 +853,6 @@ def render(name, inputs):
     return "\n\n".join(parts) + "\n"
 
 
-# ---------------------------------------------------------------- outputs
-
-def write(document, text, draws):
-    """Write every plot and the document together, or none of them."""
-    staged = []
-    try:
-        document.parent.mkdir(parents=True, exist_ok=True)
-        for path, draw in draws:
-            staged.append((path.with_name(path.name + ".part"), path))
-            draw(staged[-1][0])
-        for part, final in staged:
-            size = part.stat().st_size
-            if size >= PLOT_BYTES:
-                raise DatasheetError(f"{final.name} is {size} bytes, over the {PLOT_BYTES} byte limit")
-        staged.append((document.with_name(document.name + ".part"), document))
-        staged[-1][0].write_text(text)
-        for part, final in staged:
-            os.replace(part, final)
-    except OSError as error:
-        raise DatasheetError(f"cannot write {error.filename} ({error.strerror})") from None
-    except montecarlo.MonteCarloError as error:
-        raise DatasheetError(str(error)) from None
-    finally:
-        for part, _ in staged:
-            part.unlink(missing_ok=True)
-
-
 def generate(args, argv):
     run, document, gds = Path(args.run), Path(args.output), Path(args.gds)
 
@@ -937,7 +908,10 @@ def generate(args, argv):
         raise DatasheetError(str(error)) from None
     inputs = Inputs(run, config, spec, views, report, tuple(results), args.command,
                     "python -m kobfgsizer.datasheet " + shlex.join(argv), commit, plots, gds, samples)
-    write(document, render(document.name, inputs), draws)
+    try:
+        montecarlo.write(document, render(document.name, inputs), draws)
+    except montecarlo.MonteCarloError as error:
+        raise DatasheetError(str(error)) from None
     return views.cell, results, report
 
 

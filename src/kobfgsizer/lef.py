@@ -97,18 +97,16 @@ def check(text, cell, ports):
 
 def write(kit, cell, ports, gds, lef, workdir):
     gds, lef = Path(gds).resolve(), Path(lef).resolve()
-    if not gds.is_file():
-        raise LefError(f"{gds} does not exist")
+    try:
+        extent = area.drawn_bounds(gds, cell)
+    except area.AreaError as error:
+        raise LefError(str(error)) from None
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     lef.parent.mkdir(parents=True, exist_ok=True)
     lef.unlink(missing_ok=True)
 
     path = workdir / f"{cell}.lef.tcl"
-    try:
-        extent = area.drawn_bounds(gds, cell)
-    except area.AreaError as error:
-        raise LefError(str(error)) from None
     path.write_text(script(cell, ports, gds, lef, extent))
     # Magic goes on past a missing label and still writes the abstract, so
     # the log decides, and a failed run leaves no file behind.

@@ -319,22 +319,23 @@ def draw(samples, summaries, path):
     figure.savefig(path, format="png", metadata={"Software": None})
     pyplot.close(figure)
 
-    size = path.stat().st_size
-    if size >= PLOT_BYTES:
-        raise MonteCarloError(f"histogram is {size} bytes, over the {PLOT_BYTES} byte limit")
-
 
 # ---------------------------------------------------------------- outputs
 
-def write(document, text, plot, samples, summaries):
-    """Write the plot and the document together, or neither."""
+def write(document, text, draws):
+    """Write every plot, each drawn by draw(path), and the document
+    together, or none of them."""
     staged = []
     try:
-        if plot is not None:
-            plot.parent.mkdir(parents=True, exist_ok=True)
-            staged.append((plot.with_name(plot.name + ".part"), plot))
-            draw(samples, summaries, staged[-1][0])
         document.parent.mkdir(parents=True, exist_ok=True)
+        for path, draw_plot in draws:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            staged.append((path.with_name(path.name + ".part"), path))
+            draw_plot(staged[-1][0])
+        for part, final in staged:
+            size = part.stat().st_size
+            if size >= PLOT_BYTES:
+                raise MonteCarloError(f"{final.name} is {size} bytes, over the {PLOT_BYTES} byte limit")
         staged.append((document.with_name(document.name + ".part"), document))
         staged[-1][0].write_text(text)
         for part, final in staged:
@@ -372,7 +373,8 @@ def main(argv=None):
         image = None if plot is None else os.path.relpath(plot, document.parent)
         text = render(document.name, args.run, samples, summaries, limits, judged, args.seed, args.command,
                       "python -m kobfgsizer.montecarlo " + shlex.join(argv), commit(), image)
-        write(document, text, plot, samples, summaries)
+        draws = [] if plot is None else [(plot, lambda path: draw(samples, summaries, path))]
+        write(document, text, draws)
     except MonteCarloError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
