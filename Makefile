@@ -1,16 +1,17 @@
 # ----------------------------------------------------------------------------
-# Makefile   build, test and sign off kobfgsizer cells
+# Makefile   build, test and sign off kobfgsizer blocks
 # ----------------------------------------------------------------------------
 
 SPEC   ?= specs/fg_bias_cell.yaml
 CELL   := $(basename $(notdir $(SPEC)))
+BLOCKS := fg_bias_cell fg_mirror_p
 VIEWS  := specs/$(CELL).views.yaml
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
 MODULE := PYTHONPATH=src $(PYTHON) -m
 RUN    := $(MODULE) kobfgsizer
 
-.PHONY: all setup netlist layout lef symbol model views datasheet check test pytest signoff model-check area size \
+.PHONY: all setup netlist layout lef symbol model views datasheet check checks test pytest signoff model-check area size \
 	size-grid size-report size-smoke crossings hand mc veriloga programming clean
 
 all: netlist layout lef symbol model
@@ -30,14 +31,14 @@ netlist: setup
 layout: setup
 	$(RUN) layout $(SPEC) --gds build/gds/$(CELL).gds --work build/layout/$(CELL)
 
-# FG labels of each cell and the MOS gates on each, for the layout checks
-FG_NETS_fg_bias_cell  := fg
-FG_GATES_fg_bias_cell := 4
-LAYOUT_CHECKS         ?= fg_net guard_ring
+LAYOUT_CHECKS ?= fg_net guard_ring
 
 check: layout
 	$(MODULE) kobfgsizer.layoutcheck build/gds/$(CELL).gds --cell $(CELL) \
-		--fg $(FG_NETS_$(CELL)) --gates $(FG_GATES_$(CELL)) --only $(LAYOUT_CHECKS)
+		$$($(RUN) fg $(SPEC)) --only $(LAYOUT_CHECKS)
+
+checks: setup
+	for cell in $(BLOCKS); do $(MAKE) --no-print-directory check SPEC=specs/$$cell.yaml || exit 1; done
 
 # ---------------------------------------------------------------- views
 lef: layout
@@ -47,11 +48,11 @@ lef: layout
 symbol: netlist
 	$(MODULE) kobfgsizer.symbol --netlist build/cells/$(CELL).spice --views $(VIEWS) -o build/cells/$(CELL).sym
 
-# Verilog-A current map, compiled into build/ only
+# Verilog-A current map, compiled into build/ only, for a block that has one
 VA := $(MODULE) kobfgsizer.veriloga
 
 model: setup
-	$(VA) compile cells/$(CELL).va -o build/cells/$(CELL).osdi
+	$(if $(wildcard cells/$(CELL).va),$(VA) compile cells/$(CELL).va -o build/cells/$(CELL).osdi,@echo "$(CELL): no Verilog-A model")
 
 # refresh the committed views from this build
 views: netlist lef symbol
@@ -73,22 +74,27 @@ datasheet: all
 		--command "$(DATASHEET_RUN)" -o doc/$(CELL).rst
 
 # ---------------------------------------------------------------- tests
-test: pytest check size-smoke signoff model-check
+test: pytest checks size-smoke signoff model-check
 
 pytest: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
-signoff: all
-	signoff run signoff/$(CELL).toml
+# every block is built and signed off, and the target fails if any block does
+signoff: setup
+	for cell in $(BLOCKS); do $(MAKE) --no-print-directory all SPEC=specs/$$cell.yaml || exit 1; done
+	status=0; for cell in $(BLOCKS); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
-# The committed current map against the extracted cell of the sign-off run
-# above, and a map whose sink mode has the source mode's cards, which must fail.
-VA_COMPARE = $(VA) compare build/signoff/$(CELL) --limits signoff/$(CELL).limits.toml \
-	--osdi build/cells/$(CELL).osdi
+# Each block's committed current map against its extracted cell of the
+# sign-off run above, and its planted wrong map, which must fail.
+VA_BLOCKS  := $(patsubst cells/%.va,%,$(wildcard $(BLOCKS:%=cells/%.va)))
+VA_COMPARE = $(VA) compare build/signoff/$(1) --cell $(1) --limits signoff/$(1).limits.toml \
+	--osdi build/cells/$(1).osdi
 
 model-check: signoff
-	$(VA_COMPARE) --lib cells/$(CELL)_map.lib --work build/model-check/committed
-	$(VA_COMPARE) --lib tests/cases/veriloga/sink_fed_source.lib --work build/model-check/swapped --expect-miss
+	for cell in $(VA_BLOCKS); do \
+		$(call VA_COMPARE,$$cell) --lib cells/$${cell}_map.lib --work build/model-check/$$cell/committed || exit 1; \
+		$(call VA_COMPARE,$$cell) --planted --work build/model-check/$$cell/planted || exit 1; \
+	done
 
 # ---------------------------------------------------------------- sizing
 # make size runs the whole study, re-simulates its winner and writes the
@@ -111,8 +117,10 @@ size-grid: setup
 	$(SIZE) grid $(SEARCH) --work build/grid --max-batches 60
 
 size-report: setup
-	$(SIZE) report $(SEARCH) --work build/size --grid-work build/grid \
-		--command "make size; make size-grid; make size-report" -o doc/$(CELL)_search.rst
+	spec="$(if $(filter-out file,$(origin SPEC)), SPEC=$(SPEC))"; \
+	$(SIZE) report $(SEARCH) --work build/size $(if $(wildcard build/grid),--grid-work build/grid) \
+		--command "make size$$spec; $(if $(wildcard build/grid),make size-grid$$spec; )make size-report$$spec" \
+		-o doc/$(CELL)_search.rst
 
 size-smoke: setup
 	rm -rf build/size-smoke
@@ -122,21 +130,26 @@ size-smoke: setup
 # ---------------------------------------------------------------- studies (outside CI)
 CROSSINGS := ss_cold_3v0 ss_cold_3v6 ff_hot_3v0 ff_hot_3v6 ff_cold_3v0 ss_hot_3v0 sf_27 fs_27 \
 	cap_high_ss_hot cap_low_ff_cold
-CROSSING_BENCHES := transfer_p transfer_n output_p output_n coupling mode
-CROSSING_SIM := signoff sim signoff/$(CELL)_crossings.toml $(CROSSING_BENCHES) --samples 0
+CROSSING_CONFIG  := signoff/$(CELL)_crossings.toml
+CROSSING_DOC     := $(if $(filter fg_bias_cell,$(CELL)),doc/crossings.rst,doc/$(CELL)_crossings.rst)
+CROSSING_BENCHES := $(MODULE) kobfgsizer.crossings --list-benches --config $(CROSSING_CONFIG)
+CROSSING_SIM      = signoff sim $(CROSSING_CONFIG) $$benches --samples 0
 MC_SIM := signoff sim signoff/$(CELL).toml mismatch --samples 500 --out build/mc
 
+# Every bench whose rows take no samples runs at each crossing. A case whose
+# rows miss (exit 1) does not stop the study, so that its table shows the
+# misses. kobfgsizer.crossings then fails if a binding row was not met.
 crossings: all
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	benches="$$($(CROSSING_BENCHES))" || exit 1; \
 	for case in $(CROSSINGS); do \
-		$(CROSSING_SIM) --corner $$case --out build/crossings/$$case > build/crossings/$$case.out 2>&1 \
-			|| { cat build/crossings/$$case.out; exit 1; }; \
-	done
-	$(MODULE) kobfgsizer.crossings build/crossings --config signoff/$(CELL)_crossings.toml \
-		--cell $(CELL) --cases "$(shell echo $(CROSSINGS) | tr ' ' ,)" \
-		--benches "$(shell echo $(CROSSING_BENCHES) | tr ' ' ,)" \
-		--command "$(CROSSING_SIM) --corner CASE --out build/crossings/CASE" -o doc/crossings.rst
+		$(CROSSING_SIM) --corner $$case --out build/crossings/$$case > build/crossings/$$case.out 2>&1; \
+		[ $$? -le 1 ] || { cat build/crossings/$$case.out; exit 1; }; \
+	done; \
+	$(MODULE) kobfgsizer.crossings build/crossings --config $(CROSSING_CONFIG) --cell $(CELL) \
+		--cases "$(shell echo $(CROSSINGS) | tr ' ' ,)" \
+		--command "$(CROSSING_SIM) --corner CASE --out build/crossings/CASE" -o $(CROSSING_DOC)
 
 HAND := $(MODULE) kobfgsizer.hand $(SPEC) --work build/hand --compare --corners signoff/$(CELL).limits.toml
 
@@ -156,10 +169,10 @@ mc: all
 # refit the current map's cards to the extracted cell's benches of the
 # sign-off run, which model-check then holds them against
 veriloga: signoff
-	$(VA) fit build/signoff/$(CELL) --limits signoff/$(CELL).limits.toml \
+	$(VA) fit build/signoff/$(CELL) --cell $(CELL) --limits signoff/$(CELL).limits.toml \
 		--command "signoff run signoff/$(CELL).toml" -o cells/$(CELL)_map.lib
-	$(VA_COMPARE) --lib cells/$(CELL)_map.lib --work build/veriloga --command "signoff run signoff/$(CELL).toml" \
-		-o doc/$(CELL)_veriloga.rst
+	$(call VA_COMPARE,$(CELL)) --lib cells/$(CELL)_map.lib --work build/veriloga/$(CELL) \
+		--command "signoff run signoff/$(CELL).toml" -o doc/$(CELL)_veriloga.rst
 
 # erase and injection loop of the stated behavioural model, at tt
 programming: setup

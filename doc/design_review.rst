@@ -109,7 +109,8 @@ A second reading of the plan and the specification gave three more cases
 (R1 to R3). The review of the supply-range change, which made the cascode
 biases from replicas and added the low-supply rows, gave S1 to S3 and a
 budget finding. They are listed in the table below with the simulation or
-test that covers each. S3 belongs to the mirrors, which are not built yet.
+test that covers each. R2 and S3 belong to the mirrors, and the cascoded pFET
+mirror (fg_mirror_p) covers them; the nFET mirror is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +129,8 @@ test that covers each. S3 belongs to the mirrors, which are not built yet.
    * - R2
      - medium
      - A mirror's control-gate net has no driver while its T-gate is open, so switch leakage moves it and both floating gates with it between the two programmer measurements.
-     - Not built yet. The mirrors must bring the net out as a port, held at a stated mid-supply voltage while the T-gate is open.
-     - Listed under fg_mirror_p and fg_mirror_n, with a floating .tran bench of the sequence.
+     - Fixed in the pFET mirror. The control-gate net is the port CG, and two switches (XHCN, XHCP) hold it at VMID (1.65 V) while RUN is low and the T-gate is open, so both programmers are measured at one control-gate voltage. The nFET mirror is not built yet and stays under fg_mirror_n in the pending list.
+     - The sequence bench of fg_mirror_p: both charges set with CG and IN held, then the T-gate closes, CG and IN are released and 10 nA comes in; the own row sequence_ratio and its supply and cold, low-supply copies hold the run ratio over the measured one to 0.8 to 1.25 (sign-off). A pytest that ties the CG holds off is a listed miss: the ratio stays within 0.01 % of the held case at tt, ss and ff, because the bench measures both programmers at one instant and the models' off switches leak too little in its 20 us to move CG.
    * - R3
      - high
      - The replica fed with 10 nA cannot supply the programmer of a sink cell, which carries about 80 nA when the agent is at 1 nA. With PROG_S on the replica node, transfer_n at fast_cold gave a worst local slope of -6.4 and a programmer that levels off at 7.5 nA.
@@ -146,6 +147,11 @@ test that covers each. S3 belongs to the mirrors, which are not built yet.
      - A width-ratio replica cannot reach 4 U_T of headroom. The kit's 0.42 um minimum width limits the ratio to about 7 for the 3 um pFET cascode, which leaves XP 50 mV to 82 mV below VDD and gives pfet_drift of 2.25 % at tt and 2.95 % at ff/-40.
      - Fixed. The headroom comes from a current ratio of 20 at equal size. output_p and output_n print the headroom of XP to VDD and to OUTP, and of XN to VSS and to OUTN, at both ends of the output sweep in units of kT/q, and own rows hold each at 4 U_T or more at every corner and supply row.
      - Own rows pfet_headroom and nfet_headroom with their supply and cold, low-supply copies (sign-off). A pytest sets the CASP replica to 0.55 uA, which leaves XP 3.96 U_T below VDD at ff, -40 C, 3.0 V and must fail the headroom, and 0.58 uA (4.13 U_T), which must not. The hand analysis (``make hand`` and pytest, EKV interpolation from each replica's gm/I) gives at least 6.49 U_T for XP and 4.45 U_T for XN over 21 process, temperature and supply cases, 15 % to 21 % under the bench at typical.
+   * - S3
+     - medium
+     - The mirror's input node rails while the T-gate is open. With CG held but IN left between the input current source and the input agent, IN and the agent's drain go to VDD whenever the two currents differ, and the return moves the input FG through the agent's drain coupling.
+     - Fixed in the pFET mirror. Two switches (XHIN, XHIP) hold IN at VMID on the other side of the T-gate while it is open, and the sequence bench runs with no input and with 100 nA in while the charges are set.
+     - pytest on the schematic: with the IN holds tied off and no input, the run ratio reads 0.851 (tt), 0.845 (ss) and 0.860 (ff) of the measured one, against 1.0000 to 1.0001 with the holds; with 100 nA in the node goes low, the cascode keeps xin, and the ratio reads 1.0006 to 1.0008. The pytest holds the unheld case under 0.9 and the held case within 1 %; against the sequence row's 0.8 to 1.25 window the unheld case is a listed miss.
    * - Budget
      - low
      - The CI budget still counted six benches at three corners. With the supply rows, three blocks at the budget's 12 s a run come to about 58 minutes.

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import CASES, DEFAULT
 from kobfgsizer import bench, netlist, spec
+from kobfgsizer.blocks import fg_bias_cell
 
 
 def power_law(exponent, low=0.5e-9, high=200e-9, points=400):
@@ -118,18 +119,18 @@ def coupling_results(start, held, step=0.07, predicted=0.07):
 
 
 def test_floating_start_just_inside_and_past_1_mv():
-    figures = dict(bench.coupling({}, coupling_results(2.00099, 2.0), None))
+    figures = dict(fg_bias_cell.coupling({}, coupling_results(2.00099, 2.0), None))
     assert figures["cin_ratio"] == pytest.approx(0.7)
     with pytest.raises(bench.BenchError, match="off its .ic"):
-        bench.coupling({}, coupling_results(2.00101, 2.0), None)
+        fg_bias_cell.coupling({}, coupling_results(2.00101, 2.0), None)
     with pytest.raises(bench.BenchError, match="off its .ic"):
-        bench.coupling({}, coupling_results(1.99899, 2.0), None)
+        fg_bias_cell.coupling({}, coupling_results(1.99899, 2.0), None)
 
 
 def test_output_coupling_over_c_total():
     results = coupling_results(2.0, 2.0)
     results["n_c_OUTN"] = 0.28e-15
-    ratios = [value for name, value in bench.coupling({}, results, None) if name == "out_fg_ratio"]
+    ratios = [value for name, value in fg_bias_cell.coupling({}, results, None) if name == "out_fg_ratio"]
     assert ratios == [0.0, 0.0, 0.0, pytest.approx(5e-4)]
 
 
@@ -152,7 +153,7 @@ def test_missing_and_garbled_data(tmp_path):
 
 def test_inputs_of_the_schematic():
     text = netlist.render(spec.load(DEFAULT))
-    nets = {item["net"]: item for item in bench.fg_inputs(text, "fg_bias_cell")}
+    nets = {item["net"]: item for item in bench.fg_inputs(text, fg_bias_cell, "fg")}
     assert {"VG", "VDD", "VSS", "VTUN", "PROG_S", "PROG_D", "xp", "xn"} == set(nets)
     assert nets["xp"]["node"] == "xdut.xp" and nets["xp"]["probe"]
     assert nets["VG"]["source"] == "vstep" and not nets["VG"]["probe"]
@@ -160,17 +161,17 @@ def test_inputs_of_the_schematic():
 
 def test_netlist_without_xp_fails():
     with pytest.raises(bench.BenchError, match="xp does not couple"):
-        bench.fg_inputs((CASES / "no_xp.spice").read_text(), "fg_bias_cell")
+        bench.fg_inputs((CASES / "no_xp.spice").read_text(), fg_bias_cell, "fg")
 
 
 def test_fg_on_a_diffusion_fails():
     with pytest.raises(bench.BenchError, match="diffusion terminal"):
-        bench.fg_inputs((CASES / "fg_on_diffusion.spice").read_text(), "fg_bias_cell")
+        bench.fg_inputs((CASES / "fg_on_diffusion.spice").read_text(), fg_bias_cell, "fg")
 
 
 def test_wrong_cell_name_fails():
     with pytest.raises(bench.BenchError, match="no subcircuit"):
-        bench.fg_inputs((CASES / "no_xp.spice").read_text(), "nocell")
+        bench.fg_inputs((CASES / "no_xp.spice").read_text(), fg_bias_cell, "fg", cell="nocell")
 
 
 def test_coupling_bench_exits_non_zero_without_xp(tmp_path, monkeypatch, capsys):

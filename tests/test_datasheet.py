@@ -31,6 +31,7 @@ def values(*pairs, netlist="layout"):
 # because the project's .gitignore drops every *.log and so every command.log.
 
 RATIOS = [(1.0, 2.0), (1.05, 2.1), (0.95, 1.9)]
+MIRROR_RATIOS = (1.0, 1.05, 0.95)
 
 
 def make_run(root):
@@ -43,13 +44,22 @@ def make_run(root):
     return root
 
 
-@pytest.fixture(scope="module")
-def gds(tmp_path_factory):
+def make_mirror_run(root):
+    shutil.copytree(CASE / "mirror_run", root)
+    for seed, ratio in enumerate(MIRROR_RATIOS, 1):
+        sample = root / "spec" / "mismatch" / f"typical_sample_{seed}"
+        sample.mkdir(parents=True)
+        (sample / "header.spice").write_text(f"* typical sample {seed}\n.option seed={seed}\n")
+        (sample / "command.log").write_text(f"ratio = {ratio}\n")
+    return root
+
+
+def write_gds(path, name):
     """A few kit layers in a cell of the fixture's name, since no GDS is committed."""
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("demo_cell")
+    cell = layout.create_cell(name)
     for (layer, purpose), (left, bottom, right, top) in {
         (64, 20): (0, 0, 6000, 4000),       # nwell
         (65, 20): (1000, 1000, 5000, 3000),  # diff
@@ -57,9 +67,18 @@ def gds(tmp_path_factory):
         (68, 20): (500, 500, 5500, 1000),    # met1
     }.items():
         cell.shapes(layout.layer(layer, purpose)).insert(db.Box(left, bottom, right, top))
-    path = tmp_path_factory.mktemp("gds") / "demo_cell.gds"
     layout.write(str(path))
     return path
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return write_gds(tmp_path_factory.mktemp("gds") / "demo_cell.gds", "demo_cell")
+
+
+@pytest.fixture(scope="module")
+def mirror_gds(tmp_path_factory):
+    return write_gds(tmp_path_factory.mktemp("gds") / "mirror_cell.gds", "mirror_cell")
 
 
 @pytest.fixture
@@ -67,10 +86,15 @@ def run(tmp_path):
     return make_run(tmp_path / "run")
 
 
-def generate(tmp_path, run, gds, *extra, config=CASE / "demo.toml"):
-    document = tmp_path / "doc" / "demo_cell.rst"
-    argv = [str(run), "--config", str(config), "--spec", str(CASE / "demo.yaml"),
-            "--views", str(CASE / "demo.views.yaml"), "--netlist", str(CASE / "demo.spice"),
+@pytest.fixture
+def mirror(tmp_path):
+    return make_mirror_run(tmp_path / "mirror_run")
+
+
+def generate(tmp_path, run, gds, *extra, case="demo"):
+    document = tmp_path / "doc" / f"{case}_cell.rst"
+    argv = [str(run), "--config", str(CASE / f"{case}.toml"), "--spec", str(CASE / f"{case}.yaml"),
+            "--views", str(CASE / f"{case}.views.yaml"), "--netlist", str(CASE / f"{case}.spice"),
             "--gds", str(gds), "--command", COMMAND, "-o", str(document), *extra]
     return datasheet.main(argv), document
 
@@ -85,8 +109,8 @@ def row_line(document, name):
     return next(line for line in document.read_text().splitlines() if line.startswith(f"{name}  "))
 
 
-def fails(tmp_path, run, gds, capsys, *words):
-    code, document = generate(tmp_path, run, gds)
+def fails(tmp_path, run, gds, capsys, *words, case="demo"):
+    code, document = generate(tmp_path, run, gds, case=case)
     error = capsys.readouterr().err
     assert code == 1
     assert error.startswith("datasheet: ")
@@ -431,8 +455,26 @@ def test_missing_sample_fails(tmp_path, run, gds, capsys):
     fails(tmp_path, run, gds, capsys, "holds 2 samples, not the 3 expected")
 
 
+@pytest.mark.parametrize("count, good", [(1, False), (2, True)])
+def test_sigma_row_needs_two_samples(tmp_path, count, good):
+    run = make_run(tmp_path / "run")
+    for seed in range(count + 1, len(RATIOS) + 1):
+        shutil.rmtree(run / "spec" / "mismatch" / f"typical_sample_{seed}")
+
+    # sigma/mean of ratio_p over 1.0 and 1.05, sigma dividing by n-1
+    sigma = datasheet.Row("ratio_sigma", "mismatch.ratio_p", None, 0.08, "", "", False, count, "sigma/mean", True,
+                          Path("limits.toml"))
+    results = [datasheet.judge(sigma, values(("typical", 0.05 / 2 ** 0.5 / 1.025)))]
+    if good:
+        samples, summaries = datasheet.mismatch_samples(run, "mismatch", ("ratio_p", "ratio_n"), results)
+        assert len(samples) == 2 and summaries["ratio_n"].mean == pytest.approx(2.05)
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="at least 2 samples, and 1 were read"):
+            datasheet.mismatch_samples(run, "mismatch", ("ratio_p", "ratio_n"), results)
+
+
 def test_gds_without_the_cell_fails(tmp_path, run, capsys):
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
     layout = db.Layout()
     layout.create_cell("other_cell").shapes(layout.layer(64, 20)).insert(db.Box(0, 0, 1000, 1000))
     other = tmp_path / "other.gds"
@@ -448,3 +490,61 @@ def test_plot_over_size_writes_nothing(tmp_path, run, gds, capsys, monkeypatch):
     assert code == 1
     assert "byte limit" in capsys.readouterr().err
     assert list(document.parent.iterdir()) == []
+
+
+# ---------------------------------------------------------------- mirror block
+# The mirror's benches write transfer.dat, output_cascode.dat and
+# output_bare.dat, and each mismatch sample prints one ratio.
+
+def test_mirror_document_and_plots(tmp_path, mirror, mirror_gds, capsys):
+    code, document = generate(tmp_path, mirror, mirror_gds, case="mirror")
+    assert code == 0
+    text = document.read_text()
+    assert sorted(path.name for path in document.parent.iterdir()) == [
+        "mirror_cell.rst", "mirror_cell_layout.png", "mirror_cell_output.png", "mirror_cell_ratios.png",
+        "mirror_cell_transfer.png"]
+    assert "Output current against input current on log-log axes at typical and slow_hot, from the transfer " \
+           "bench." in text
+    assert "Output current against OUT on linear axes at typical and slow_hot, from the output bench, " \
+           "cascoded solid and bare dashed." in text
+    assert "Histogram of ratio over the 3 samples of the mismatch bench, with its mean as a vertical line." in text
+    order = ["1  Description", "mirror_cell_transfer.png", "5.1  Locked specification", "output_drift ",
+             "mirror_cell_output.png", "cin_ratio ", "ratio_sigma ", "mirror_cell_ratios.png", "area ",
+             "6  Layout", "mirror_cell_layout.png", "7  Run"]
+    places = [text.index(word) for word in order]
+    assert places == sorted(places)
+    assert row_line(document, "mirror_slope").split()[:5] == ["mirror_slope", "0.9", "to", "1.1", "0.96"]
+    assert "datasheet: mirror_cell, 5 rows, 5 met, 0 missed, SIGNOFF PASS" in capsys.readouterr().out
+
+
+def test_block_without_curves_fails(tmp_path, mirror, mirror_gds, capsys, monkeypatch):
+    # The bias cell's mismatch entry would read ratio_p and ratio_n from
+    # the mirror's samples; a block of its own must have its own entry.
+    monkeypatch.delitem(datasheet.CURVES, "fg_mirror_p")
+    fails(tmp_path, mirror, mirror_gds, capsys, "block fg_mirror_p has no curves in the datasheet module",
+          case="mirror")
+
+
+SAMPLES = {
+    "no ratio":    ("typical_sample_2", "command.log", "ratio = 1.05\n", "ratio_p = 1.05\n",
+                    "typical_sample_2/command.log: no ratio line"),
+    "garbled":     ("typical_sample_2", "command.log", "ratio = 1.05\n", "ratio = lots\n",
+                    "command.log line 1: garbled ratio line"),
+    "twice":       ("typical_sample_2", "command.log", "ratio = 1.05\n", "ratio = 1.05\nratio = 1.05\n",
+                    "command.log line 2: ratio is printed twice"),
+    "seed gap":    ("typical_sample_3", "header.spice", ".option seed=3\n", ".option seed=4\n",
+                    "seeds are not consecutive (2 then 4)"),
+}
+
+
+@pytest.mark.parametrize("case", SAMPLES)
+def test_garbled_mirror_sample_fails(tmp_path, mirror, mirror_gds, capsys, case):
+    folder, name, old, new, words = SAMPLES[case]
+    edit(mirror / "spec" / "mismatch" / folder / name, old, new)
+    fails(tmp_path, mirror, mirror_gds, capsys, words, case="mirror")
+
+
+def test_mirror_samples_of_two_corners_fail(tmp_path, mirror, mirror_gds, capsys):
+    folder = mirror / "spec" / "mismatch"
+    (folder / "typical_sample_3").rename(folder / "slow_hot_sample_3")
+    fails(tmp_path, mirror, mirror_gds, capsys, "mixes the corners slow_hot, typical", case="mirror")

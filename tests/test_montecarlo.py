@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from conftest import CASES, ROOT
 from kobfgsizer import montecarlo, revision
 
 COMMAND = "signoff sim signoff/fg_bias_cell.toml mismatch --samples 3 --out build/mc"
@@ -157,14 +158,81 @@ def test_missing_verdicts_fail(tmp_path, capsys):
     assert "absent.out: not written" in capsys.readouterr().err
 
 
-def test_limits_without_row(tmp_path, capsys):
+# ---------------------------------------------------------------- figures from the limits file
+
+LIMITS = CASES / "montecarlo"
+
+
+@pytest.mark.parametrize("limits, figures", [
+    (LIMITS / "one_row.limits.toml",                          ["ratio"]),
+    (LIMITS / "two_rows.limits.toml",                         ["ratio_n", "ratio_p"]),
+    (ROOT / "signoff" / "fg_mirror_p.limits.toml",            ["ratio"]),
+    (ROOT / "signoff" / "fg_bias_cell.limits.toml",           ["ratio_p", "ratio_n"]),
+])
+def test_figures_from_limits(limits, figures):
+    assert list(montecarlo.read_limits(limits)) == figures
+
+
+def test_rows_keep_their_section():
+    assert montecarlo.read_limits(LIMITS / "one_row.limits.toml")["ratio"].section == "row 5"
+    assert montecarlo.read_limits(LIMITS / "two_rows.limits.toml")["ratio_p"].section is None
+
+
+@pytest.mark.parametrize("limits, words", [
+    ("no_row.limits.toml",      "no mismatch row (a row with samples)"),
+    ("same_figure.limits.toml", "rows ratio_sigma and ratio_sigma_tight both judge mismatch.ratio"),
+    ("other_bench.limits.toml", "row gain_sigma takes samples of transfer.gain, not of the mismatch bench"),
+    ("absent.limits.toml",      "cannot be read"),
+])
+def test_bad_limits_fail(tmp_path, capsys, limits, words):
     make_run(tmp_path / "run", HAND)
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[spec]]\nname = "p"\nfigure = "mismatch.ratio_p"\nsamples = 40\n'
-                      'statistic = "sigma/mean"\nmax = 0.08\n')
-    code, document = run(tmp_path, "--limits", str(limits))
+    code, document = run(tmp_path, "--limits", str(LIMITS / limits), "--cell", "fg_mirror_p")
     assert code == 1
-    assert "0 sigma/mean rows of mismatch.ratio_n" in capsys.readouterr().err
+    assert words in capsys.readouterr().err
+    assert not document.exists()
+
+
+def one_figure_run(tmp_path, limits):
+    make_run(tmp_path / "run", ["ratio = 0.95\n", "ratio = 1.0\n", "ratio = 1.05\n"])
+    verdicts = tmp_path / "mc.out"
+    verdicts.write_text("row ratio_sigma, met: 0.05 (at most 0.08) at typical, sigma/mean of 3 samples\n")
+    return run(tmp_path, "--limits", str(limits), verdicts=verdicts, plot=True)
+
+
+def test_one_figure_document(tmp_path):
+    code, document = one_figure_run(tmp_path, ROOT / "signoff" / "fg_mirror_p.limits.toml")
+    text = document.read_text()
+    assert code == 0
+    assert "Cascoded pFET FG current mirror mismatch Monte Carlo" in text
+    assert summary_line(document, "ratio").split() == ["ratio", "ratio_sigma", "0.0500", "at", "most", "0.08", "met"]
+    assert "the row ratio_sigma in row 5 of the locked specification of the cascoded pFET FG current mirror" in text
+    assert "Sign-off judges row 5 on seeds 1 to 40" in text
+    assert "The histogram below shows ratio over the 3 samples" in text
+
+
+def test_two_figures_without_section(tmp_path):
+    make_run(tmp_path / "run", HAND)
+    code, document = run(tmp_path, "--limits", str(LIMITS / "two_rows.limits.toml"), "--cell", "fg_bias_cell")
+    text = document.read_text()
+    assert code == 0
+    assert "the rows of the locked specification of the FG bias cell, nfet_ratio_sigma and pfet_ratio_sigma" in text
+    assert "Sign-off judges these rows on seeds 1 to 40" in text
+
+
+def test_limits_of_another_block_fail(tmp_path, capsys):
+    make_run(tmp_path / "run", HAND)
+    code, document = run(tmp_path, "--limits", str(ROOT / "signoff" / "fg_mirror_p.limits.toml"))
+    assert code == 1
+    assert "no ratio line" in capsys.readouterr().err
+    assert not document.exists()
+
+
+def test_block_must_be_known(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "fg_mirror_p.limits.toml").read_text())
+    code, document = one_figure_run(tmp_path, limits)
+    assert code == 1
+    assert "'limits.toml' has no block description" in capsys.readouterr().err
     assert not document.exists()
 
 
@@ -254,6 +322,24 @@ def test_bad_run_fails(tmp_path, capsys, make, samples, words):
     assert words in error
     assert len(error.strip().splitlines()) == 1
     assert not document.parent.exists()
+
+
+@pytest.mark.parametrize("count, good", [(1, False), (2, True)])
+def test_summary_needs_two_samples(tmp_path, count, good):
+    samples = montecarlo.read_run(make_run(tmp_path / "run", HAND[:count]), count)
+    if good:
+        assert montecarlo.summarize(samples)["ratio_p"].mean == pytest.approx(0.95)
+    else:
+        with pytest.raises(montecarlo.MonteCarloError, match="at least 2 samples, and 1 were read"):
+            montecarlo.summarize(samples)
+
+
+def test_run_of_another_bench(tmp_path):
+    (make_run(tmp_path / "run", HAND) / "spec" / "mismatch").rename(tmp_path / "run" / "spec" / "mismatch_hot")
+    samples = montecarlo.read_run(tmp_path / "run", 3, ("ratio_n",), bench="mismatch_hot")
+    assert [sample.figures for sample in samples] == [{"ratio_n": 1.92}, {"ratio_n": 2.0}, {"ratio_n": 2.08}]
+    with pytest.raises(montecarlo.MonteCarloError, match="holds no mismatch run"):
+        montecarlo.read_run(tmp_path / "run", 3)
 
 
 def test_one_sample_is_refused(tmp_path):

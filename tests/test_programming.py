@@ -14,6 +14,7 @@ import pytest
 
 from conftest import CASES, DEFAULT, ROOT
 from kobfgsizer import bench, hand, netlist, programming, spec
+from kobfgsizer.blocks import fg_bias_cell
 from kobfgsizer.veriloga import compile_model
 
 PROGRAMMING = CASES / "programming"
@@ -279,11 +280,11 @@ def bench_values(cell, name, cells):
 
 
 EXISTING = sorted(path.name[:-len(".sp.j2")] for path in bench.TEMPLATES.glob("*.sp.j2")
-                  if path.name not in ("base.sp.j2", "program.sp.j2"))
+                  if path.name not in ("base.sp.j2", "program.sp.j2") and not path.name.startswith("mirror_"))
 
 
 def test_every_bench_is_rendered_below():
-    assert set(bench.BENCHES) | {"hand", "search"} <= set(EXISTING)
+    assert set(fg_bias_cell.BENCHES) | {"hand", "search"} <= set(EXISTING)
 
 
 @pytest.mark.parametrize("name", EXISTING)

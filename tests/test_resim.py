@@ -17,6 +17,7 @@ import pytest
 
 from conftest import DEFAULT, ROOT
 from kobfgsizer import bench, resim, spec, variant
+from kobfgsizer.blocks import fg_bias_cell
 
 CASES = Path(__file__).parent / "cases" / "resim"
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
@@ -388,7 +389,7 @@ def test_command_line_fails_without_signoff(tmp_path, winner, monkeypatch, capsy
 def search_figures(job):
     cell, name, folder, process, temp, vdd = job
     values, results = bench.run_schematic(cell, name, folder, process, temp, vdd)
-    return [[figure, value] for figure, value in bench.BENCHES[name](values, results, folder)]
+    return [[figure, value] for figure, value in fg_bias_cell.BENCHES[name](values, results, folder)]
 
 
 def search_sample(job):
@@ -399,7 +400,7 @@ def search_sample(job):
         return text.replace("\n", f"\n.option seed={seed}\n", 1)
 
     values, results = bench.run_schematic(cell, "mismatch", folder, f"{process}_mm", temp, vdd, edit=seeded)
-    return dict(bench.mismatch(values, results, folder))
+    return dict(fg_bias_cell.mismatch(values, results, folder))
 
 
 def search_record(cell, workdir, corners, samples):

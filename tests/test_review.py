@@ -6,6 +6,7 @@ import pytest
 
 from conftest import DEFAULT
 from kobfgsizer import bench, hand, spec
+from kobfgsizer.blocks import fg_bias_cell
 
 CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 125), "fast_cold": ("ff", -40)}
 COX = 3.9 * 8.854e-12 / 11.6e-9 * 1e3     # fF/um2, toxe of the 5 V devices
@@ -18,7 +19,7 @@ def run(tmp_path, name, corner, extra="", vdd=3.3, temp=None, edit=None, cell=No
     temp = corner_temp if temp is None else temp
     cell = spec.load(DEFAULT) if cell is None else cell
     values, results = bench.run_schematic(cell, name, tmp_path, process, temp, vdd, extra, overrides, edit)
-    return values, dict_of(bench.BENCHES[name](values, results, tmp_path)), results
+    return values, dict_of(fg_bias_cell.BENCHES[name](values, results, tmp_path)), results
 
 
 def dict_of(figures):

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
+import re
 import shutil
 
 import optuna
@@ -375,3 +377,177 @@ def test_report_names_a_missing_input(tmp_path):
     with pytest.raises(search.SearchError, match=f"search {tmp_path}/size/trials.json: cannot be read"):
         search.report(SPACE, tmp_path / "size", tmp_path / "grid", ROOT / "specs" / "fg_bias_cell.area.yaml",
                       "make size", "abc1234")
+
+
+# ---------------------------------------------------------------- mirror
+
+MIRROR_SPACE = ROOT / "specs" / "fg_mirror_p.search.yaml"
+MIRROR_LIMITS = ROOT / "signoff" / "fg_mirror_p.limits.toml"
+
+
+def mirror_rows():
+    space = spaces.load(MIRROR_SPACE)
+    tables = search.limit_tables(MIRROR_LIMITS, "fg_mirror_p")
+    return search.rows(tables, space.margins, search.pieces(space.cell).SEARCH_BENCHES)
+
+
+def test_mirror_rows_carry_the_margins_and_leave_out_the_supply_rows():
+    found = {row.name: (row.bench, row.low, row.high) for row in mirror_rows()}
+    assert found == {
+        "mirror_slope": ("transfer", 0.92, 1.08), "mirror_gain": ("transfer", 0.845, 1.205),
+        "output_drift": ("output", None, 1.8), "cin_ratio": ("coupling", 0.55, None),
+        "fg_model_agreement": ("coupling", None, 1.8), "output_headroom": ("output", 4.0, None)}
+
+
+def test_mirror_slope_just_past_its_margin_fails():
+    row = next(row for row in mirror_rows() if row.name == "mirror_slope")
+    assert search.violation(row, [0.92, 1.08]) <= 0
+    assert search.violation(row, [1.0801, 1.0]) > 0
+    assert search.violation(row, [1.0, 0.9199]) > 0
+
+
+@pytest.mark.parametrize("margins, message", [
+    ({"cin_ratio": (None, 0.9)}, "margins.cin_ratio: the row has no max"),
+    ({"output_drift": (0.1, None)}, "margins.output_drift: the row has no min"),
+    ({"sequence_ratio": (0.9, 1.1)}, "margins.sequence_ratio: not a row that the search's benches feed"),
+])
+def test_mirror_margin_without_its_row_fails(margins, message):
+    tables = search.limit_tables(MIRROR_LIMITS, "fg_mirror_p")
+    with pytest.raises(search.SearchError, match=message):
+        search.rows(tables, margins, ("transfer", "output", "coupling"))
+
+
+def test_mirror_pelgrom_floor_by_hand():
+    from kobfgsizer.blocks import fg_mirror_p as mirror
+
+    space = spaces.load(MIRROR_SPACE)
+    cell = space.sized(dict(space.sizes_of(space.cell), w_unit=8.0, l_unit=8.0))
+    constants = mirror.constants(cell)
+    # 12 mV um over 8 um is 1.5 mV a unit, 3 mV for the four, at n = 2.3 and 25.865 mV
+    spread = math.sqrt(math.expm1((0.003 / (2.3 * 0.0258652)) ** 2))
+    assert mirror.pelgrom_floor(cell, constants)["ratio"] == pytest.approx(spread, rel=1e-4)
+    # n of 2.0 from the .op in all four units, and one missing figure
+    results = {f"unit_{item}_{key}": value for item in mirror.UNITS
+               for key, value in (("id", 1e-8), ("gm", 1e-8 / (2.0 * 0.0258652)))}
+    estimate = mirror.pelgrom_estimate(cell, results, constants, 27.0)["ratio"]
+    assert estimate == pytest.approx(math.sqrt(math.expm1((0.003 / (2.0 * 0.0258652)) ** 2)), rel=1e-4)
+    del results["unit_agent_out_gm"]
+    with pytest.raises(hand.HandError, match="unit_agent_out_gm missing"):
+        mirror.pelgrom_estimate(cell, results, constants, 27.0)
+
+
+def test_mirror_batch_deck_holds_each_trial_and_bench(tmp_path):
+    space = spaces.load(MIRROR_SPACE)
+    own = search.pieces(space.cell)
+    base = space.sizes_of(space.cell)
+    other = dict(base, w_unit=9.0, l_cin=13.25, w_cascode=1.25)
+    job = search.Job(1, search.Corner("typical", "tt", 27.0, 3.3), [(0, base), (4, other)], str(tmp_path),
+                     str(MIRROR_SPACE), {}, own.constants(space.cell), True)
+    text, values = search.render_batch(job, space)
+    control = text.split(".control")[1]
+    assert "quit 1" not in control and control.count("break") > 0
+    assert "alterparam w_unit = 9" in text and "alterparam l_cin = 13.25" in text
+    assert "alterparam w_tunnel = 1" in text            # the devices outside the space too
+    for index in (0, 1):
+        for name in (*own.SEARCH_BENCHES, own.OP_BENCH):
+            assert f'echo "BENCH {index} {name}"' in text
+            assert values[(index, name)]["steps"] == own.STEPS
+    assert "w={w_cascode} l={l_cascode}" in text       # the CASP replica follows
+    assert "pwl(0 1.65 5e-06 1.65" in text              # VMID steps for the coupling bench
+    assert "RESULT unit_agent_out_gm" in text
+
+
+def test_mirror_area_is_the_drawn_box(tmp_path):
+    from kobfgsizer import area, layout
+    from kobfgsizer.blocks import fg_mirror_p as mirror
+
+    space = spaces.load(MIRROR_SPACE)
+    measure = mirror.Area(space, tmp_path / "probes")
+    sizes = space.sizes_of(space.cell)
+    gds = tmp_path / "fg_mirror_p.gds"
+    layout.build(space.cell, tmp_path / "draw", gds)
+    width, height = area.drawn_box(gds, "fg_mirror_p")
+    assert measure(sizes) == pytest.approx(width * height, abs=1e-6)
+    assert measure.magic_runs == 2                      # every role in one run, and the ring
+
+    # kept probes cost no Magic run, in this study or the next
+    assert measure(sizes) == pytest.approx(width * height, abs=1e-6)
+    again = mirror.Area(space, tmp_path / "probes")
+    assert again(sizes) == pytest.approx(width * height, abs=1e-6) and again.magic_runs == 0
+
+
+def test_mirror_area_without_magic_fails(tmp_path, monkeypatch):
+    from kobfgsizer import area
+    from kobfgsizer.blocks import fg_mirror_p as mirror
+
+    space = spaces.load(MIRROR_SPACE)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(area.AreaError, match="magic: not found on PATH"):
+        mirror.Area(space, tmp_path / "probes")(space.sizes_of(space.cell))
+
+
+def test_mirror_smoke_search_runs_end_to_end(tmp_path, capsys):
+    # 8 trials in batches of 4 with 3 workers took 52 s here
+    work = tmp_path / "smoke"
+    assert search.main(["run", str(MIRROR_SPACE), "--work", str(work), "--trials", "8", "--batch", "4",
+                        "--workers", "3"]) == 0
+    data = json.loads((work / "trials.json").read_text())
+    assert data["summary"]["trials"] == 8 and data["summary"]["feasible"] >= 1
+    winner = json.loads((work / "winner.json").read_text())
+    assert winner["cell"] == "fg_mirror_p" and set(winner["mismatch"]) == {"samples", "ratio"}
+    assert set(winner["corners"]["fast_cold"]["figures"]) == {"transfer", "output", "coupling"}
+    assert "best trial" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- mirror report
+
+MIRROR_RUN = ROOT / "tests" / "cases" / "search" / "mirror" / "size"
+
+
+def mirror_report(size_dir, grid_dir=None):
+    return search.report(MIRROR_SPACE, size_dir, grid_dir, ROOT / "specs" / "fg_mirror_p.area.yaml",
+                         "make size-report SPEC=specs/fg_mirror_p.yaml", "abc1234")
+
+
+def test_mirror_report_without_its_study_folder_fails(tmp_path, capsys):
+    with pytest.raises(search.SearchError, match=f"search {tmp_path}/size/trials.json: cannot be read"):
+        mirror_report(tmp_path / "size")
+    assert search.main(["report", str(MIRROR_SPACE), "--work", str(tmp_path / "size"), "-o",
+                        str(tmp_path / "out.rst")]) == 2
+    assert "cannot be read" in capsys.readouterr().err and not (tmp_path / "out.rst").exists()
+
+
+def test_mirror_report_names_its_figures_and_leaves_out_the_model_and_grid(monkeypatch):
+    monkeypatch.setattr(search, "study_seconds", lambda storage, name: 52)
+    text = mirror_report(MIRROR_RUN)
+    assert "ratio_p" not in text and "ratio_n" not in text
+    assert "The Pelgrom estimate of the winner is 5.81 % (ratio), against the screen of 6.2 %." in text
+    assert "The 40 seeds of CI gave 6.35 % on its schematic." in text
+    assert "Trial  Search (um2)  Drawn (um2)  Samples  ratio   Adopted" in text
+    assert "0      588.0         588.0        20       5.55 %  yes" in text
+    assert re.search(r"\nmirror_slope +fast_cold ", text) and re.search(r"\nnot placed by the floorplan +1\n", text)
+    assert "The fg_mirror_p search fits no area model" in text and "It adds no parasitic allowance" in text
+    assert "Allowance (fF)" not in text and "parasitic allowance of section 2" not in text
+    assert "No coarse grid was run for fg_mirror_p (make size-grid)" in text and "Best area" not in text
+    assert "2 Area model" in text and "4 Coarse grid" in text and "All 64 figures agree." in text
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("winner of the bias cell", "a trial of fg_bias_cell, not of fg_mirror_p"),
+    ("grid of the bias cell", "its points are not of the fg_mirror_p space"),
+    ("winner without its ratio", "'ratio' is missing from the run's records"),
+])
+def test_mirror_report_of_a_garbled_run_fails(tmp_path, monkeypatch, garble, message):
+    monkeypatch.setattr(search, "study_seconds", lambda storage, name: 52)
+    size_dir, grid_dir = tmp_path / "size", tmp_path / "grid"
+    shutil.copytree(MIRROR_RUN, size_dir)
+    winner = json.loads((size_dir / "winner.json").read_text())
+    if garble == "winner of the bias cell":
+        winner["cell"] = "fg_bias_cell"
+    if garble == "winner without its ratio":
+        del winner["pelgrom"]["ratio"]
+    (size_dir / "winner.json").write_text(json.dumps(winner))
+    bias_sizes = spaces.load(SPACE).sizes_of(spaces.load(SPACE).cell)
+    search.write_json(grid_dir / "trials.json", {"summary": {}, "trials": [{"sizes": bias_sizes}]})
+    with pytest.raises(search.SearchError, match=message):
+        mirror_report(size_dir, grid_dir if garble.startswith("grid") else None)

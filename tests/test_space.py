@@ -114,3 +114,61 @@ def test_winner_needs_every_device_line(tmp_path):
     path.write_text("\n".join(line for line in DEFAULT.read_text().splitlines() if "tunnel:" not in line) + "\n")
     with pytest.raises(spaces.SpaceError, match="devices.tunnel"):
         spaces.write_sizes(path, space.cell)
+
+
+# ---------------------------------------------------------------- mirror
+
+MIRROR_SPACE = ROOT / "specs" / "fg_mirror_p.search.yaml"
+MIRROR = ROOT / "specs" / "fg_mirror_p.yaml"
+
+
+def write_mirror(tmp_path, data):
+    path = tmp_path / "mirror.yaml"
+    path.write_text(yaml.safe_dump(dict(data, spec=str(MIRROR))))
+    return path
+
+
+def test_mirror_space_sizes_the_unit_cascode_and_cin():
+    space = spaces.load(MIRROR_SPACE)
+    assert space.names == ["w_unit", "l_unit", "w_cascode", "l_cascode", "w_cin", "l_cin"]
+    assert space.bounds["w_cin"] == (8.0, 22.0) and space.bounds["l_cascode"] == (0.5, 3.0)
+    assert space.margins["mirror_slope"] == (0.92, 1.08)
+    assert space.margins["output_drift"] == (None, 1.8)
+    assert space.margins["pelgrom_sigma"] == 0.062
+    sizes = dict(space.sizes_of(space.cell), w_unit=6.5, l_unit=9.0, w_cascode=3.0, l_cascode=0.75,
+                 w_cin=20.0, l_cin=9.5)
+    cell = space.sized(sizes)
+    assert (cell["unit"].w, cell["unit"].l) == (6.5, 9.0)
+    assert (cell["cin"].w, cell["cin"].l) == (20.0, 9.5)
+    assert (cell.replicas["casp"].w, cell.replicas["casp"].l) == (3.0, 0.75)
+    for role in ("tunnel", "switch_n", "switch_p"):
+        assert cell[role] == space.cell[role]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda d: d["space"].update(tunnel={"w": [1.0, 2.0], "l": [0.5, 1.0]}), "space.tunnel: not sized"),
+    (lambda d: d["space"].pop("cascode"), "space.cascode: missing"),
+    (lambda d: d["space"]["cin"].pop("l"), "space.cin.l"),
+    (lambda d: d["margins"].pop("output_drift"), "margins: expected exactly"),
+    (lambda d: d["margins"].update(mirror_slope={"least": 0.92}), "margins.mirror_slope: expected a number or"),
+    (lambda d: d["margins"].update(mirror_gain={"min": 1.2, "max": 0.9}), "min 1.2 is not below max 0.9"),
+    (lambda d: d["margins"].update(output_drift={"max": "1.8"}), "margins.output_drift.max: expected a number"),
+])
+def test_garbled_mirror_space_fails(tmp_path, edit, message):
+    data = yaml.safe_load(MIRROR_SPACE.read_text())
+    edit(data)
+    with pytest.raises(spaces.SpaceError, match=message):
+        spaces.load(write_mirror(tmp_path, data))
+
+
+def test_mirror_winner_is_written_into_a_copy_of_its_specification(tmp_path):
+    space = spaces.load(MIRROR_SPACE)
+    path = tmp_path / "fg_mirror_p.yaml"
+    shutil.copyfile(MIRROR, path)
+    sizes = dict(space.sizes_of(space.cell), w_unit=7.25, l_unit=8.5, w_cascode=2.0, l_cascode=1.5, w_cin=18.5)
+    spaces.write_sizes(path, space.sized(sizes))
+    written = specs.load(path)
+    assert (written["unit"].w, written["unit"].l) == (7.25, 8.5)
+    assert written["cin"].w == 18.5 and written["cin"].l == space.cell["cin"].l
+    assert (written.replicas["casp"].w, written.replicas["casp"].l) == (2.0, 1.5)
+    assert written["tunnel"] == space.cell["tunnel"]

@@ -5,17 +5,20 @@
 import concurrent.futures
 import math
 import os
+import re
 
 import pytest
 
 from conftest import CASES, DEFAULT, ROOT
 from kobfgsizer import bench, limits, spec, veriloga
+from kobfgsizer.blocks import fg_bias_cell, fg_mirror_p
 
 SOURCE = ROOT / "cells" / "fg_bias_cell.va"
 LIB = ROOT / "cells" / "fg_bias_cell_map.lib"
 SWAPPED = CASES / "veriloga" / "sink_fed_source.lib"
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
 LIMIT = veriloga.ERROR_LIMIT_PCT
+BIAS = veriloga.block("fg_bias_cell")
 
 
 @pytest.fixture(scope="module")
@@ -71,20 +74,20 @@ def test_missing_source_fails(tmp_path):
 # ============================================================================
 
 def test_compiled_model_follows_its_equations(osdi, tmp_path):
-    fits = veriloga.read_lib(LIB)
+    fits = veriloga.read_lib(BIAS, LIB)
     found = [("map", side, iprog, volts, 1.0)
              for side in ("p", "n") for iprog in (0.3e-9, 1e-9, 7e-9, 60e-9, 300e-9)
              for volts in (0.5, 0.8, 1.2, 1.65, 2.1, 2.5, 3.0, 3.28)]
     for corner, params in fits.items():
-        model = veriloga.run_model(corner, LIB, osdi, 3.3, found, tmp_path / corner)
+        model = veriloga.run_model(BIAS, corner, LIB, osdi, 3.3, found, tmp_path / corner)
         for (_, side, iprog, volts, _), value in zip(found, model):
-            expected = veriloga.evaluate(params, iprog, side == "n", volts)
+            expected = veriloga.evaluate(BIAS, params, side, iprog, volts)
             assert value == pytest.approx(expected, rel=1e-6, abs=1e-18), (corner, side, iprog, volts)
 
 
 def test_output_at_its_rail_carries_nothing(osdi, tmp_path):
     found = [("map", "p", 10e-9, 3.3, 1.0), ("map", "n", 10e-9, 0.0, 1.0)]
-    model = veriloga.run_model("typical", LIB, osdi, 3.3, found, tmp_path)
+    model = veriloga.run_model(BIAS, "typical", LIB, osdi, 3.3, found, tmp_path)
     assert max(abs(value) for value in model) < 1e-15
 
 
@@ -97,7 +100,7 @@ def test_output_at_its_rail_carries_nothing(osdi, tmp_path):
 def test_map_meets_the_transistor_bench_at_10_na(transfers, corner, side):
     prog, agent = transfers[(corner, side)]
     transistor = bench.value_at(prog, agent, 10e-9)
-    model = veriloga.evaluate(veriloga.read_lib(LIB)[corner], 10e-9, side == "n", 1.65)
+    model = veriloga.evaluate(BIAS, veriloga.read_lib(BIAS, LIB)[corner], side, 10e-9, 1.65)
     assert 100 * abs(model / transistor - 1) <= LIMIT, (model, transistor)
 
 
@@ -105,13 +108,13 @@ def test_map_meets_the_transistor_bench_at_10_na(transfers, corner, side):
 def test_sink_fed_source_cards_fail(transfers, corner):
     prog, agent = transfers[(corner, "n")]
     points = [(p, a) for p, a in zip(prog, agent) if 1e-9 <= p <= 100e-9]
-    params = veriloga.read_lib(SWAPPED)[corner]
-    worst = max(100 * abs(veriloga.evaluate(params, p, True, 1.65) / a - 1) for p, a in points)
+    params = veriloga.read_lib(BIAS, SWAPPED)[corner]
+    worst = max(100 * abs(veriloga.evaluate(BIAS, params, "n", p, 1.65) / a - 1) for p, a in points)
     assert worst > LIMIT
 
 
 def test_swapped_case_is_the_committed_map_swapped():
-    committed, swapped = veriloga.read_lib(LIB), veriloga.read_lib(SWAPPED)
+    committed, swapped = veriloga.read_lib(BIAS, LIB), veriloga.read_lib(BIAS, SWAPPED)
     assert committed.keys() == swapped.keys()
     for corner, params in committed.items():
         for name, value in params.items():
@@ -137,7 +140,7 @@ def made_up(high=1.01, low=0.98):
 
 
 def test_fit_recovers_the_map_and_the_shift():
-    params = veriloga.fit(made_up())
+    params = veriloga.fit(BIAS, made_up())
     assert params["p_m0"] == pytest.approx(0.5, abs=1e-9)
     assert params["p_m1"] == pytest.approx(1.02, abs=1e-9)
     assert params["p_m2"] == pytest.approx(0.01, abs=1e-9)
@@ -152,10 +155,10 @@ def test_fit_recovers_the_map_and_the_shift():
 
 
 def test_fit_is_exact_at_the_mode_points():
-    params = veriloga.fit(made_up())
+    params = veriloga.fit(BIAS, made_up())
     for volts, ratio in ((2.5, 1.01), (0.8, 0.98)):
-        measured = veriloga.evaluate(params, 10e-9, False, 1.65)
-        assert veriloga.evaluate(params, 10e-9, False, volts) / measured == pytest.approx(ratio, rel=1e-9)
+        measured = veriloga.evaluate(BIAS, params, "p", 10e-9, 1.65)
+        assert veriloga.evaluate(BIAS, params, "p", 10e-9, volts) / measured == pytest.approx(ratio, rel=1e-9)
 
 
 def test_fit_fails_on_a_short_sweep():
@@ -163,7 +166,7 @@ def test_fit_fails_on_a_short_sweep():
     prog, agent = corner.transfer["p"]
     corner.transfer["p"] = (prog[:60], agent[:60])
     with pytest.raises(veriloga.VerilogAError, match="points with the programmer"):
-        veriloga.fit(corner)
+        veriloga.fit(BIAS, corner)
 
 
 def test_fit_fails_on_an_output_sweep_short_of_its_span():
@@ -171,7 +174,7 @@ def test_fit_fails_on_an_output_sweep_short_of_its_span():
     volts, current = corner.output["n"]
     corner.output["n"] = (volts[:-2], current[:-2])
     with pytest.raises(veriloga.VerilogAError, match="does not span"):
-        veriloga.fit(corner)
+        veriloga.fit(BIAS, corner)
 
 
 # ============================================================================
@@ -213,7 +216,7 @@ MODE_LINES = [f"RESULT {side}{level}_i{step} {value}" for side in "pn" for level
 
 def test_mode_log_is_read(tmp_path):
     (tmp_path / "mode.log").write_text("\n".join(MODE_LINES) + "\n")
-    mode = veriloga.read_mode(tmp_path / "mode.log")
+    mode = veriloga.read_mode(BIAS, tmp_path / "mode.log")
     assert mode["n"][2] == (1e-9, 1.01e-9, 0.99e-9)
 
 
@@ -225,12 +228,12 @@ def test_mode_log_is_read(tmp_path):
 def test_bad_mode_log_fails(tmp_path, lines, message):
     (tmp_path / "mode.log").write_text("\n".join(lines) + "\n")
     with pytest.raises(veriloga.VerilogAError, match=message):
-        veriloga.read_mode(tmp_path / "mode.log")
+        veriloga.read_mode(BIAS, tmp_path / "mode.log")
 
 
 def test_missing_mode_log_fails(tmp_path):
     with pytest.raises(veriloga.VerilogAError, match="not written"):
-        veriloga.read_mode(tmp_path / "mode.log")
+        veriloga.read_mode(BIAS, tmp_path / "mode.log")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -242,12 +245,12 @@ def test_missing_mode_log_fails(tmp_path):
 def test_bad_lib_fails(tmp_path, text, message):
     (tmp_path / "map.lib").write_text(text)
     with pytest.raises(veriloga.VerilogAError, match=message):
-        veriloga.read_lib(tmp_path / "map.lib")
+        veriloga.read_lib(BIAS, tmp_path / "map.lib")
 
 
 def test_missing_lib_fails(tmp_path):
     with pytest.raises(veriloga.VerilogAError, match="does not exist"):
-        veriloga.read_lib(tmp_path / "map.lib")
+        veriloga.read_lib(BIAS, tmp_path / "map.lib")
 
 
 def test_lib_without_a_corner_of_the_run_fails(tmp_path, osdi):
@@ -256,11 +259,11 @@ def test_lib_without_a_corner_of_the_run_fails(tmp_path, osdi):
     corner = made_up()
     corner.name = "slow_hot"
     with pytest.raises(veriloga.VerilogAError, match="no section slow_hot"):
-        veriloga.compare([corner], tmp_path / "map.lib", osdi, tmp_path / "work", {"slow_hot": 3.3})
+        veriloga.compare(BIAS, [corner], tmp_path / "map.lib", osdi, tmp_path / "work", {"slow_hot": 3.3})
 
 
 def test_mode_log_names_the_bench_levels():
-    assert veriloga.LEVELS == bench.RUN["currents"]
+    assert veriloga.LEVELS == fg_bias_cell.RUN["currents"] == BIAS.mode
 
 
 # ============================================================================
@@ -270,7 +273,7 @@ def test_mode_log_names_the_bench_levels():
 @pytest.fixture
 def quiet_compare(monkeypatch):
     """compare's command line with every input and the comparison made up."""
-    monkeypatch.setattr(veriloga, "read_run", lambda run, corners: [])
+    monkeypatch.setattr(veriloga, "read_run", lambda block, run, corners: [])
     monkeypatch.setattr(veriloga.revision, "describe", lambda root: "abc1234")
 
     def with_error(pct):
@@ -283,8 +286,8 @@ def arguments(tmp_path, run="run", osdi=None):
     if osdi is None:
         osdi = tmp_path / "model.osdi"
         osdi.write_text("")
-    return ["compare", str(run), "--limits", str(LIMITS), "--lib", str(LIB), "--osdi", str(osdi),
-            "--work", str(tmp_path / "work")]
+    return ["compare", str(run), "--cell", "fg_bias_cell", "--limits", str(LIMITS), "--lib", str(LIB),
+            "--osdi", str(osdi), "--work", str(tmp_path / "work")]
 
 
 @pytest.mark.parametrize("pct, expect_miss, status", [
@@ -323,3 +326,180 @@ def test_bad_corners_fail(tmp_path, text, message):
 def test_locked_corners():
     assert limits.corners(LIMITS) == {"typical": ("tt", 27.0, 3.3), "slow_hot": ("ss", 125.0, 3.3),
                                       "fast_cold": ("ff", -40.0, 3.3)}
+
+
+# ============================================================================
+# pFET FG mirror
+# ============================================================================
+
+MIRROR = veriloga.block("fg_mirror_p")
+MIRROR_SOURCE = ROOT / "cells" / "fg_mirror_p.va"
+MIRROR_SPEC = ROOT / "specs" / "fg_mirror_p.yaml"
+MIRROR_LIMITS = ROOT / "signoff" / "fg_mirror_p.limits.toml"
+GAIN_2 = CASES / "veriloga" / "fg_mirror_p_gain_2.lib"
+
+
+@pytest.fixture(scope="module")
+def mirror_osdi(tmp_path_factory):
+    return veriloga.compile_model(MIRROR_SOURCE, tmp_path_factory.mktemp("osdi") / "fg_mirror_p.osdi")
+
+
+@pytest.fixture(scope="module")
+def mirror_benches(tmp_path_factory):
+    """The mirror's transfer and output benches on the schematic at every
+    locked corner, two at a time, read back as the map's bench data."""
+    cell = spec.load(MIRROR_SPEC)
+    work = tmp_path_factory.mktemp("mirror")
+    corners = limits.corners(MIRROR_LIMITS)
+    jobs = [(corner, place, name) for corner, place in corners.items() for name in ("transfer", "output")]
+
+    def run(job):
+        corner, place, name = job
+        bench.run_schematic(cell, name, work / "spec" / name / corner, *place)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(run, jobs))
+    return veriloga.read_run(MIRROR, work, corners)
+
+
+def test_mirror_map_has_the_cell_ports_in_netlist_order():
+    text = MIRROR_SOURCE.read_text()
+    module = re.search(r"^module (\w+)\(([^)]*)\);", text, re.M)
+    subckt = re.search(r"^\.subckt fg_mirror_p (.*)$", (ROOT / "cells" / "fg_mirror_p.spice").read_text(), re.M)
+    assert module.group(1) == MIRROR.module
+    assert tuple(port.strip() for port in module.group(2).split(",")) == fg_mirror_p.PORTS == MIRROR.ports
+    assert tuple(subckt.group(1).split()) == MIRROR.ports
+
+
+def test_compiled_mirror_follows_its_equations(mirror_osdi, tmp_path):
+    found = [("map", "", drive, volts, 1.0) for drive in (0.3e-9, 1e-9, 7e-9, 60e-9, 300e-9)
+             for volts in (0.5, 0.8, 1.2, 1.65, 2.1, 2.5, 3.0, 3.28)]
+    found += [("input", "", volts, 1.65, 1.0) for volts in (0.9, 1.2, 1.45, 1.6, 1.7, 1.9, 2.4, 3.0)]
+    for corner, params in veriloga.read_lib(MIRROR, GAIN_2).items():
+        model = veriloga.run_model(MIRROR, corner, GAIN_2, mirror_osdi, 3.3, found, tmp_path / corner)
+        for (group, _, drive, volts, _), value in zip(found, model):
+            if group == "input":
+                expected = veriloga.input_current(params, "", drive)
+            else:
+                expected = veriloga.evaluate(MIRROR, params, "", drive, volts)
+            assert value == pytest.approx(expected, rel=1e-6, abs=1e-18), (corner, group, drive, volts)
+
+
+def test_mirror_input_branch_is_continuous_at_its_ends():
+    params = veriloga.read_lib(MIRROR, GAIN_2)["typical"]
+    for end in ("slo", "shi"):
+        vin = 3.3 - params["vsg"] - params[end]
+        below, above = (veriloga.input_current(params, "", vin + step) for step in (1e-9, -1e-9))
+        assert above / below == pytest.approx(1.0, abs=1e-6), end
+
+
+def test_mirror_fit_meets_the_schematic_benches(mirror_benches, mirror_osdi, tmp_path):
+    lib = tmp_path / "fg_mirror_p_map.lib"
+    veriloga.write_lib(MIRROR, lib, {corner.name: veriloga.fit(MIRROR, corner) for corner in mirror_benches},
+                       "schematic benches of test_veriloga.py")
+    supplies = {corner.name: corner.vdd for corner in mirror_benches}
+    errors = veriloga.compare(MIRROR, mirror_benches, lib, mirror_osdi, tmp_path / "work", supplies)
+    assert {group for groups in errors.values() for group, _ in groups} == {"map", "input", "output"}
+    assert not veriloga.misses(errors), errors
+
+
+def test_mirror_gain_2_case_fails(mirror_benches, mirror_osdi, tmp_path):
+    supplies = {corner.name: corner.vdd for corner in mirror_benches}
+    errors = veriloga.compare(MIRROR, mirror_benches, GAIN_2, mirror_osdi, tmp_path / "work", supplies)
+    missed = {(corner, group): pct for corner, group, _, pct in veriloga.misses(errors)}
+    for corner in mirror_benches:
+        for group in ("map", "output"):
+            assert missed[(corner.name, group)] > 90, (corner.name, group)
+
+
+def test_mirror_planted_case_is_gain_2():
+    assert ROOT / MIRROR.planted == GAIN_2
+    assert veriloga.read_lib(MIRROR, GAIN_2).keys() == limits.corners(MIRROR_LIMITS).keys()
+
+
+def mirror_made_up(slope=13.0):
+    """Mirror bench data with a known input branch and map, and a flat output."""
+    xs = [-3 + 6 * k / 400 for k in range(401)]
+    current_in = [10e-9 * math.exp(x) for x in xs]
+    current_out = [10e-9 * math.exp(-0.02 + 0.99 * x) for x in xs]
+    cg = [3.3 - 1.6 - x / slope - 0.001 * x * x for x in xs]
+    volts = [0.8 + 0.01 * k for k in range(171)]
+    return veriloga.Corner("made_up", {"": (current_in, current_out)}, {"": (volts, [99e-9] * len(volts))}, {},
+                           {"": cg}, 3.3)
+
+
+def test_mirror_fit_recovers_the_map_and_the_input_branch():
+    params = veriloga.fit(MIRROR, mirror_made_up())
+    assert params["m0"] == pytest.approx(-0.02, abs=1e-9)
+    assert params["m1"] == pytest.approx(0.99, abs=1e-9)
+    assert params["vsg"] == pytest.approx(1.6, abs=1e-6)
+    assert "p_m0" not in params and "a0" not in params
+    for x in (-2.0, 0.0, 1.5):
+        vin = 3.3 - 1.6 - x / 13.0 - 0.001 * x * x
+        assert veriloga.input_current(params, "", vin) == pytest.approx(10e-9 * math.exp(x), rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda corner: corner.inputs.clear(), "no input voltage"),
+    (lambda corner: setattr(corner, "vdd", None), "no input voltage or supply"),
+    (lambda corner: corner.inputs[""].__setitem__(200, corner.inputs[""][199] + 0.01), "does not fall steadily"),
+])
+def test_mirror_fit_fails_on_a_bad_input_branch(change, message):
+    corner = mirror_made_up()
+    change(corner)
+    with pytest.raises(veriloga.VerilogAError, match=message):
+        veriloga.fit(MIRROR, corner)
+
+
+def test_mirror_fit_fails_on_a_garbled_transfer_file(tmp_path):
+    for name in ("transfer", "output"):
+        (tmp_path / name).mkdir()
+    (tmp_path / "transfer" / "transfer.dat").write_text("1 2 3 4 5 six\n")
+    with pytest.raises(veriloga.VerilogAError, match="unparsed line"):
+        veriloga.read_corner(MIRROR, "typical", lambda name: tmp_path / name, 3.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_input_group_is_at_the_input_current(order):
+    found = [("input", "", 1.6, 1.65, 2e-9), ("input", "", 1.5, 1.65, 50e-9)][::order]
+    model = [2.002e-9, 50.5e-9][::order]
+    error = veriloga.largest(found, model)[("input", "")]
+    assert error.pct == pytest.approx(1.0)
+    assert error.iprog == 50e-9
+
+
+def test_mirror_report_has_no_mode_column():
+    errors = {"typical": {("map", ""): veriloga.Error(0.5, 1e-9, 1.65),
+                          ("input", ""): veriloga.Error(1.5, 1e-9, 1.65)}}
+    text = veriloga.render(MIRROR, errors, {"typical": ("tt", 27.0, 3.3)}, "run", "abc1234")
+    assert "- Mode" not in text and "At input (nA)" in text
+    assert text.index("map at OUT") < text.index("input current with IN")
+    assert text.count("- yes") == 1 and text.count("- no") == 1
+
+
+@pytest.mark.parametrize("cell, message", [("no_such_block", "no block description"),
+                                           ("../fg_bias_cell", "not a block name"),
+                                           ("bench", "no block description")])
+def test_unknown_block_fails(cell, message):
+    with pytest.raises(veriloga.VerilogAError, match=message):
+        veriloga.block(cell)
+
+
+@pytest.mark.parametrize("pct, status", [(0.5, 1), (2.0, 0)])
+def test_planted_compares_the_block_case_and_expects_a_miss(quiet_compare, monkeypatch, tmp_path, pct, status):
+    quiet_compare(pct)
+    libs = []
+    compare = veriloga.compare
+    monkeypatch.setattr(veriloga, "compare", lambda block, corners, lib, *rest: libs.append(lib) or compare(
+        block, corners, lib, *rest))
+    osdi = tmp_path / "model.osdi"
+    osdi.write_text("")
+    argv = ["compare", "run", "--cell", "fg_mirror_p", "--limits", str(MIRROR_LIMITS), "--planted",
+            "--osdi", str(osdi), "--work", str(tmp_path / "work")]
+    assert veriloga.main(argv) == status
+    assert libs == [str(GAIN_2)]
+
+
+def test_compare_needs_a_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        veriloga.main([word for word in arguments(tmp_path) if word not in ("--cell", "fg_bias_cell")])

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, layout, netlist, spec
+from . import blocks, kit, layout, netlist, spec
 
 
 def main(argv=None):
@@ -25,6 +25,9 @@ def main(argv=None):
     draw.add_argument("--gds", required=True)
     draw.add_argument("--work", required=True)
 
+    gates = commands.add_parser("fg", help="print the layout check's floating-gate options")
+    gates.add_argument("spec")
+
     args = parser.parse_args(argv)
     try:
         cell = spec.load(args.spec)
@@ -33,6 +36,12 @@ def main(argv=None):
         elif args.command == "netlist":
             path = netlist.write(cell, args.output)
             print(f"{cell.cell}: netlist {path}")
+        elif args.command == "fg":
+            block = blocks.get(cell.block)
+            counts = set(block.FG_GATES.values())
+            if len(counts) != 1:
+                raise spec.SpecError(f"{cell.block}: floating gates reach unequal gate counts {sorted(counts)}")
+            print(f"--fg {' '.join(block.FG_GATES)} --gates {counts.pop()}")
         elif args.command == "layout":
             plan = layout.build(cell, Path(args.work), Path(args.gds))
             print(f"{cell.cell}: layout {args.gds}, ring {plan.bbox.width:.2f} x "

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.py   signoff command benches of the FG bias cell
+# bench.py   signoff command benches of every block
 # ----------------------------------------------------------------------------
 
 import math
@@ -12,41 +12,12 @@ from pathlib import Path
 
 import jinja2
 
-from . import netlist, spec as specs, views
+from . import blocks, netlist, spec as specs, views
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates" / "benches"
 
-PORT_NODES = {
-    "VDD": "vdd", "VSS": "vss", "VG": "vg", "VTUN": "vtun", "PROG_S": "progs",
-    "PROG_D": "progd", "CASP": "casp", "CASN": "casn", "OUTP": "outp", "OUTN": "outn",
-}
-# Ports that the bench periphery drives through switches (replicas, buffer)
-# are held through their own sources while the couplings are measured.
-PROBED_PORTS = {"PROG_S", "PROG_D", "CASP", "CASN"}
-SOURCES = {"VDD": "vvdd", "VSS": "vvss", "VG": "vstep", "VTUN": "vvtun",
-           "OUTP": "voutp", "OUTN": "voutn"}
-DRAINS = ("xp", "xn")
 IC_TOLERANCE = 1e-3
-
-# Mode bench: the output is stepped from its measurement value (1.65 V) to
-# both ends of its run range, a step every 10 us, each read 0.1 us before the next.
-RUN = {
-    "currents": ("1n", "10n", "100n"),
-    "times": ("4.9u", "14.9u", "24.9u"),
-    "stop": "25u",
-    "outputs": "pwl(0 1.65 5u 1.65 5.1u 2.5 15u 2.5 15.1u 0.8)",
-}
-VG_STEP = 0.1
-
-# V_low replica copies and its unity buffer (um, A)
-PERIPHERY = {
-    "copies":   16,
-    "tail":     4e-6,
-    "tail_w":   10,  "tail_l":   2,
-    "pair_w":   20,  "pair_l":   4,
-    "mirror_w": 5,   "mirror_l": 4,
-}
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 
@@ -58,8 +29,10 @@ class BenchError(Exception):
 # netlist
 # ============================================================================
 
-def fg_inputs(text, cell, fg="fg"):
-    """Ports and nets that couple to the floating gate, from a netlist."""
+def fg_inputs(text, block, fg, cell=None):
+    """Ports and nets that couple to one floating gate of a block, from a
+    netlist of the cell (the block's own unless named)."""
+    cell = block.NAME if cell is None else cell
     ports, body, inside = None, [], False
     for line in views.logical_lines(text):
         words = line.split()
@@ -106,18 +79,18 @@ def fg_inputs(text, cell, fg="fg"):
             raise BenchError(f"netlist: {words[0]} on {fg} is neither a MOS gate nor a capacitor")
     if not touched:
         raise BenchError(f"netlist: nothing in {cell} connects to {fg}")
-    for drain in DRAINS:
+    for drain in block.FLOATING_GATES[fg]:
         if drain not in nets:
             raise BenchError(f"netlist: agent drain {drain} does not couple to {fg}")
 
     inputs = []
     for net in sorted(nets):
         if net in ports:
-            if net not in PORT_NODES:
+            if net not in block.PORT_NODES:
                 raise BenchError(f"netlist: port {net} is unknown to the bench")
-            probe = net in PROBED_PORTS
-            inputs.append({"net": net, "node": PORT_NODES[net], "probe": probe,
-                           "source": None if probe else SOURCES[net]})
+            probe = net in block.PROBED_PORTS
+            inputs.append({"net": net, "node": block.PORT_NODES[net], "probe": probe,
+                           "source": None if probe else block.SOURCES[net]})
         else:
             inputs.append({"net": net, "node": f"xdut.{net}", "probe": True, "source": None})
     return inputs
@@ -216,28 +189,25 @@ def signoff_env():
 
 
 def context(cell, name, header, netlist, vdd, temp):
+    """Values of one bench deck: the common ones, the couplings of each
+    floating gate and the block's own."""
+    block = blocks.get(cell.block)
     text = Path(netlist).read_text()
-    prog, agent_n = cell["programmer"], cell["agent_n"]
-    return {
+    values = {
         "bench": name, "cell": cell.cell, "header": header, "netlist": netlist,
-        "vdd": vdd, "temp": temp, "bias": cell.bias, "replicas": cell.replicas,
-        "models": {"p": prog.model, "n": agent_n.model},
-        "replica": {"pw": prog.w, "pl": prog.l, "nw": agent_n.w, "nl": agent_n.l},
-        "periphery": PERIPHERY,
-        "inputs": fg_inputs(text, cell.cell),
-        "sweep": {"below": 0.6, "above": 0.6, "step": "0.5m"},
-        "steps": {"vfg": 0.002, "vq": "0.2m"},
-        "step": {"at": "5u", "rise": "5.1u", "before": "4.9u", "stop": "15u", "size": VG_STEP},
-        "ratio_p": (cell["agent_p"].w / cell["agent_p"].l) / (prog.w / prog.l),
-        "waves": {"voutp": RUN["outputs"], "voutn": RUN["outputs"]} if name == "mode" else {},
-        "run": RUN,
-        "vlow_fixed": None,
-        "batch": False,
+        "vdd": vdd, "temp": temp, "ports": block.PORTS,
+        "nodes": [block.PORT_NODES[port] for port in block.PORTS],
+        "floating": {fg: fg_inputs(text, block, fg, cell.cell) for fg in block.FLOATING_GATES},
     }
+    if len(block.FLOATING_GATES) == 1:
+        values["inputs"] = values["floating"][next(iter(block.FLOATING_GATES))]
+    values.update(block.bench_values(cell, name))
+    return values
 
 
 def render(name, values):
-    return environment().get_template(f"{name}.sp.j2").render(**values)
+    template = values.get("template", name)
+    return environment().get_template(f"{template}.sp.j2").render(**values)
 
 
 def simulate(name, values, workdir, text=None):
@@ -309,27 +279,8 @@ def run_schematic(cell, name, workdir, process, temp, vdd, extra="", overrides=N
 
 
 # ============================================================================
-# benches
+# figures shared by the blocks' benches
 # ============================================================================
-
-def transfer_p(values, results, workdir):
-    prog, agent, _ = read_columns(Path(workdir) / f"{values['bench']}.dat", 3)
-    slopes = local_slopes(prog, agent, 1e-9, 100e-9)
-    gain = value_at(prog, agent, 10e-9) / 10e-9 / values["ratio_p"]
-    return [("slope", min(slopes)), ("slope", max(slopes)), ("gain", gain),
-            ("c_total_ff", results["p_c_total"] * 1e15)]
-
-
-def transfer_n(values, results, workdir):
-    prog, agent, _, _ = read_columns(Path(workdir) / f"{values['bench']}.dat", 4)
-    slopes = local_slopes(prog, agent, 1e-9, 100e-9, window=agent)
-    inside = [p for p, a in zip(prog, agent) if 1e-9 <= a <= 100e-9]
-    least = min(inside)
-    if least < 100e-12:
-        raise BenchError(f"programmer carries {least:.3g} A inside the range, under 100 pA")
-    return [("slope", min(slopes)), ("slope", max(slopes)), ("prog_min_a", least),
-            ("c_total_ff", results["n_c_total"] * 1e15)]
-
 
 def thermal_voltage(temp):
     """kT/q at a temperature in C."""
@@ -354,7 +305,17 @@ def headroom(side, output, drain, vdd):
     return rail, across
 
 
-def _output(side, values, results, workdir):
+def transfer_figures(reference, other, ratio):
+    """Least and greatest local slope from 1 nA to 100 nA of the reference,
+    and the gain at 10 nA over the design ratio."""
+    slopes = local_slopes(reference, other, 1e-9, 100e-9)
+    gain = value_at(reference, other, 10e-9) / 10e-9 / ratio
+    return [("slope", min(slopes)), ("slope", max(slopes)), ("gain", gain)]
+
+
+def output_figures(side, values, workdir):
+    """Drift over the output sweep with and without the cascode, and the
+    headroom of the agent's drain at both ends of the cascoded sweep."""
     figures = []
     for kind, figure in (("cascode", "drift_pct"), ("bare", "drift_bare_pct")):
         path = Path(workdir) / f"{values['bench']}_{kind}.dat"
@@ -368,15 +329,7 @@ def _output(side, values, results, workdir):
             thermal = thermal_voltage(values["temp"])
             figures += [("headroom_rail_v", rail), ("headroom_out_v", across),
                         ("headroom_ut", rail / thermal), ("headroom_ut", across / thermal)]
-    return figures + [("c_total_ff", results["cascode_c_total"] * 1e15)]
-
-
-def output_p(values, results, workdir):
-    return _output("p", values, results, workdir)
-
-
-def output_n(values, results, workdir):
-    return _output("n", values, results, workdir)
+    return figures
 
 
 def check_start(results, tag):
@@ -387,23 +340,6 @@ def check_start(results, tag):
                          f"{1e3 * abs(start - held):.2f} mV off its .ic of {held:.4f} V")
 
 
-def coupling(values, results, workdir):
-    figures = []
-    for tag in ("p", "n"):
-        check_start(results, tag)
-        step, predicted = results[f"{tag}_step"], results[f"{tag}_pred"]
-        figures.append(("cin_ratio", step / VG_STEP))
-        figures.append(("fg_step_error_pct", step_error_pct(predicted, step)))
-        figures.append((f"c_total_ff_{tag}", results[f"{tag}_c_total"] * 1e15))
-        figures.append((f"cin_over_ct_{tag}", results[f"{tag}_c_VG"] / results[f"{tag}_c_total"]
-                        if f"{tag}_c_VG" in results else 0.0))
-        # an output that does not touch the FG has no coupling of its own
-        for output in ("OUTP", "OUTN"):
-            coupled = results.get(f"{tag}_c_{output}", 0.0)
-            figures.append(("out_fg_ratio", coupled / results[f"{tag}_c_total"]))
-    return figures
-
-
 def step_error_pct(predicted, measured):
     """Driven model's FG step against the floating one, in % of the latter."""
     if measured <= 0:
@@ -411,46 +347,29 @@ def step_error_pct(predicted, measured):
     return 100.0 * abs(predicted - measured) / measured
 
 
-def mode(values, results, workdir):
-    figures = []
-    for side in ("p", "n"):
-        for current in values["run"]["currents"]:
-            tag = f"{side}{current}"
-            for key in (f"{tag}_t0", f"{tag}_fg", f"{tag}_i0", f"{tag}_i1", f"{tag}_i2"):
-                if key not in results:
-                    raise BenchError(f"mode: {key} missing from the log")
-            check_start(results, tag)
-            measured = results[f"{tag}_i0"]
-            if measured <= 0:
-                raise BenchError(f"mode: agent current of {tag} is not positive")
-            for step in ("i1", "i2"):
-                figures.append(("run_over_measured", results[f"{tag}_{step}"] / measured))
-    return figures
-
-
-def mismatch(values, results, workdir):
-    return [("ratio_p", results["ratio_p"]), ("ratio_n", results["ratio_n"])]
-
-
-BENCHES = {"coupling": coupling, "mismatch": mismatch, "mode": mode, "transfer_p": transfer_p, "transfer_n": transfer_n,
-           "output_p": output_p, "output_n": output_n}
-
+# ============================================================================
+# command line
+# ============================================================================
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print(f"usage: python -m kobfgsizer.bench {{{'|'.join(BENCHES)}}} [SPEC]", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python -m kobfgsizer.bench BENCH [SPEC]", file=sys.stderr)
         return 2
     name = argv[0]
     try:
-        env = signoff_env()
         cell = specs.load(argv[1] if len(argv) > 1 else ROOT / "specs" / "fg_bias_cell.yaml")
+        block = blocks.get(cell.block)
+        if name not in block.BENCHES:
+            print(f"{name}: not a bench of {cell.cell} ({', '.join(block.BENCHES)})", file=sys.stderr)
+            return 2
+        env = signoff_env()
         workdir = Path(env["SIGNOFF_DIR"])
         values = context(cell, name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
         results = simulate(name, values, workdir)
-        figures = BENCHES[name](values, results, workdir)
-    except (BenchError, specs.SpecError, OSError) as error:
+        figures = block.BENCHES[name](values, results, workdir)
+    except (BenchError, specs.SpecError, blocks.BlockError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for figure, value in figures:

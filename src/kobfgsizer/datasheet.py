@@ -13,7 +13,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, layout as layout_file, limits as limits_file, montecarlo, revision, spec as spec_file, \
+from . import bench, blocks, layout as layout_file, limits as limits_file, montecarlo, revision, spec as spec_file, \
     views as views_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,11 +32,13 @@ class DatasheetError(Exception):
 
 
 # ---------------------------------------------------------------- bench data
-# Plots drawn from each bench's run folders. Every file is an ngspice wrdata
-# file in spec/BENCH/CORNER, read with its swept value as column 0 and then one
-# column a vector. x and y are the columns on the axes, and only points whose
-# window column lies within span are drawn. The ratios plot is the Monte Carlo
-# histogram of kobfgsizer.montecarlo and needs no columns.
+# Plots drawn from each bench's run folders, one table a block, so that a
+# block the module does not know stops the datasheet rather than borrowing
+# another block's curves. Every file is an ngspice wrdata file in
+# spec/BENCH/CORNER, read with its swept value as column 0 and then one column
+# a vector. x and y are the columns on the axes, and only points whose window
+# column lies within span are drawn. A ratios entry is the histogram of the
+# Monte Carlo figures of its bench's samples and needs no columns.
 
 @dataclass(frozen=True)
 class Curves:
@@ -52,25 +54,46 @@ class Curves:
     y_label: str = ""
     log: bool = False
     y_scale: float = 1.0
+    figures: tuple = ()         # printed by each sample of a ratios bench
 
 
-BENCHES = {
-    "transfer_p": Curves("transfer", "pFET agent", (("transfer_p.dat", "", "-"),), vectors=3, x=1, y=2,
-                         window=1, span=(1e-9, 100e-9), x_label="programmer current (A)",
-                         y_label="agent current (A)", log=True),
-    "transfer_n": Curves("transfer", "nFET agent", (("transfer_n.dat", "", "-"),), vectors=4, x=1, y=2,
-                         window=2, span=(1e-9, 100e-9), x_label="programmer current (A)",
-                         y_label="agent current (A)", log=True),
-    "output_p":   Curves("output", "pFET agent", (("output_p_cascode.dat", "cascoded", "-"),
-                                                  ("output_p_bare.dat", "bare", "--")),
-                         vectors=2, x=0, y=1, window=0, span=(0.8, 2.5), x_label="OUTP (V)",
-                         y_label="agent current (nA)", y_scale=1e9),
-    "output_n":   Curves("output", "nFET agent", (("output_n_cascode.dat", "cascoded", "-"),
-                                                  ("output_n_bare.dat", "bare", "--")),
-                         vectors=2, x=0, y=1, window=0, span=(0.8, 2.5), x_label="OUTN (V)",
-                         y_label="agent current (nA)", y_scale=1e9),
-    "mismatch":   Curves("ratios"),
+CURVES = {
+    "fg_bias_cell": {
+        "transfer_p": Curves("transfer", "pFET agent", (("transfer_p.dat", "", "-"),), vectors=3, x=1, y=2,
+                             window=1, span=(1e-9, 100e-9), x_label="programmer current (A)",
+                             y_label="agent current (A)", log=True),
+        "transfer_n": Curves("transfer", "nFET agent", (("transfer_n.dat", "", "-"),), vectors=4, x=1, y=2,
+                             window=2, span=(1e-9, 100e-9), x_label="programmer current (A)",
+                             y_label="agent current (A)", log=True),
+        "output_p":   Curves("output", "pFET agent", (("output_p_cascode.dat", "cascoded", "-"),
+                                                      ("output_p_bare.dat", "bare", "--")),
+                             vectors=2, x=0, y=1, window=0, span=(0.8, 2.5), x_label="OUTP (V)",
+                             y_label="agent current (nA)", y_scale=1e9),
+        "output_n":   Curves("output", "nFET agent", (("output_n_cascode.dat", "cascoded", "-"),
+                                                      ("output_n_bare.dat", "bare", "--")),
+                             vectors=2, x=0, y=1, window=0, span=(0.8, 2.5), x_label="OUTN (V)",
+                             y_label="agent current (nA)", y_scale=1e9),
+        "mismatch":   Curves("ratios", figures=("ratio_p", "ratio_n"), x_label="agent/programmer current ratio"),
+    },
+    "fg_mirror_p": {
+        "transfer":   Curves("transfer", "set at 10 nA", (("transfer.dat", "", "-"),), vectors=3, x=1, y=2,
+                             window=1, span=(1e-9, 100e-9), x_label="input current (A)",
+                             y_label="output current (A)", log=True),
+        "output":     Curves("output", "100 nA in", (("output_cascode.dat", "cascoded", "-"),
+                                                     ("output_bare.dat", "bare", "--")),
+                             vectors=2, x=0, y=1, window=0, span=(0.8, 2.5), x_label="OUT (V)",
+                             y_label="output current (nA)", y_scale=1e9),
+        "mismatch":   Curves("ratios", figures=("ratio",), x_label="output/input current ratio"),
+    },
 }
+
+
+def block_curves(block):
+    if block not in CURVES:
+        raise DatasheetError(f"block {block} has no curves in the datasheet module "
+                             f"(blocks with curves: {', '.join(sorted(CURVES))})")
+    return CURVES[block]
+
 
 # plot order, and the plots that stand beside their rows in the performance section
 PLOTS = ("transfer", "output", "ratios", "layout")
@@ -469,14 +492,14 @@ def read_curves(run, name, curves, corner):
     return traces
 
 
-def mismatch_samples(run, name, results):
+def mismatch_samples(run, name, figures, results):
     """Samples of the mismatch bench, whose spread must be that of its
     sigma/mean rows in values.csv."""
     counts = {result.row.samples for result in results if result.row.source == name and result.row.samples}
     if not counts:
         raise DatasheetError(f"no row of the {name} bench gives its samples")
     try:
-        samples = montecarlo.read_run(run, max(counts))
+        samples = montecarlo.read_run(run, max(counts), figures, bench=name)
         summaries = montecarlo.summarize(samples)
     except montecarlo.MonteCarloError as error:
         raise DatasheetError(str(error)) from None
@@ -650,11 +673,11 @@ def row_lines(results):
 ROW_HEADER = ["Row", "Limit", "Worst", "Where", "Margin", "Status", "About"]
 
 
-def segments(results, plots, placed):
+def segments(results, benches, plots, placed):
     """Rows cut after each run of rows whose bench has a plot not placed yet,
     so that the plot stands right after them."""
     def group(result):
-        curves = BENCHES.get(result.row.source)
+        curves = benches.get(result.row.source)
         return curves.plot if curves and curves.plot in plots and curves.plot not in placed else None
 
     cut, current, previous = [], [], None
@@ -696,6 +719,7 @@ class Inputs:
     plots: dict             # plot -> (image name, benches, folders)
     gds: Path
     samples: int
+    curves: dict            # the block's bench -> Curves
 
 
 def bare(label):
@@ -711,11 +735,17 @@ def plot_captions(inputs):
             captions[plot] = ("layout of the cell", f"Layout of {inputs.views.cell} in the kit's layer colours, "
                               f"read from {inputs.gds}.")
         elif plot == "ratios":
-            captions[plot] = ("histograms of the mismatch ratios",
-                              f"Histograms of {words(montecarlo.FIGURES)} over the {inputs.samples} samples of "
-                              f"the {words(benches)} bench, with the mean of each as a vertical line.")
+            figures = inputs.curves[benches[0]].figures
+            if len(figures) == 1:
+                captions[plot] = ("histogram of the mismatch ratio",
+                                  f"Histogram of {figures[0]} over the {inputs.samples} samples of the "
+                                  f"{benches[0]} bench, with its mean as a vertical line.")
+            else:
+                captions[plot] = ("histograms of the mismatch ratios",
+                                  f"Histograms of {words(figures)} over the {inputs.samples} samples of "
+                                  f"the {benches[0]} bench, with the mean of each as a vertical line.")
         else:
-            entries = [BENCHES[name] for name in benches]
+            entries = [inputs.curves[name] for name in benches]
             axes = "log-log axes" if any(entry.log for entry in entries) else "linear axes"
             styles = [f"{label} {'solid' if style == '-' else 'dashed'}"
                       for label, style in dict.fromkeys((label, style) for entry in entries
@@ -770,9 +800,10 @@ def render(name, inputs):
         size = (f"{device.w:g} x {device.l:g}" if device.device in spec.kit.capacitors
                 else f"{device.w:g} / {device.l:g}")
         lines.append([views.devices.get(role, role), device.device, size])
+    capacitor = any(device.device in spec.kit.capacitors for device in spec.devices.values())
     parts += [montecarlo.heading("3  Devices", "="),
-              f"The devices of the {spec.kit.name} kit are sized as below. A capacitor is given as its "
-              "plate's W x L.",
+              f"The devices of the {spec.kit.name} kit are sized as below."
+              + " A capacitor is given as its plate's W x L." * capacitor,
               montecarlo.table(["Device", "Kit device", "W / L (um)"], lines)]
 
     # operating conditions
@@ -781,7 +812,8 @@ def render(name, inputs):
               ["Temperature range", f"{spec.temp_range[0]:g} C to {spec.temp_range[1]:g} C"]]
     corners = [[corner.name, corner.process, str(corner.vdd), str(corner.temp),
                 "locked" if corner.locked else "own"] for corner in config.corners]
-    bias = [[key, quantity(value, "V" if key in spec_file.VOLTAGES else "A")] for key, value in spec.bias.items()]
+    kinds = blocks.get(spec.block).BIAS
+    bias = [[key, quantity(value, "V" if kinds[key] == "voltage" else "A")] for key, value in spec.bias.items()]
     replicas = [[role, replica.device, f"{replica.w:g} / {replica.l:g}", str(replica.copies),
                  quantity(replica.current, "A")] for role, replica in spec.replicas.items()]
     parts += [montecarlo.heading("4  Operating conditions", "="),
@@ -822,7 +854,7 @@ def render(name, inputs):
         parts.append("The rows below are those of the locked specification, which are never revised."
                      if locked else "The rows below are the configuration's own, which hold the cell to "
                                     "further limits and conditions.")
-        for chunk, plot in segments(results, beside, placed):
+        for chunk, plot in segments(results, inputs.curves, beside, placed):
             parts += [segment_intro(chunk, config.benches),
                       montecarlo.table(ROW_HEADER, row_lines(chunk), wrap=48)]
             if plot is not None:
@@ -868,6 +900,7 @@ def generate(args, argv):
         raise DatasheetError(str(error)) from None
     if views.cell != spec.cell:
         raise DatasheetError(f"{args.views} describes {views.cell}, {args.spec} specifies {spec.cell}")
+    curves = block_curves(spec.block)
 
     # rows against signoff's table
     report = read_report(run / "report.json", views.cell)
@@ -886,18 +919,20 @@ def generate(args, argv):
             plots[plot] = (image, [], str(gds))
             draws.append((path, lambda part: draw_layout(gds, views.cell, properties, report.area, part)))
             continue
-        benches = [name for name in config.benches if name in BENCHES and BENCHES[name].plot == plot]
+        benches = [name for name in config.benches if name in curves and curves[name].plot == plot]
         if not benches:
             continue
         if plot == "ratios":
-            drawn, summaries = mismatch_samples(run, benches[0], results)
+            entry = curves[benches[0]]
+            drawn, summaries = mismatch_samples(run, benches[0], entry.figures, results)
             samples = len(drawn)
             plots[plot] = (image, benches[:1], f"{run}/spec/{benches[0]}, {samples} sample folders")
-            draws.append((path, lambda part, drawn=drawn, summaries=summaries:
-                           montecarlo.draw(drawn, summaries, part)))
+            labels = dict.fromkeys(entry.figures, entry.x_label)
+            draws.append((path, lambda part, drawn=drawn, summaries=summaries, labels=labels:
+                           montecarlo.draw(drawn, summaries, part, labels)))
         else:
-            entries = [(name, BENCHES[name], {corner: read_curves(run, name, BENCHES[name], corner)
-                                              for corner in corners}) for name in benches]
+            entries = [(name, curves[name], {corner: read_curves(run, name, curves[name], corner)
+                                             for corner in corners}) for name in benches]
             plots[plot] = (image, benches, ", ".join(f"{run}/spec/{name}/{{{','.join(corners)}}}"
                                                      for name in benches))
             draws.append((path, lambda part, entries=entries: draw_curves(entries, corners, part)))
@@ -907,7 +942,7 @@ def generate(args, argv):
     except revision.RevisionError as error:
         raise DatasheetError(str(error)) from None
     inputs = Inputs(run, config, spec, views, report, tuple(results), args.command,
-                    "python -m kobfgsizer.datasheet " + shlex.join(argv), commit, plots, gds, samples)
+                    "python -m kobfgsizer.datasheet " + shlex.join(argv), commit, plots, gds, samples, curves)
     try:
         montecarlo.write(document, render(document.name, inputs), draws)
     except montecarlo.MonteCarloError as error:

@@ -14,6 +14,7 @@ from pathlib import Path
 import yaml
 
 from . import bench, kit as kits, limits as limits_file, montecarlo, netlist, revision, spec as specs, variant
+from .blocks import fg_bias_cell
 from .montecarlo import introduced as table
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -305,7 +306,7 @@ def spread(sigma, n, temp):
 def prog_s_sigma(cell, constants, sink):
     """Spread of PROG_S in a sink cell: the V_low replica's two diode stacks
     and the unity buffer's pair and mirror."""
-    periphery = bench.PERIPHERY
+    periphery = fg_bias_cell.PERIPHERY
     copies = periphery["copies"]
     p, n = cell["programmer"], cell["agent_n"]
     a_p, a_n, factor = constants.mismatch[p.model], constants.mismatch[n.model], constants.factor
@@ -472,7 +473,7 @@ def bench_figures(cell, workdir, process="tt", temp=27.0, vdd=3.3):
         folder = workdir / name
         try:
             values, results = bench.run_schematic(cell, name, folder, process, temp, vdd)
-            figures = bench.BENCHES[name](values, results, folder)
+            figures = fg_bias_cell.BENCHES[name](values, results, folder)
         except bench.BenchError as error:
             raise HandError(f"{name}: {error}") from None
         if name == "transfer_p":

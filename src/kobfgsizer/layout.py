@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout.py   Magic Tcl writer for the FG bias cell
+# layout.py   Magic Tcl writer for every block
 # ----------------------------------------------------------------------------
 
 import os
@@ -100,7 +100,7 @@ class DeviceShape:
 
 def generator_call(kit, spec, role, name):
     device = spec[role]
-    params = MIM_PARAMS if role == "cin" else MOS_PARAMS
+    params = MIM_PARAMS if device.device in kit.capacitors else MOS_PARAMS
     return (f"magic::gencell sky130::{device.model} {name} "
             f"w {device.w:g} l {device.l:g} {params}")
 
@@ -129,18 +129,20 @@ def magic_run(kit, script, workdir, log_name):
     return text
 
 
-def probe(kit, spec, workdir):
-    """Draw each device alone and read back where its terminals are."""
+def probe(kit, spec, workdir, items=None):
+    """Draw each layout item (by default each device role) alone and read
+    back where its terminals are."""
     import klayout.db as db
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    roles = list(spec.devices)
+    items = {role: role for role in spec.devices} if items is None else items
+    names, roles = list(items), list(items.values())
     lines = ["load probe -force"]
-    for index, role in enumerate(roles):
+    for index, (name, role) in enumerate(items.items()):
         x = index * PROBE_PITCH
         lines.append(f"box {x:.3f}um 0um {x:.3f}um 0um")
-        lines.append(generator_call(kit, spec, role, f"probe_{role}"))
+        lines.append(generator_call(kit, spec, role, f"probe_{name}"))
     lines += ["gds write probe.gds", "puts {KOBFG DONE}", "quit -noprompt"]
     script = workdir / "probe.tcl"
     script.write_text("\n".join(lines) + "\n")
@@ -172,14 +174,14 @@ def probe(kit, spec, workdir):
 
     shapes = {}
     instances = sorted(top.each_inst(), key=lambda inst: inst.dcplx_trans.disp.x)
-    if len(instances) != len(roles):
-        raise LayoutError(f"probe: {len(instances)} devices drawn, {len(roles)} expected")
-    for index, (role, inst) in enumerate(zip(roles, instances)):
+    if len(instances) != len(items):
+        raise LayoutError(f"probe: {len(instances)} devices drawn, {len(items)} expected")
+    for index, (name, role, inst) in enumerate(zip(names, roles, instances)):
         cell = inst.cell
         disp = inst.dcplx_trans.disp
         origin = (snap(disp.x - index * PROBE_PITCH), snap(disp.y))
-        if role == "cin":
-            shapes[role] = DeviceShape(role, origin, whole(cell, "met3"),
+        if spec[role].device in spec.kit.capacitors:
+            shapes[name] = DeviceShape(role, origin, whole(cell, "met3"),
                                        capm=whole(cell, "capm"), top_m4=whole(cell, "met4"))
             continue
         kind = spec.kit.mos[spec[role].device]
@@ -198,10 +200,10 @@ def probe(kit, spec, workdir):
                 shape.left_li = item
             elif item.y2 <= diff.y2 + 0.05 and item.x1 >= diff.cx:
                 shape.right_li = item
-        for name in ("gate_m1", "left_m1", "right_m1", "left_li", "right_li"):
-            if getattr(shape, name) is None:
-                raise LayoutError(f"probe: {role} has no {name.replace('_', ' ')}")
-        shapes[role] = shape
+        for strip in ("gate_m1", "left_m1", "right_m1", "left_li", "right_li"):
+            if getattr(shape, strip) is None:
+                raise LayoutError(f"probe: {name} has no {strip.replace('_', ' ')}")
+        shapes[name] = shape
     return shapes
 
 
@@ -228,23 +230,13 @@ class Drawing:
                 if name == net and layer.startswith("metal")]
 
 
-# nets on each device's left strip, right strip and gate strip
-TERMINALS = {
-    "programmer": ("PROG_S", "PROG_D", "fg"),
-    "agent_p":    ("VDD", "xp", "fg"),
-    "cascode_p":  ("xp", "OUTP", "CASP"),
-    "agent_n":    ("xn", "VSS", "fg"),
-    "cascode_n":  ("OUTN", "xn", "CASN"),
-    "tunnel":     ("VTUN", "VTUN", "fg"),
-}
-
-
 @dataclass
 class Plan:
     drawing: Drawing
     bbox: Rect
-    placed: dict             # role -> device-local to cell offset (dx, dy)
-    shapes: dict
+    placed: dict             # item -> device-local to cell offset (dx, dy)
+    shapes: dict             # item -> shape of its role's device
+    terminals: dict          # item -> nets of its left, right and gate strips
 
     @property
     def area_um2(self):
@@ -253,15 +245,15 @@ class Plan:
     def metal(self, net):
         """Every met1 to met4 shape of a net, drawn here or in a device."""
         rects = list(self.drawing.metal(net))
-        for role, nets in TERMINALS.items():
-            shape, (dx, dy) = self.shapes[role], self.placed[role]
+        for item, nets in self.terminals.items():
+            shape, (dx, dy) = self.shapes[item], self.placed[item]
             for name, strip in zip(nets, (shape.left_m1, shape.right_m1, shape.gate_m1)):
                 if name == net:
                     rects.append(strip.moved(dx, dy))
         return rects
 
 
-def _via_stack(drawing, x, y, net):
+def via_stack(drawing, x, y, net):
     """met1 to met4 stack centred at (x, y)."""
     pad = 0.3
     square = Rect(x - pad, y - pad, x + pad, y + pad)
@@ -272,7 +264,7 @@ def _via_stack(drawing, x, y, net):
     return square
 
 
-def _well_tap(drawing, rules, shape, dx, dy, side):
+def well_tap(drawing, rules, shape, dx, dy, side):
     """n-tap beside the diffusion on one side, tied by li to that side's strip."""
     diff = shape.diff.moved(dx, dy)
     space, width, encl = rules["diff_tap_space"], rules["tap_width"], rules["nwell_ntap_encl"]
@@ -291,136 +283,8 @@ def _well_tap(drawing, rules, shape, dx, dy, side):
     return shape.outline.moved(dx, dy).union(tap.grown(encl)).union(diff.grown(rules["nwell_pdiff_encl"]))
 
 
-def floorplan(spec, shapes):
-    rules = spec.kit.rules
-    drawing = Drawing()
-    s = shapes
-    diff_space = 0.3
-
-    def at(role, dx, dy):
-        drawing.devices.append((role, (dx, dy)))
-        return dx, dy
-
-    # ------------------------------------------------------------ row 2: nFET pair
-    # The cascode sits left of the agent with the diffusion tops aligned, so
-    # xn is one short hop and the agent's gate faces the row above.
-    casn, agn = s["cascode_n"], s["agent_n"]
-    top2 = max(agn.diff.y2 - agn.outline.y1, casn.diff.y2 - casn.outline.y1)
-    casn_at = at("cascode_n", -casn.outline.x1, top2 - casn.diff.y2)
-    agn_x = casn_at[0] + casn.diff.x2 + diff_space - agn.diff.x1
-    agn_at = at("agent_n", agn_x, top2 - agn.diff.y2)
-    casn_box = casn.outline.moved(*casn_at)
-    agn_box = agn.outline.moved(*agn_at)
-    row2 = casn_box.union(agn_box)
-
-    # ------------------------------------------------------------ row 1: pFETs
-    prog, agp, casp = s["programmer"], s["agent_p"], s["cascode_p"]
-    well1_bottom = row2.y2 + rules["hvi_space"]
-    encl = rules["nwell_pdiff_encl"]
-    top1 = well1_bottom + max(max(shape.diff.y2 - shape.outline.y1, shape.diff.height + encl)
-                              for shape in (prog, agp, casp))
-
-    tap_reach = rules["diff_tap_space"] + rules["tap_width"] + rules["nwell_ntap_encl"]
-    prog_at = at("programmer", tap_reach - prog.diff.x1, top1 - prog.diff.y2)
-    prog_well = _well_tap(drawing, rules, prog, *prog_at, "left")
-    drawing.add("nwell", prog_well)
-
-    agp_left = prog_well.x2 + rules["nwell_hv_space"]
-    agp_at = at("agent_p", agp_left + tap_reach - agp.diff.x1, top1 - agp.diff.y2)
-    agp_well = _well_tap(drawing, rules, agp, *agp_at, "left")
-    casp_x = agp_at[0] + agp.diff.x2 + diff_space - casp.diff.x1
-    casp_at = at("cascode_p", casp_x, top1 - casp.diff.y2)
-    vdd_well = agp_well.union(casp.outline.moved(*casp_at))
-    vdd_well = vdd_well.union(casp.diff.moved(*casp_at).grown(encl))
-    vdd_well = Rect(vdd_well.x1, min(agp_well.y1, well1_bottom), vdd_well.x2, vdd_well.y2)
-    drawing.add("nwell", vdd_well)
-
-    # ------------------------------------------------------------ tunnelling device
-    tun = s["tunnel"]
-    tun_x_left = max(agn_box.x2 + rules["hvi_space"], prog_well.x2 + 0.5)
-    tun_top = min(prog_well.y1, vdd_well.y1) - rules["nwell_hv_space"]
-    tun_at = at("tunnel", tun_x_left + tap_reach - tun.diff.x1, tun_top - tun.outline.y2)
-    tun_well = _well_tap(drawing, rules, tun, *tun_at, "left")
-    drawing.add("nwell", tun_well)
-    if tun_well.x1 < agn_box.x2 + rules["hvi_space"] - GRID / 2:
-        raise LayoutError("floorplan: tunnelling device does not fit beside the nFET pair")
-
-    # both tunnelling terminals to VTUN: a met1 loop under the diffusion
-    left, right = tun.left_m1.moved(*tun_at), tun.right_m1.moved(*tun_at)
-    loop_y = left.y1 - 0.4
-    drawing.add("metal1", Rect(left.x1, loop_y, left.x2, left.y1 + 0.1), "VTUN")
-    drawing.add("metal1", Rect(right.x1, loop_y, right.x2, right.y1 + 0.1), "VTUN")
-    drawing.add("metal1", Rect(left.x1, loop_y, right.x2, loop_y + 0.3), "VTUN")
-    drawing.label("VTUN", "metal1", left)
-
-    # ------------------------------------------------------------ floating gate
-    prog_gate = prog.gate_m1.moved(*prog_at)
-    agp_gate = agp.gate_m1.moved(*agp_at)
-    bus = drawing.add("metal1", Rect(prog_gate.x1, prog_gate.y1, agp_gate.x2, prog_gate.y2), "fg")
-    drawing.label("fg", "metal1", Rect(prog_gate.cx - 0.1, bus.y1, prog_gate.cx + 0.1, bus.y2))
-
-    # Drop between the two wells, then a channel between the rows. The nFET
-    # gate strips stand above the row's outline, and the drop can land over
-    # the cascode's (CASN), so the channel clears both strips and reaches
-    # the drop wherever it falls.
-    drop_x = (prog_well.x2 + agp_well.x1) / 2
-    agn_gate = agn.gate_m1.moved(*agn_at)
-    casn_gate = casn.gate_m1.moved(*casn_at)
-    tun_gate = tun.gate_m1.moved(*tun_at)
-    channel_y = max(row2.y2, agn_gate.y2, casn_gate.y2) + 0.2
-    channel = Rect(0, channel_y, 0, channel_y + 0.3)
-    stub_agn = agn_gate.x2 - 0.3
-    drawing.add("metal1", Rect(drop_x - 0.15, channel.y1, drop_x + 0.15, bus.y2), "fg")
-    drawing.add("metal1", Rect(min(stub_agn, drop_x - 0.15), channel.y1, max(tun_gate.x2, drop_x + 0.15),
-                               channel.y2), "fg")
-    drawing.add("metal1", Rect(stub_agn, agn_gate.y1, stub_agn + 0.3, channel.y2), "fg")
-    drawing.add("metal1", Rect(tun_gate.x1, tun_gate.y1, tun_gate.x2, channel.y2), "fg")
-
-    # ------------------------------------------------------------ internal drains
-    agp_right, casp_left = agp.right_m1.moved(*agp_at), casp.left_m1.moved(*casp_at)
-    hop_y = casp_left.cy
-    drawing.label("xp", "metal1", Rect(agp_right.x1, hop_y - 0.15, casp_left.x2, hop_y + 0.15))
-    casn_right, agn_left = casn.right_m1.moved(*casn_at), agn.left_m1.moved(*agn_at)
-    hop_y = casn_right.cy
-    drawing.label("xn", "metal1", Rect(casn_right.x1, hop_y - 0.15, agn_left.x2, hop_y + 0.15))
-
-    # ------------------------------------------------------------ ports on strips
-    drawing.label("PROG_S", "metal1", prog.left_m1.moved(*prog_at))
-    drawing.label("PROG_D", "metal1", prog.right_m1.moved(*prog_at))
-    drawing.label("VDD", "metal1", agp.left_m1.moved(*agp_at))
-    drawing.label("OUTP", "metal1", casp.right_m1.moved(*casp_at))
-    drawing.label("CASP", "metal1", casp.gate_m1.moved(*casp_at))
-    drawing.label("OUTN", "metal1", casn.left_m1.moved(*casn_at))
-    drawing.label("CASN", "metal1", casn.gate_m1.moved(*casn_at))
-
-    # ------------------------------------------------------------ control-gate capacitor
-    # The FG leaves the top plate on met4 through a stack placed at the
-    # bus's left end, outside the bottom plate, so nothing else sits under it.
-    cin = s["cin"]
-    stack_x = prog_gate.x1 + 0.3
-    stack_y = bus.y1 + 0.3
-    stack = _via_stack(drawing, stack_x, stack_y, "fg")
-    cin_left = max(stack.x2 + rules["plate_m3_space"] - cin.outline.x1,
-                   stack.x2 + rules["mim_m3_space"] - cin.capm.x1)
-    content = prog_well.union(vdd_well).union(row2).union(tun_well).union(stack)
-    ring_in = content.grown(rules["ring_clearance"])
-    ring_out = ring_in.grown(rules["tap_width"])
-    cin_y = min(ring_in.y2 - cin.outline.y2, stack_y - cin.top_m4.y1 - 0.5)
-    cin_y = max(cin_y, ring_in.y1 - cin.outline.y1)
-    cin_at = at("cin", cin_left, cin_y)
-    top_m4 = cin.top_m4.moved(*cin_at)
-    drawing.add("metal4", Rect(stack.x1, stack.y1, top_m4.x1 + 0.5, stack.y2), "fg")
-    plate = cin.outline.moved(*cin_at)
-    vg = Rect(plate.x2 - 0.45, plate.cy - 0.5, plate.x2 - 0.05, plate.cy + 0.5)
-    drawing.label("VG", "metal3", vg)
-
-    # ------------------------------------------------------------ VSS
-    agn_right = agn.right_m1.moved(*agn_at)
-    drawing.add("metal1", Rect(agn_right.x1, ring_in.y1 - 0.2, agn_right.x2, agn_right.y1 + 0.1), "VSS")
-
-    # ------------------------------------------------------------ guard ring
-    # The MiM is a device of the cell, so it lies inside the ring's hole too.
-    ring_out = ring_out.union(plate.grown(rules["tap_width"]))
+def guard_ring(drawing, rules, ring_out):
+    """Closed p+ tap ring at VSS whose outer edge is ring_out."""
     ring_in = ring_out.grown(-rules["tap_width"])
     half = (rules["tap_width"] - rules["contact"]) / 2
     sides = [
@@ -440,27 +304,25 @@ def floorplan(spec, shapes):
     for side in sides:
         drawing.add("metal1", side.grown(-half + 0.06), "VSS")
     drawing.label("VSS", "metal1", sides[0].grown(-half + 0.06))
-
-    placed = dict((role, corner) for role, corner in drawing.devices)
-    return Plan(drawing, ring_out, placed, shapes)
+    return ring_out
 
 
 # ============================================================================
 # Magic script
 # ============================================================================
 
-def script(spec, shapes, plan, gds):
+def script(spec, block, plan, gds):
     lines = [
         f"# {spec.cell} layout, written by kobfgsizer.layout",
         "drc off",
         f"load {spec.cell} -force",
         "snap internal",
     ]
-    for role, (dx, dy) in plan.drawing.devices:
-        ox, oy = shapes[role].origin
+    for item, (dx, dy) in plan.drawing.devices:
+        ox, oy = plan.shapes[item].origin
         x, y = snap(dx - ox), snap(dy - oy)
         lines.append(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
-        lines.append(generator_call(spec.kit, spec, role, f"x{role}"))
+        lines.append(generator_call(spec.kit, spec, block.LAYOUT[item], f"x{item}"))
     lines.append(f"load {spec.cell}")
     for layer, rect, _ in plan.drawing.paint:
         lines.append(f"box {rect.tcl()}")
@@ -477,10 +339,12 @@ def script(spec, shapes, plan, gds):
 
 
 def build(spec, workdir, gds):
+    from . import blocks
+    block = blocks.get(spec.block)
     workdir = Path(workdir)
-    shapes = probe(spec.kit, spec, workdir / "probe")
-    plan = floorplan(spec, shapes)
-    text = script(spec, shapes, plan, Path(gds).resolve())
+    shapes = probe(spec.kit, spec, workdir / "probe", block.LAYOUT)
+    plan = block.floorplan(spec, shapes)
+    text = script(spec, block, plan, Path(gds).resolve())
     path = workdir / f"{spec.cell}.tcl"
     path.write_text(text)
     Path(gds).parent.mkdir(parents=True, exist_ok=True)

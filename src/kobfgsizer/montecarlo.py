@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# montecarlo.py   mismatch Monte Carlo datasheet of the FG bias cell
+# montecarlo.py   mismatch Monte Carlo datasheet of a block
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -13,13 +13,13 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import limits as limits_file, revision, verdicts
+from . import blocks, limits as limits_file, revision, verdicts
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
 
 BENCH = "mismatch"
-FIGURES = ("ratio_p", "ratio_n")
+FIGURES = ("ratio_p", "ratio_n")     # the bias cell's, for callers that name none
 STATISTIC = "sigma/mean"
 PLOT_BYTES = 200_000
 VERDICT_TOLERANCE = 1e-4      # signoff prints seven digits
@@ -27,6 +27,8 @@ VERDICT_TOLERANCE = 1e-4      # signoff prints seven digits
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+)_sample_\d+$")
 SEED_LINE = re.compile(r"^\s*\.option\s+seed\s*=\s*(?P<seed>\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 FIGURE_NAME = re.compile(r"^\s*(?P<name>\w+)")
+SPEC_ROW = re.compile(r"^#\s*-+\s*(?P<row>row \d+):")
+ROW_NAME = re.compile(r"^\s*name\s*=\s*\"(?P<name>\w+)\"")
 
 
 class MonteCarloError(Exception):
@@ -59,11 +61,18 @@ class Limit:
     figure: str
     samples: int
     about: str
+    section: str | None = None
+
+    # The histogram's axis takes the row's about text up to its operating
+    # point, which names the quantity (output/input current ratio).
+    @property
+    def label(self):
+        return self.about.partition(" at ")[0] or self.figure.rpartition(".")[2]
 
 
 # ---------------------------------------------------------------- run folder
 
-def read_figures(log):
+def read_figures(log, names=FIGURES):
     try:
         text = log.read_text()
     except OSError as error:
@@ -72,7 +81,7 @@ def read_figures(log):
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
         head = FIGURE_NAME.match(line)
-        if not head or head["name"] not in FIGURES:
+        if not head or head["name"] not in names:
             continue
         name = head["name"]
         where = f"{log} line {number}"
@@ -86,10 +95,10 @@ def read_figures(log):
         if not math.isfinite(figures[name]):
             raise MonteCarloError(f"{where}: garbled {name} line {line.strip()!r}")
 
-    for name in FIGURES:
+    for name in names:
         if name not in figures:
             raise MonteCarloError(f"{log}: no {name} line")
-    return figures
+    return {name: figures[name] for name in names}
 
 
 def read_seed(header):
@@ -103,10 +112,10 @@ def read_seed(header):
     return int(seeds[0])
 
 
-def read_run(run, samples):
-    folder = Path(run) / "spec" / BENCH
+def read_run(run, samples, figures=FIGURES, bench=BENCH):
+    folder = Path(run) / "spec" / bench
     if not folder.is_dir():
-        raise MonteCarloError(f"{folder} does not exist, so {run} holds no {BENCH} run")
+        raise MonteCarloError(f"{folder} does not exist, so {run} holds no {bench} run")
 
     # sample folders
     found = []
@@ -121,7 +130,7 @@ def read_run(run, samples):
         raise MonteCarloError(f"{folder} holds {len(found)} samples, not the {samples} expected")
 
     # figures and seeds
-    read = [Sample(entry, corner, read_seed(entry / "header.spice"), read_figures(entry / "command.log"))
+    read = [Sample(entry, corner, read_seed(entry / "header.spice"), read_figures(entry / "command.log", figures))
             for entry, corner in found]
 
     # one corner, one draw
@@ -136,8 +145,10 @@ def read_run(run, samples):
 
 
 def summarize(samples):
+    if len(samples) < 2:
+        raise MonteCarloError(f"a sigma needs at least 2 samples, and {len(samples)} were read")
     summaries = {}
-    for name in FIGURES:
+    for name in samples[0].figures:
         values = [sample.figures[name] for sample in samples]
 
         # Sigma divides by n-1, as in signoff's sigma/mean rows.
@@ -150,23 +161,44 @@ def summarize(samples):
 
 # ---------------------------------------------------------------- limits
 
+def read_sections(path):
+    """Row of the specification, as its ruled comment names it, of each
+    spec row."""
+    sections, section = {}, None
+    for line in Path(path).read_text().splitlines():
+        if heading := SPEC_ROW.match(line):
+            section = heading["row"]
+        elif (name := ROW_NAME.match(line)) and section:
+            sections[name["name"]] = section
+    return sections
+
+
 def read_limits(path):
+    """The mismatch rows, those that take samples, by the figure that each
+    summarizes."""
     try:
         rows = limits_file.load(path).get("spec", [])
     except limits_file.LimitsError as error:
         raise MonteCarloError(str(error)) from None
+    sections = read_sections(path)
 
     limits = {}
-    for name in FIGURES:
-        figure = f"{BENCH}.{name}"
-        matching = [row for row in rows if row.get("figure") == figure and row.get("statistic") == STATISTIC]
-        if len(matching) != 1:
-            raise MonteCarloError(f"limits {path}: {len(matching)} {STATISTIC} rows of {figure}, not one")
-        row = matching[0]
-        samples = row.get("samples")
+    for row in rows:
+        if "samples" not in row:
+            continue
+        name, figure, samples = row.get("name"), row.get("figure"), row.get("samples")
+        bench, _, figure_name = str(figure).partition(".")
+        if bench != BENCH or not figure_name:
+            raise MonteCarloError(f"limits {path}: row {name} takes samples of {figure}, not of the {BENCH} bench")
+        if row.get("statistic") != STATISTIC:
+            raise MonteCarloError(f"limits {path}: row {name} is no {STATISTIC} row")
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
-            raise MonteCarloError(f"limits {path}: row {row.get('name')} has no sample count")
-        limits[name] = Limit(row.get("name", figure), figure, samples, row.get("about", ""))
+            raise MonteCarloError(f"limits {path}: row {name} has no sample count")
+        if figure_name in limits:
+            raise MonteCarloError(f"limits {path}: rows {limits[figure_name].row} and {name} both judge {figure}")
+        limits[figure_name] = Limit(name or figure, figure, samples, row.get("about", ""), sections.get(name))
+    if not limits:
+        raise MonteCarloError(f"limits {path}: no {BENCH} row (a row with samples), so there is nothing to summarize")
     return limits
 
 
@@ -184,12 +216,25 @@ def read_verdicts(path, limits, summaries):
         verdict = printed.get(limit.row)
         if verdict is None or verdict.value is None:
             raise MonteCarloError(f"{path}: no measured verdict for row {limit.row}")
+        if name not in summaries:
+            raise MonteCarloError(f"row {limit.row}: the samples hold no {name}")
         own = summaries[name].spread
         if abs(own - verdict.value) > VERDICT_TOLERANCE * abs(verdict.value):
             raise MonteCarloError(f"{name}: sigma/mean {own:.6g} from the samples, "
                                   f"{verdict.value:.6g} in signoff's verdict on {limit.row}")
         chosen[name] = verdict
     return chosen
+
+
+# ---------------------------------------------------------------- block
+
+def find_block(cell, limits):
+    """Block description named by --cell, or by a limits file CELL.limits.toml."""
+    name = cell or Path(limits).name.removesuffix(".limits.toml")
+    try:
+        return blocks.get(name)
+    except blocks.BlockError as error:
+        raise MonteCarloError(f"{error}; give --cell") from None
 
 
 # ---------------------------------------------------------------- provenance
@@ -239,11 +284,26 @@ def heading(title, underline):
     return f"{title}\n{underline * len(title)}"
 
 
-def render(name, run, samples, summaries, limits, judged, seed, command, module_command, revision, plot):
+def words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def in_sentence(title):
+    """A block title inside a sentence, keeping a leading acronym."""
+    first = title.split()[0]
+    return title if first[1:2].isupper() else title[:1].lower() + title[1:]
+
+
+def render(name, run, samples, summaries, limits, judged, seed, command, module_command, revision, plot, block):
     count = len(samples)
     low, high = samples[0].seed, samples[-1].seed
-    rows = [limits[figure].row for figure in FIGURES]
-    title = "FG bias cell mismatch Monte Carlo"
+    figures = list(limits)
+    several = len(figures) > 1
+    rows = words(limits[figure].row for figure in figures)
+    sections = {limits[figure].section for figure in figures}
+    section = sections.pop() if len(sections) == 1 else None
+    title = f"{block.TITLE} mismatch Monte Carlo"
 
     # banner and title
     parts = [
@@ -255,13 +315,15 @@ def render(name, run, samples, summaries, limits, judged, seed, command, module_
 
     # summary
     lines = [[figure, limits[figure].row, f"{judged[figure].value:.4f}", judged[figure].limit,
-              judged[figure].status] for figure in FIGURES]
-    about = " ".join(f"{figure} is the {limits[figure].about}." for figure in FIGURES if limits[figure].about)
+              judged[figure].status] for figure in figures]
+    about = " ".join(f"{figure} is the {limits[figure].about}." for figure in figures if limits[figure].about)
+    where = f"{section} of the locked specification" if section else "the locked specification"
     parts += [
         heading("1  Summary", "="),
-        f"The {BENCH} bench measures the agent/programmer current ratio of both agents at 10 nA. {about}".strip(),
-        f"The table below gives signoff's verdict over {count} samples on the rows of row 5 of the locked "
-        f"specification of the FG bias cell, {rows[0]} and {rows[1]}.",
+        f"The {BENCH} bench measures {words(figures)} in each sample. {about}".strip(),
+        f"The table below gives signoff's verdict over {count} samples on "
+        + (f"the rows of {where} of the {in_sentence(block.TITLE)}, {rows}." if several else
+           f"the row {rows} in {where} of the {in_sentence(block.TITLE)}."),
         table(["Figure", "Row", "sigma/mean", "Limit", "Status"], lines),
     ]
 
@@ -270,9 +332,9 @@ def render(name, run, samples, summaries, limits, judged, seed, command, module_
              for figure, summary in summaries.items()]
     parts += [
         heading("2  Statistics", "="),
-        "The mean and sigma of each ratio are given below, computed from the samples' printed figures. "
-        "Sigma is the sample standard deviation, which divides by n-1, and sigma/mean agrees with "
-        "signoff's figure above within one part in 10,000.",
+        f"The mean and sigma of {'each figure' if several else 'the figure'} are given below, computed from the "
+        "samples' printed figures. Sigma is the sample standard deviation, which divides by n-1, and sigma/mean "
+        "agrees with signoff's figure above within one part in 10,000.",
         table(["Figure", "Samples", "Mean", "Sigma", "sigma/mean"], lines),
     ]
 
@@ -282,13 +344,14 @@ def render(name, run, samples, summaries, limits, judged, seed, command, module_
         shared = f"so samples 1 to {min(count, signed)} of this study are also those of sign-off"
     else:
         shared = "which this draw does not include"
+    judged_rows = section or ("these rows" if several else "this row")
     lines = [["Bench", BENCH], ["Corner", samples[0].corner], ["Samples", str(count)],
              ["ngspice seeds", f"{low} to {high}"], ["signoff --seed", "not given" if seed is None else str(seed)],
              ["Commit", revision]]
     parts += [
         heading("3  Run", "="),
         "The run is described in the table below. Each sample ran with its own ngspice seed. "
-        f"Sign-off judges row 5 on seeds 1 to {signed}, {shared}.",
+        f"Sign-off judges {judged_rows} on seeds 1 to {signed}, {shared}.",
         table(["Item", "Value"], lines),
         "The samples were simulated from the project's root by the command below.",
         "::\n\n    " + command,
@@ -298,18 +361,21 @@ def render(name, run, samples, summaries, limits, judged, seed, command, module_
 
     # distribution
     if plot is not None:
+        if several:
+            shown = f"The histograms below show {words(figures)} over the {count} samples, with the mean of each"
+        else:
+            shown = f"The histogram below shows {figures[0]} over the {count} samples, with its mean"
         parts += [
             heading("4  Distribution", "="),
-            f"The histograms below show both ratios over the {count} samples, with the mean of each as a "
-            "vertical line.",
-            f".. image:: {plot}\n   :alt: histograms of ratio_p and ratio_n over {count} samples",
+            shown + " as a vertical line.",
+            f".. image:: {plot}\n   :alt: histogram{'s' if several else ''} of {words(figures)} over {count} samples",
         ]
     return "\n\n".join(parts) + "\n"
 
 
 # ---------------------------------------------------------------- plot
 
-def draw(samples, summaries, path):
+def draw(samples, summaries, path, labels=None):
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -317,16 +383,17 @@ def draw(samples, summaries, path):
     except ImportError:
         raise MonteCarloError("matplotlib is not installed (make installs it)") from None
 
+    labels = labels or {}
     bins = max(5, min(40, round(math.sqrt(len(samples)))))
-    figure, axes = pyplot.subplots(1, 2, figsize=(7.0, 2.6), dpi=100, sharey=True)
-    for axis, name in zip(axes, FIGURES):
-        summary = summaries[name]
+    figure, axes = pyplot.subplots(1, len(summaries), figsize=(3.5 * len(summaries), 2.6), dpi=100, sharey=True,
+                                   squeeze=False)
+    for axis, (name, summary) in zip(axes[0], summaries.items()):
         axis.hist([sample.figures[name] for sample in samples], bins=bins, color="#4477aa", edgecolor="white")
         axis.axvline(summary.mean, color="black", linewidth=1)
         axis.set_title(f"{name}, sigma/mean {summary.spread:.4f}", fontsize=9)
-        axis.set_xlabel("agent/programmer current ratio", fontsize=8)
+        axis.set_xlabel(labels.get(name, name), fontsize=8)
         axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("samples", fontsize=8)
+    axes[0][0].set_ylabel("samples", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, format="png", metadata={"Software": None})
     pyplot.close(figure)
@@ -371,6 +438,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="RST document to write")
     parser.add_argument("--plot", help="PNG histogram to write")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file holding the sigma/mean rows")
+    parser.add_argument("--cell", help="block whose run it is (default: from the limits file's name)")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples must be at least 2 for a sigma")
@@ -378,14 +446,16 @@ def main(argv=None):
     document = Path(args.output)
     plot = Path(args.plot) if args.plot else None
     try:
-        samples = read_run(args.run, args.samples)
-        summaries = summarize(samples)
+        block = find_block(args.cell, args.limits)
         limits = read_limits(args.limits)
+        samples = read_run(args.run, args.samples, tuple(limits))
+        summaries = summarize(samples)
         judged = read_verdicts(args.verdicts, limits, summaries)
         image = None if plot is None else os.path.relpath(plot, document.parent)
         text = render(document.name, args.run, samples, summaries, limits, judged, args.seed, args.command,
-                      "python -m kobfgsizer.montecarlo " + shlex.join(argv), commit(), image)
-        draws = [] if plot is None else [(plot, lambda path: draw(samples, summaries, path))]
+                      "python -m kobfgsizer.montecarlo " + shlex.join(argv), commit(), image, block)
+        labels = {figure: limit.label for figure, limit in limits.items()}
+        draws = [] if plot is None else [(plot, lambda path: draw(samples, summaries, path, labels))]
         write(document, text, draws)
     except MonteCarloError as error:
         print(f"montecarlo: {error}", file=sys.stderr)

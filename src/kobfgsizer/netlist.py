@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# netlist.py   schematic netlist from the Jinja2 template
+# netlist.py   schematic netlist of a block from its description
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
 
 import jinja2
+
+from . import blocks
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
@@ -27,21 +29,32 @@ def parameter(kind, role):
     return f"{kind}_{role}"
 
 
+def _line(name, nets, model, w, l):
+    columns = " ".join(net.ljust(6) for net in nets)
+    return f"{name.ljust(6)} {columns} {model} w={w} l={l}"
+
+
 def render(spec, parametric=False):
     """The cell's netlist; a parametric one takes every W and L from a
     .param, so that a search deck can change them with alterparam."""
-    template = environment().get_template(f"{spec.cell}.spice.j2")
+    block = blocks.get(spec.block)
     if parametric:
         devices = {role: {"model": device.model, "w": f"{{{parameter('w', role)}}}",
                           "l": f"{{{parameter('l', role)}}}"} for role, device in spec.devices.items()}
     else:
         devices = {role: {"model": device.model, "w": _size(device.w), "l": _size(device.l)}
                    for role, device in spec.devices.items()}
+    groups = []
+    for comment, items in block.NETLIST:
+        lines = [_line(name, nets, devices[role]["model"], devices[role]["w"], devices[role]["l"])
+                 for name, role, nets in items]
+        groups.append((comment, lines))
     source = Path(spec.source)
     if source.is_absolute() and source.is_relative_to(ROOT):
         source = source.relative_to(ROOT)
-    return template.render(cell=spec.cell, d=devices, source=source.as_posix(),
-                           generator="kobfgsizer.netlist")
+    return environment().get_template("block.spice.j2").render(
+        cell=spec.cell, ports=block.PORTS, notes=block.NOTES, groups=groups,
+        source=source.as_posix(), generator="kobfgsizer.netlist")
 
 
 def write(spec, path):

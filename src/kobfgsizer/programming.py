@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bench, kit as kits, montecarlo, netlist, revision, spec as specs, views
+from .blocks import fg_bias_cell
 from .montecarlo import introduced as table
 from .veriloga import VerilogAError, compile_model
 
@@ -228,7 +229,7 @@ def cell_devices(text, cell):
 
 
 def node_of(net):
-    return bench.PORT_NODES.get(net, f"xdut.{net}")
+    return fg_bias_cell.PORT_NODES.get(net, f"xdut.{net}")
 
 
 def probes(devices):

@@ -11,7 +11,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import limits as limits_file, montecarlo, variant, verdicts
+from . import blocks, limits as limits_file, montecarlo, space as spaces, variant, verdicts
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -140,6 +140,19 @@ def _figures(node, where):
     return figures
 
 
+def block_pieces(cell, where):
+    """Benches, mismatch figures and own tolerances of a cell's search; the
+    bias cell's are those of this module."""
+    try:
+        own = spaces.search_module(cell)
+    except (spaces.SpaceError, blocks.BlockError) as error:
+        raise ResimError(f"{where}: {error}") from None
+    if own is None:
+        return BENCHES, montecarlo.FIGURES, {}
+    tolerances = {figure: Tolerance(kind, limit) for figure, (kind, limit) in own.TOLERANCES.items()}
+    return tuple(own.SEARCH_BENCHES), tuple(own.MISMATCH_ROWS), tolerances
+
+
 def read_record(path):
     """The search's winner, with every figure as a (name, value) list."""
     path = Path(path)
@@ -154,6 +167,7 @@ def read_record(path):
     # identity and files
     record = {"path": path}
     record["cell"] = _field(raw, "cell", str, where)
+    record["benches"], record["mismatch_figures"], record["tolerances"] = block_pieces(record["cell"], where)
     record["trial"] = _field(raw, "trial", int, where)
     for key in ("spec", "netlist"):
         record[key] = _field(raw, key, str, where)
@@ -170,9 +184,9 @@ def read_record(path):
                  "figures": {}}
         figures = _field(node, "figures", dict, at)
         for bench in figures:
-            if bench not in BENCHES:
+            if bench not in record["benches"]:
                 raise ResimError(f"{at}: bench {bench} is not one that is simulated again")
-        for bench in BENCHES:
+        for bench in record["benches"]:
             if bench not in figures:
                 raise ResimError(f"{at}: no figures of {bench}")
             entry["figures"][bench] = _figures(figures[bench], f"{at} {bench}")
@@ -184,7 +198,7 @@ def read_record(path):
     if samples < 2:
         raise ResimError(f"{where} {MISMATCH}: {samples} samples give no sigma")
     record[MISMATCH] = {"samples": samples}
-    for name in montecarlo.FIGURES:
+    for name in record["mismatch_figures"]:
         record[MISMATCH][name] = _number(_field(node, name, (int, float), f"{where} {MISMATCH}"),
                                          f"{where} {MISMATCH} {name}")
     return record
@@ -233,7 +247,7 @@ def write_config(record, workdir, limits):
     """Configuration of the re-simulation: the locked limits, the winner's
     netlist as the only view and the benches run on the winner's sizes."""
     return variant.write_config(Path(workdir) / "resim.toml", record["cell"], project_file(record["spec"]),
-                                project_file(record["netlist"]), BENCHES + (MISMATCH,))
+                                project_file(record["netlist"]), record["benches"] + (MISMATCH,))
 
 
 def simulate(config, benches, samples, out, log, corners=None):
@@ -293,17 +307,17 @@ def bench_log(out, bench, corner):
     return Path(out) / "spec" / bench / corner / "command.log"
 
 
-def read_out(out, corners):
+def read_out(out, corners, benches=BENCHES):
     """Every bench's figures at each corner of a signoff sim out folder."""
     out = Path(out)
     if not (out / "spec").is_dir():
         raise ResimError(f"{out / 'spec'} does not exist, so {out} holds no signoff sim run")
     found = {}
     for corner in corners:
-        for bench in BENCHES:
+        for bench in benches:
             if not bench_log(out, bench, corner).parent.is_dir():
                 raise ResimError(f"{out}: corner {corner} of {bench} missing")
-        found[corner] = {bench: read_log(bench_log(out, bench, corner)) for bench in BENCHES}
+        found[corner] = {bench: read_log(bench_log(out, bench, corner)) for bench in benches}
     return found
 
 
@@ -311,13 +325,14 @@ def read_out(out, corners):
 # comparison
 # ============================================================================
 
-def tolerance_of(figure, where):
-    if figure not in TOLERANCES:
+def tolerance_of(figure, where, own=None):
+    tolerances = {**TOLERANCES, **(own or {})}
+    if figure not in tolerances:
         raise ResimError(f"{where}: no tolerance for figure {figure}")
-    return TOLERANCES[figure]
+    return tolerances[figure]
 
 
-def compare_bench(corner, bench, search, signoff, source):
+def compare_bench(corner, bench, search, signoff, source, own=None):
     """Figures of one bench at one corner, position by position."""
     where = f"{corner} {bench}"
     names, printed = [name for name, _ in search], [name for name, _ in signoff]
@@ -334,25 +349,25 @@ def compare_bench(corner, bench, search, signoff, source):
         index = next(k for k, (a, b) in enumerate(zip(names, printed)) if a != b)
         raise ResimError(f"{where}: figure {index + 1} is {names[index]} in the record, "
                          f"{printed[index]} in {source}")
-    return [Comparison(corner, bench, name, value, other, tolerance_of(name, where))
+    return [Comparison(corner, bench, name, value, other, tolerance_of(name, where, own))
             for (name, value), (_, other) in zip(search, signoff)]
 
 
 def compare_corners(record, found, corners, out=None):
     rows = []
     for corner in corners:
-        for bench in BENCHES:
+        for bench in record["benches"]:
             source = bench_log(out, bench, corner) if out is not None else "signoff sim"
             rows += compare_bench(corner, bench, record["corners"][corner]["figures"][bench],
-                                  found[corner][bench], source)
+                                  found[corner][bench], source, record["tolerances"])
     return rows
 
 
-def read_mismatch(out, samples, log, limits):
+def read_mismatch(out, samples, log, limits, figures=montecarlo.FIGURES):
     """sigma/mean of each ratio over the samples, checked against signoff's
     own verdict on its row."""
     try:
-        run = montecarlo.read_run(out, samples)
+        run = montecarlo.read_run(out, samples, figures)
         summaries = montecarlo.summarize(run)
         montecarlo.read_verdicts(log, montecarlo.read_limits(limits), summaries)
     except montecarlo.MonteCarloError as error:
@@ -362,8 +377,8 @@ def read_mismatch(out, samples, log, limits):
 
 def compare_mismatch(record, corner, summaries):
     return [Comparison(corner, MISMATCH, name, record[MISMATCH][name], summaries[name].spread,
-                       tolerance_of(name, f"{corner} {MISMATCH}"))
-            for name in montecarlo.FIGURES]
+                       tolerance_of(name, f"{corner} {MISMATCH}", record["tolerances"]))
+            for name in record["mismatch_figures"]]
 
 
 # ============================================================================
@@ -381,15 +396,15 @@ def run(record_path, workdir, corners=None):
 
     # benches at the corners
     out, log = workdir / "corners", workdir / "corners.out"
-    simulate(config, BENCHES, 0, out, log, corners)
-    require_verdicts(log, limits, BENCHES)
-    rows = compare_corners(record, read_out(out, chosen), chosen, out)
+    simulate(config, record["benches"], 0, out, log, corners)
+    require_verdicts(log, limits, record["benches"])
+    rows = compare_corners(record, read_out(out, chosen, record["benches"]), chosen, out)
 
     # Monte Carlo
     samples = record[MISMATCH]["samples"]
     out, log = workdir / MISMATCH, workdir / f"{MISMATCH}.out"
     simulate(config, (MISMATCH,), samples, out, log)
-    rows += compare_mismatch(record, *read_mismatch(out, samples, log, limits))
+    rows += compare_mismatch(record, *read_mismatch(out, samples, log, limits, record["mismatch_figures"]))
     return Result(record, chosen, rows)
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# search.py   Optuna search of the bias cell's sizes
+# search.py   Optuna search of a block's sizes
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -15,8 +15,10 @@ import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
-from . import area as areas, bench, hand, limits as limits_file, montecarlo, netlist, revision, space as spaces, variant
+from . import (area as areas, bench, blocks, hand, layout, limits as limits_file, montecarlo, netlist, revision,
+               space as spaces, variant)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -80,23 +82,36 @@ def corners(limits):
     return found
 
 
-def rows(tables, margins):
-    """The binding rows that the search's benches feed, with the search's own
-    margins in place of a row's limit where they are tighter."""
+def rows(tables, margins, benches=BENCHES):
+    """The binding rows that the search's benches feed at the locked corners,
+    with the search's own margins in place of a row's limit where they are
+    tighter. A margin is the least value, or a (low, high) pair."""
     found = []
     for table in tables:
         for spec in table.get("spec", []):
             bench_name, _, figure = spec.get("figure", "").partition(".")
-            if bench_name not in BENCHES or spec.get("stretch"):
+            if bench_name not in benches or spec.get("stretch"):
                 continue
-            if "corner" in spec or "vdd" in spec or "temp" in spec:
+            if "corner" in spec or "vdd" in spec or "temp" in spec or "at" in spec:
                 continue
             low, high = spec.get("min"), spec.get("max")
-            if figure in margins and low is not None:
-                low = max(low, margins[figure])
+            margin = margins.get(spec["name"])
+            margin = (margin, None) if isinstance(margin, (int, float)) else margin or (None, None)
+            if margin[0] is not None:
+                if low is None:
+                    raise SearchError(f"margins.{spec['name']}: the row has no min to tighten")
+                low = max(low, margin[0])
+            if margin[1] is not None:
+                if high is None:
+                    raise SearchError(f"margins.{spec['name']}: the row has no max to tighten")
+                high = min(high, margin[1])
             found.append(Row(spec["name"], bench_name, figure, low, high))
     if not found:
         raise SearchError("limits: no row that the search's benches feed")
+    named = {row.name for row in found}
+    for name in margins:
+        if name != "pelgrom_sigma" and name not in named:
+            raise SearchError(f"margins.{name}: not a row that the search's benches feed")
     return found
 
 
@@ -139,14 +154,15 @@ def cell_netlist(cell, allowance, parametric=False):
     return text.replace(f".ends {cell.cell}", parasitic_lines(allowance) + f"\n.ends {cell.cell}")
 
 
-def control(environment, name, values):
+def control(environment, name, values, own=None):
     """One bench's control block, rendered alone with its own values."""
-    template = environment.get_template(f"{name}.sp.j2")
-    macros = environment.get_template("macros.j2").make_module(values)
+    own = own or BIAS_CELL
+    template = environment.get_template(f"{values.get('template', name)}.sp.j2")
+    macros = environment.get_template(own.MACROS).make_module(values)
     names = {**values, "m": macros}
-    if name == OP_BENCH:
+    if name == own.OP_BENCH:
         names["device_op"] = template.make_module(names).device_op
-    return "".join(template.blocks["control"](template.new_context(names))).strip("\n")
+    return own.batch_control("".join(template.blocks["control"](template.new_context(names))).strip("\n"))
 
 
 @dataclass
@@ -167,36 +183,52 @@ def render_batch(job, space):
     workdir.mkdir(parents=True, exist_ok=True)
     corner = job.corner
     header = bench.kit_header(workdir / "header.spice", space.cell, corner.process, corner.temp, corner.vdd)
+    own = pieces(space.cell)
     cells = workdir / "cells.spice"
-    cells.write_text(cell_netlist(space.cell, job.allowance, parametric=True))
+    cells.write_text(own.cell_netlist(space.cell, job.allowance, parametric=True))
 
     environment = bench.environment()
-    names = [*BENCHES, OP_BENCH] if job.pelgrom else list(BENCHES)
+    names = bench_names(own, job.pelgrom)
     trials, values = [], {}
     for index, (number, sizes) in enumerate(job.trials):
         cell = space.sized(sizes)
         benches = []
         for name in names:
             bench_values = bench.context(cell, name, str(header), str(cells), corner.vdd, corner.temp)
-            bench_values.update(bench=f"t{index}_{name}", batch=True, steps=STEPS)
-            bench_values["sweep"] = dict(bench_values["sweep"], step=SWEEP_STEP)
-            if name == OP_BENCH:
-                bench_values.update(hand.op_values(cell))
+            bench_values = own.search_values(bench_values)
+            bench_values.update(bench=f"t{index}_{name}", batch=True)
+            if name == own.OP_BENCH:
+                bench_values.update(own.op_values(cell))
             values[(index, name)] = bench_values
-            benches.append((name, control(environment, name, bench_values)))
-        trials.append({"index": index, "number": number, "params": parameters(sizes), "benches": benches})
+            benches.append((name, control(environment, name, bench_values, own)))
+        trials.append({"index": index, "number": number, "params": own.parameters(sizes, cell), "benches": benches})
 
-    # the periphery's replicas follow the parameters too
-    first = values[(0, BENCHES[0])]
-    deck = dict(first)
-    deck["replicas"] = {role: _parametric(replica, spaces.FOLLOWERS.get(role)) for role, replica in first["replicas"].items()}
-    deck["replica"] = {key: f"{{{netlist.parameter(kind, role)}}}" for key, kind, role in
-                       (("pw", "w", "programmer"), ("pl", "l", "programmer"), ("nw", "w", "agent_n"),
-                        ("nl", "l", "agent_n"))}
-    deck.update(bench="search", params=trials[0]["params"], trials=trials,
-                vg_step=_block(environment, "coupling", "vg_step", first))
-    text = environment.get_template("search.sp.j2").render(**deck)
+    deck = dict(values[(0, own.SEARCH_BENCHES[0])])
+    deck.update(own.deck_values(environment, values, trials))
+    text = environment.get_template(f"{own.DECK}.sp.j2").render(**deck)
     return text, values
+
+
+def bench_names(own, pelgrom):
+    return [*own.SEARCH_BENCHES, own.OP_BENCH] if pelgrom else list(own.SEARCH_BENCHES)
+
+
+def _bias_values(values):
+    values = dict(values, steps=STEPS)
+    values["sweep"] = dict(values["sweep"], step=SWEEP_STEP)
+    return values
+
+
+def _bias_deck(environment, values, trials):
+    """The periphery's replicas follow the parameters too."""
+    first = values[(0, BENCHES[0])]
+    return {
+        "replicas": {role: _parametric(replica, spaces.FOLLOWERS.get(role)) for role, replica in first["replicas"].items()},
+        "replica": {key: f"{{{netlist.parameter(kind, role)}}}" for key, kind, role in
+                    (("pw", "w", "programmer"), ("pl", "l", "programmer"), ("nw", "w", "agent_n"), ("nl", "l", "agent_n"))},
+        "bench": "search", "params": trials[0]["params"], "trials": trials,
+        "vg_step": _block(environment, "coupling", "vg_step", first),
+    }
 
 
 def _parametric(replica, follows):
@@ -273,11 +305,13 @@ def run_batch(job):
         raise SearchError(f"ngspice: exit {result.returncode} (log {log})")
     found = segments(log.read_text())
 
+    own = pieces(space.cell)
+    block = blocks.get(space.cell.block)
     outcomes = []
     for index, (number, sizes) in enumerate(job.trials):
         cell = space.sized(sizes)
         figures, failures, pelgrom = {}, {}, {}
-        for name in [*BENCHES, OP_BENCH] if job.pelgrom else BENCHES:
+        for name in bench_names(own, job.pelgrom):
             segment = found.get((index, name))
             if segment is None:
                 failures[name] = "not run"
@@ -286,12 +320,10 @@ def run_batch(job):
                 failures[name] = "; ".join(segment["errors"]) or "stopped early"
                 continue
             try:
-                if name == OP_BENCH:
-                    points = hand.points_of(segment["results"])
-                    figured = hand.analyse(cell, points, job.constants, job.corner.temp)
-                    pelgrom = {side: figured[f"{side}_sigma"].value for side in MISMATCH_ROWS}
+                if name == own.OP_BENCH:
+                    pelgrom = own.pelgrom_estimate(cell, segment["results"], job.constants, job.corner.temp)
                 else:
-                    figures[name] = bench.BENCHES[name](values[(index, name)], segment["results"], workdir)
+                    figures[name] = block.BENCHES[name](values[(index, name)], segment["results"], workdir)
             except (bench.BenchError, hand.HandError, KeyError) as error:
                 failures[name] = str(error)
         outcomes.append({"number": number, "figures": figures, "failures": failures, "pelgrom": pelgrom})
@@ -309,6 +341,36 @@ def pelgrom_floor(cell, constants, temp=27.0):
              for role in ("programmer", "agent_p", "agent_n")}
     return {"ratio_p": hand.spread(math.hypot(sigma["programmer"], sigma["agent_p"]), N_CEILING, temp),
             "ratio_n": hand.spread(math.hypot(sigma["programmer"], sigma["agent_n"]), N_CEILING, temp)}
+
+
+def _bias_estimate(cell, results, constants, temp):
+    figured = hand.analyse(cell, hand.points_of(results), constants, temp)
+    return {side: figured[f"{side}_sigma"].value for side in MISMATCH_ROWS}
+
+
+def _bias_area(space, workdir, area_path):
+    model = areas.load(area_path)
+    return (lambda sizes: model.predict(space.sized(sizes))), {key: getattr(model, key) for key in areas.PARASITICS}
+
+
+# ============================================================================
+# block pieces
+# ============================================================================
+
+# The bias cell's pieces live in this module, in hand and in area; every
+# other block keeps its own in its description (see space.search_module).
+BIAS_CELL = SimpleNamespace(
+    SEARCH_BENCHES=BENCHES, OP_BENCH=OP_BENCH, MISMATCH_ROWS=MISMATCH_ROWS, DECK="search", MACROS="macros.j2",
+    search_values=_bias_values, batch_control=lambda text: text, op_values=hand.op_values,
+    parameters=lambda sizes, cell: parameters(sizes), deck_values=_bias_deck, cell_netlist=cell_netlist,
+    constants=hand.Constants.read, pelgrom_floor=pelgrom_floor, pelgrom_estimate=_bias_estimate,
+    area_of=_bias_area, TOLERANCES={},
+)
+
+
+def pieces(cell):
+    """The search pieces of a cell's block."""
+    return spaces.search_module(cell.block) or BIAS_CELL
 
 
 @dataclass
@@ -347,36 +409,50 @@ class Evaluator:
         self.space = spaces.load(space_path)
         self.workdir = Path(workdir).resolve()
         self.workers = workers
+        self.own = pieces(self.space.cell)
+        self.mismatch_rows = self.own.MISMATCH_ROWS
         tables = limit_tables(limits_path, self.space.cell.cell)
         self.limits = tables[0]
         self.corners = corners(self.limits)
-        self.rows = rows(tables, self.space.margins)
-        self.sigma_limit = min(spec["max"] for spec in self.limits.get("spec", [])
-                               if spec["name"] in MISMATCH_ROWS.values())
-        self.model = areas.load(area_path)
-        self.allowance = {key: getattr(self.model, key) for key in areas.PARASITICS}
-        self.constants = hand.Constants.read(self.space.cell)
+        self.rows = rows(tables, self.space.margins, self.own.SEARCH_BENCHES)
+        limits = [spec["max"] for spec in self.limits.get("spec", []) if spec["name"] in self.mismatch_rows.values()]
+        if len(limits) != len(self.mismatch_rows):
+            raise SearchError(f"limits: rows {', '.join(self.mismatch_rows.values())} are not all given with a max")
+        self.sigma_limit = min(limits)
+        self.measure, self.allowance = self.own.area_of(self.space, self.workdir, area_path)
+        self.constants = self.own.constants(self.space.cell)
         self.samples = self.space.samples if samples is None else samples
         self.runs = 0
         self.confirmations = 0
         self.batches = 0
+        self.undrawn = {}
 
     def area(self, sizes):
-        return self.model.predict(self.space.sized(sizes))
+        """Area of a trial; one that the floorplan cannot place has none."""
+        try:
+            return self.measure(sizes)
+        except layout.LayoutError as error:
+            self.undrawn[tuple(sizes.items())] = str(error)
+            return math.inf
 
     def constraint_names(self):
         names = [f"{row.name}@{corner.name}" for row in self.rows for corner in self.corners]
-        return names + [f"pelgrom_{side}" for side in MISMATCH_ROWS]
+        return names + [f"pelgrom_{side}" for side in self.mismatch_rows]
 
     def screen(self, trial):
         """Sim-free Pelgrom floor; a trial under it is simulated."""
-        floor = pelgrom_floor(self.space.sized(trial.sizes), self.constants)
-        worst = max(floor[side] - self.space.margins["pelgrom_sigma"] for side in MISMATCH_ROWS)
+        if math.isinf(trial.area):
+            trial.status = "undrawn"
+            trial.failures["floorplan"] = self.undrawn.get(tuple(trial.sizes.items()), "no area")
+            trial.constraints = [FAILED] * len(self.constraint_names())
+            return False
+        floor = self.own.pelgrom_floor(self.space.sized(trial.sizes), self.constants)
+        worst = max(floor[side] - self.space.margins["pelgrom_sigma"] for side in self.mismatch_rows)
         if worst > 0:
             trial.status = "screened"
             trial.pelgrom = floor
             trial.constraints = [0.0] * (len(self.rows) * len(self.corners)) + \
-                [floor[side] - self.space.margins["pelgrom_sigma"] for side in MISMATCH_ROWS]
+                [floor[side] - self.space.margins["pelgrom_sigma"] for side in self.mismatch_rows]
             return False
         return True
 
@@ -414,7 +490,7 @@ class Evaluator:
                 figures = trial.figures.get(corner.name, {}).get(row.bench)
                 found = [value for name, value in figures or [] if name == row.figure]
                 values.append(violation(row, found) if figures else FAILED)
-        for side in MISMATCH_ROWS:
+        for side in self.mismatch_rows:
             sigma = trial.pelgrom.get(side)
             values.append(FAILED if sigma is None else sigma - self.space.margins["pelgrom_sigma"])
         trial.constraints = values
@@ -426,10 +502,11 @@ class Evaluator:
         folder = self.workdir / "confirm" / f"{trial.number:04d}"
         spec_path, schematic = write_variant(self.space, trial.sizes, folder, self.allowance)
         try:
-            summaries = variant.monte_carlo(self.space.cell.cell, spec_path, schematic, folder, self.samples)
+            summaries = variant.monte_carlo(self.space.cell.cell, spec_path, schematic, folder, self.samples,
+                                            figures=tuple(self.mismatch_rows), cores=self.workers)
         except variant.VariantError as error:
             raise SearchError(str(error)) from None
-        trial.confirmed = {side: summaries[side].spread for side in MISMATCH_ROWS}
+        trial.confirmed = {side: summaries[side].spread for side in self.mismatch_rows}
         return trial.feasible
 
 
@@ -443,7 +520,7 @@ def write_variant(space, sizes, folder, allowance=None):
     shutil.copyfile(space.source, spec_path)
     spaces.write_sizes(spec_path, cell)
     schematic = folder / f"{cell.cell}.spice"
-    schematic.write_text(netlist.render(cell) if allowance is None else cell_netlist(cell, allowance))
+    schematic.write_text(netlist.render(cell) if allowance is None else pieces(cell).cell_netlist(cell, allowance))
     return spec_path, schematic
 
 
@@ -599,7 +676,8 @@ def grid(evaluator, batch_size, progress, levels=2, max_batches=None):
 # ============================================================================
 
 def trial_record(trial):
-    return {"number": trial.number, "sizes": trial.sizes, "area_model_um2": round(trial.area, 3),
+    area = None if math.isinf(trial.area) else round(trial.area, 3)
+    return {"number": trial.number, "sizes": trial.sizes, "area_model_um2": area,
             "status": trial.status, "feasible": trial.feasible, "constraints": trial.constraints,
             "pelgrom": trial.pelgrom, "confirmed": trial.confirmed, "failures": trial.failures}
 
@@ -638,9 +716,8 @@ def adopt(space_path, trials_path, workdir, samples, limit, candidates, spec_out
     """The smallest feasible trials in turn, drawn and run through a
     Monte Carlo of the extracted netlist; the first whose every ratio stays
     at or under the limit is written into the specification."""
-    from . import layout
-
     space = spaces.load(space_path)
+    mismatch_rows = pieces(space.cell).MISMATCH_ROWS
     data = read_json(trials_path, "trials")
     feasible = sorted((t for t in data.get("trials", []) if t.get("feasible")), key=lambda t: t["area_model_um2"])
     if not feasible:
@@ -654,16 +731,17 @@ def adopt(space_path, trials_path, workdir, samples, limit, candidates, spec_out
         gds = folder / "gds" / f"{cell.cell}.gds"
         try:
             layout.build(cell, folder / "layout", gds)
-            summaries = variant.monte_carlo(cell.cell, spec_path, schematic, folder / "mc", samples, layout=gds)
+            summaries = variant.monte_carlo(cell.cell, spec_path, schematic, folder / "mc", samples, layout=gds,
+                                            figures=tuple(mismatch_rows))
         except (layout.LayoutError, variant.VariantError) as error:
             raise SearchError(f"trial {record['number']}: {error}") from None
-        spreads = {side: summaries[side].spread for side in MISMATCH_ROWS}
+        spreads = {side: summaries[side].spread for side in mismatch_rows}
         passed = all(value <= limit for value in spreads.values())
         outcomes.append({"number": record["number"], "area_model_um2": record["area_model_um2"],
                          "drawn_um2": areas.drawn_area(gds, cell.cell), "samples": samples,
                          **spreads, "adopted": passed})
-        print(f"adopt: trial {record['number']}, ratio_p {100 * spreads['ratio_p']:.2f} %, "
-              f"ratio_n {100 * spreads['ratio_n']:.2f} % over {samples} samples of the extracted netlist, "
+        found = ", ".join(f"{side} {100 * value:.2f} %" for side, value in spreads.items())
+        print(f"adopt: trial {record['number']}, {found} over {samples} samples of the extracted netlist, "
               f"{'adopted' if passed else 'refused'} against {100 * limit:.1f} %", flush=True)
         if passed:
             spaces.write_sizes(spec_out or space.source, cell)
@@ -726,33 +804,62 @@ def study_seconds(storage, name):
     return round((max(ends) - min(starts)).total_seconds())
 
 
+NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
+
+
 def report(space_path, size_dir, grid_dir, area_path, command, commit):
     """The sizing document: the study, its winner, the re-simulation, the
-    grid beside it and the adoption run."""
+    grid beside it and the adoption run. A block whose search fits no area
+    model, or a study with no grid run (grid_dir None), gets a sentence in
+    place of that section's tables."""
+    try:
+        grid_dir = None if grid_dir is None else Path(grid_dir)
+        return _document(space_path, Path(size_dir), grid_dir, area_path, command, commit)
+    except KeyError as error:
+        raise SearchError(f"report: {error} is missing from the run's records") from None
+
+
+def _document(space_path, size_dir, grid_dir, area_path, command, commit):
     space = spaces.load(space_path)
-    size_dir, grid_dir = Path(size_dir), Path(grid_dir)
+    cell = space.cell.cell
+    own = pieces(space.cell)
+    sides = list(own.MISMATCH_ROWS)
     study_data = read_json(size_dir / "trials.json", "search")
-    grid_data = read_json(grid_dir / "trials.json", "grid")
     winner = read_json(size_dir / "winner.json", "winner")
+    if winner.get("cell") != cell:
+        raise SearchError(f"winner {size_dir / 'winner.json'}: a trial of {winner.get('cell')}, not of {cell}")
     adopted = read_json(size_dir / "adopt.json", "adoption")
-    model = areas.load(area_path)
+    grid_data = None
+    if grid_dir is not None:
+        grid_data = read_json(grid_dir / "trials.json", "grid")
+        if any(set(trial["sizes"]) != set(space.bounds) for trial in grid_data["trials"]):
+            raise SearchError(f"grid {grid_dir / 'trials.json'}: its points are not of the {cell} space")
+
+    # the bias cell's search measures a fitted model; other blocks measure
+    # their own way and name their allowance through their pieces
+    model = areas.load(area_path) if own.area_of is _bias_area else None
+    allowance = {key: getattr(model, key) for key in areas.PARASITICS} if model else \
+        own.area_of(space, size_dir, area_path)[1]
+    area_name = "model area" if model else "drawn area"
+
     resim_path = size_dir / "resim.rst"
     try:
         resim_text = resim_path.read_text().strip()
     except OSError as error:
         raise SearchError(f"re-simulation {resim_path}: cannot be read ({error.strerror})") from None
-    search_summary, grid_summary = study_data["summary"], grid_data["summary"]
+    search_summary = study_data["summary"]
     search_seconds = study_seconds(storage_url(None, size_dir), search_summary["study"])
-    tables = limit_tables(variant.limits_path(space.cell.cell), space.cell.cell)
+    tables = limit_tables(variant.limits_path(cell), cell)
     found_corners = corners(tables[0])
     figures = {name: {bench_name: [(f, v) for f, v in pairs] for bench_name, pairs in entry["figures"].items()}
                for name, entry in winner["corners"].items()}
 
-    title = f"{space.cell.cell} sizing search"
+    title = f"{cell} sizing search"
+    netlist_text = "the schematic with the parasitic allowance of section 2" if allowance else "the bare schematic"
     out = montecarlo.opening("kobfgsizer.search", title, command, commit,
-                             "The search ran on the schematic with the "
-                             "parasitic allowance of section 2, at the three locked corners, and the winner was then "
-                             "drawn and run through signoff's Monte Carlo on its extracted netlist.")
+                             f"The search ran on {netlist_text}, at the "
+                             f"{NUMBERS.get(len(found_corners), len(found_corners))} locked corners, and the winner "
+                             "was then drawn and run through signoff's Monte Carlo on its extracted netlist.")
 
     def section(number, name):
         out.extend([f"{number} {name}", "-" * (len(name) + len(str(number)) + 1), ""])
@@ -760,11 +867,13 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
     # study and winner
     section(1, "Search")
     out.append(f"An Optuna study (TPE, seed {search_summary['seed']}) of {search_summary['trials']} trials in batches "
-               f"of {search_summary['batch']} minimised the area model subject to rows 1 to 5 with the margins of "
-               f"{Path(space_path).name}. The table below gives the counts of the run.")
+               f"of {search_summary['batch']} minimised the {'area model' if model else 'drawn area'} subject to "
+               f"rows 1 to 5 with the margins of {Path(space_path).name}. The table below gives the counts of the run.")
     out.append("")
+    undrawn = sum(trial["status"] == "undrawn" for trial in study_data["trials"])
     counts = [("trials", search_summary["trials"]), ("simulated", search_summary["simulated"]),
               ("passed over by the Pelgrom floor", search_summary["screened"]),
+              *([("not placed by the floorplan", undrawn)] if undrawn else []),
               ("feasible (40 seeds confirmed)", search_summary["feasible"]),
               ("ngspice runs", search_summary["ngspice_runs"]),
               ("ngspice runs to reach the best", search_summary["runs_at_best"]),
@@ -772,7 +881,8 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
               ("workers", search_summary["workers"]),
               ("wall time of the study's trials (s)", search_seconds)]
     out += [montecarlo.table(("Item", "Count"), [(name, str(value)) for name, value in counts]), ""]
-    out.append(f"The winner is trial {winner['trial']}, at {winner['area_model_um2']:.1f} um2 by the area model. "
+    out.append(f"The winner is trial {winner['trial']}, at {winner['area_model_um2']:.1f} um2 "
+               f"{'by the area model' if model else 'of drawn area'}. "
                "Its sizes are given below beside the sizes that it replaced (um).")
     out.append("")
     previous = study_data["trials"][0]["sizes"]
@@ -780,28 +890,39 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
     out.append("Each binding row's worst value at each corner is given below, with its margin to the limit "
                "as a share of the limit. The search's own figures are those of its batched benches.")
     out.append("")
-    margin = _margin_rows(rows(tables, space.margins), found_corners, figures)
+    margin = _margin_rows(rows(tables, space.margins, own.SEARCH_BENCHES), found_corners, figures)
     out += [montecarlo.table(("Row", "Corner", "Worst", "Limit", "Margin"), margin), ""]
-    out.append(f"The Pelgrom estimate of the winner is {100 * winner['pelgrom']['ratio_p']:.2f} % (ratio_p) and "
-               f"{100 * winner['pelgrom']['ratio_n']:.2f} % (ratio_n), against the screen of "
+    estimate = montecarlo.words(f"{100 * winner['pelgrom'][side]:.2f} % ({side})" for side in sides)
+    confirmed = montecarlo.words(f"{100 * winner['mismatch'][side]:.2f} %" for side in sides)
+    out.append(f"The Pelgrom estimate of the winner is {estimate}, against the screen of "
                f"{100 * space.margins['pelgrom_sigma']:.1f} %. The {winner['mismatch']['samples']} seeds of CI gave "
-               f"{100 * winner['mismatch']['ratio_p']:.2f} % and {100 * winner['mismatch']['ratio_n']:.2f} % on its "
-               "schematic.")
+               f"{confirmed} on its schematic.")
     out.append("")
 
     # area model
     section(2, "Area model")
-    out.append(f"The area model ({variant.project_path(model.source)}) is the product of a width and a height, each the largest of "
-               f"its terms, which follow the floorplan code. Its coefficients were fitted to {model.fit_layouts} "
-               f"generated layouts, and {model.held_out_layouts} more were left out of the fit and compared "
-               f"with it afterwards. The largest error was {model.fit_error_pct:.3f} % on the fitted layouts "
-               f"and {model.held_out_error_pct:.3f} % on those left out. The search adds the parasitic allowance below to "
-               "the netlist, the largest of each coupling over the same layouts' extraction.")
-    out.append("")
-    out += [montecarlo.table(("Coupling", "Allowance (fF)"),
-                             [("OUTP to fg", f"{1e15 * model.c_outp_fg:.4f}"),
-                              ("OUTN to fg", f"{1e15 * model.c_outn_fg:.4f}"),
-                              ("fg to VSS, all other nets", f"{1e15 * model.c_fg_other:.3f}")]), ""]
+    if model:
+        out.append(f"The area model ({variant.project_path(model.source)}) is the product of a width and a height, "
+                   f"each the largest of its terms, which follow the floorplan code. Its coefficients were fitted to "
+                   f"{model.fit_layouts} generated layouts, and {model.held_out_layouts} more were left out of the fit "
+                   f"and compared with it afterwards. The largest error was {model.fit_error_pct:.3f} % on the fitted "
+                   f"layouts and {model.held_out_error_pct:.3f} % on those left out. The search adds the parasitic "
+                   "allowance below to the netlist, the largest of each coupling over the same layouts' extraction.")
+        out.append("")
+        out += [montecarlo.table(("Coupling", "Allowance (fF)"),
+                                 [("OUTP to fg", f"{1e15 * model.c_outp_fg:.4f}"),
+                                  ("OUTN to fg", f"{1e15 * model.c_outn_fg:.4f}"),
+                                  ("fg to VSS, all other nets", f"{1e15 * model.c_fg_other:.3f}")]), ""]
+    else:
+        measured = (f"The {cell} search fits no area model, so this section has no model or fit to give. It takes "
+                    "a trial's area as the drawn box of the block's floorplan, placed on probe shapes of the trial's "
+                    "own devices.")
+        if allowance:
+            out += [f"{measured} It adds the parasitic allowance below to the netlist.", ""]
+            out += [montecarlo.table(("Coupling", "Allowance (fF)"),
+                                     [(name, f"{1e15 * value:.4f}") for name, value in allowance.items()]), ""]
+        else:
+            out += [f"{measured} It adds no parasitic allowance to the netlist.", ""]
 
     # re-simulation
     section(3, "Re-simulation")
@@ -812,34 +933,41 @@ def report(space_path, size_dir, grid_dir, area_path, command, commit):
 
     # grid
     section(4, "Coarse grid")
-    out.append(f"A full grid of {grid_summary['levels']} levels a parameter ({grid_summary['points']} points) was "
-               "walked in order of model area, with the same benches, screen and confirmation, until its first "
-               "feasible point, which is its best. The table below sets it beside the search.")
-    out.append("")
-    grid_best = grid_summary["best_area_um2"]
-    walked = [trial["area_model_um2"] for trial in grid_data["trials"] if trial["status"] in ("simulated", "failed")]
-    passed_over = sum(trial["status"] == "screened" for trial in grid_data["trials"])
-    out += [montecarlo.table(("Method", "Best area (um2)", "ngspice runs to reach it", "ngspice runs", "Wall time (s)"), [
-        ("search", f"{search_summary['best_area_um2']:.1f}", str(search_summary["runs_at_best"]),
-         str(search_summary["ngspice_runs"]), str(search_seconds)),
-        ("grid", "none found" if grid_best is None else f"{grid_best:.1f}",
-         "not reached" if grid_best is None else str(grid_summary["runs_at_best"]),
-         str(grid_summary["ngspice_runs"]), str(grid_summary.get("elapsed_s", "not recorded")))]), ""]
-    if grid_best is None and walked:
-        out += [f"The grid stopped at its count of batches after simulating {len(walked)} points "
-                f"from {min(walked):.1f} um2 to {max(walked):.1f} um2 of model area and passing over "
-                f"{passed_over} on the Pelgrom floor. None was feasible, so its best lies above "
-                f"{max(walked):.1f} um2.", ""]
+    if grid_data is None:
+        out += [f"No coarse grid was run for {cell} (make size-grid), so the search is not set beside one.", ""]
+    else:
+        grid_summary = grid_data["summary"]
+        out.append(f"A full grid of {grid_summary['levels']} levels a parameter ({grid_summary['points']} points) "
+                   f"was walked in order of {area_name}, with the same benches, screen and confirmation, until its "
+                   "first feasible point, which is its best. The table below sets it beside the search.")
+        out.append("")
+        grid_best = grid_summary["best_area_um2"]
+        walked = [trial["area_model_um2"] for trial in grid_data["trials"] if trial["status"] in ("simulated", "failed")]
+        passed_over = sum(trial["status"] == "screened" for trial in grid_data["trials"])
+        header = ("Method", "Best area (um2)", "ngspice runs to reach it", "ngspice runs", "Wall time (s)")
+        out += [montecarlo.table(header, [
+            ("search", f"{search_summary['best_area_um2']:.1f}", str(search_summary["runs_at_best"]),
+             str(search_summary["ngspice_runs"]), str(search_seconds)),
+            ("grid", "none found" if grid_best is None else f"{grid_best:.1f}",
+             "not reached" if grid_best is None else str(grid_summary["runs_at_best"]),
+             str(grid_summary["ngspice_runs"]), str(grid_summary.get("elapsed_s", "not recorded")))]), ""]
+        if grid_best is None and walked:
+            out += [f"The grid stopped at its count of batches after simulating {len(walked)} points "
+                    f"from {min(walked):.1f} um2 to {max(walked):.1f} um2 of {area_name} and passing over "
+                    f"{passed_over} on the Pelgrom floor. None was feasible, so its best lies above "
+                    f"{max(walked):.1f} um2.", ""]
 
     # adoption
     section(5, "Adoption")
+    ratios = {1: "its ratio", 2: "both ratios"}.get(len(sides), "every ratio")
     out.append("Each feasible trial, smallest first, was drawn and run through signoff's Monte Carlo of its "
-               "extracted netlist. The first to stay at or under the adoption limit on both ratios was written "
+               f"extracted netlist. The first to stay at or under the adoption limit on {ratios} was written "
                "into the specification.")
     out.append("")
-    out += [montecarlo.table(("Trial", "Model (um2)", "Drawn (um2)", "Samples", "ratio_p", "ratio_n", "Adopted"), [
+    header = ("Trial", "Model (um2)" if model else "Search (um2)", "Drawn (um2)", "Samples", *sides, "Adopted")
+    out += [montecarlo.table(header, [
         (str(item["number"]), f"{item['area_model_um2']:.1f}", f"{item['drawn_um2']:.1f}", str(item["samples"]),
-         f"{100 * item['ratio_p']:.2f} %", f"{100 * item['ratio_n']:.2f} %", "yes" if item["adopted"] else "no")
+         *(f"{100 * item[side]:.2f} %" for side in sides), "yes" if item["adopted"] else "no")
         for item in adopted]), ""]
     return "\n".join(out)
 
@@ -866,7 +994,7 @@ def main(argv=None):
     parser.add_argument("--adopt-samples", type=int, default=500)
     parser.add_argument("--adopt-limit", type=float, default=0.065)
     parser.add_argument("--candidates", type=int, default=3)
-    parser.add_argument("--grid-work", help="report: the grid's work folder")
+    parser.add_argument("--grid-work", help="report: the grid's work folder (none when no grid was run)")
     parser.add_argument("--command", help="report: the command to name in the document")
     parser.add_argument("-o", "--output", help="report: the document to write")
     args = parser.parse_args(argv)
@@ -876,8 +1004,8 @@ def main(argv=None):
         cell = space.cell.cell
         work = Path(args.work)
         if args.mode == "report":
-            if not (args.grid_work and args.output):
-                raise SearchError("report: --grid-work and -o are needed")
+            if not args.output:
+                raise SearchError("report: -o is needed")
             try:
                 commit = revision.describe(ROOT)
             except revision.RevisionError as error:
@@ -925,7 +1053,7 @@ def main(argv=None):
             print(f"{args.mode}: no feasible trial in {len(trials)}", file=sys.stderr)
             return 1
         write_json(work / "winner.json", winner_record(evaluator, best, work / "winner"))
-        print(f"{args.mode}: best trial {best.number}, {best.area:.1f} um2 by the area model, "
+        print(f"{args.mode}: best trial {best.number}, {best.area:.1f} um2 of area, "
               f"{evaluator.runs} ngspice runs ({progress.best_runs} to reach it)")
     except (SearchError, spaces.SpaceError, areas.AreaError, hand.HandError, limits_file.LimitsError) as error:
         print(f"search: {error}", file=sys.stderr)

@@ -7,6 +7,7 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import yaml
 
@@ -14,14 +15,38 @@ from . import spec as specs
 
 ROOT = Path(__file__).resolve().parents[2]
 
-MARGINS = ("cin_ratio", "pelgrom_sigma")
 COUNTS = ("trials", "batch", "seed", "samples")
-# replicas drawn at the size of the device that they bias
+
+# The bias cell's own pieces: every device sized, Cin square, and the
+# replicas drawn at the size of the cascode that they bias.
+MARGINS = ("cin_ratio", "pelgrom_sigma")
 FOLLOWERS = {"casp": "cascode_p", "casn": "cascode_n"}
+BIAS_CELL = SimpleNamespace(
+    SIZED={"programmer": ("w", "l"), "agent_p": ("w", "l"), "cascode_p": ("w", "l"), "agent_n": ("w", "l"),
+           "cascode_n": ("w", "l"), "tunnel": ("w", "l"), "cin": ("w",)},
+    FOLLOWERS=FOLLOWERS,
+    MARGINS=MARGINS,
+)
 
 
 class SpaceError(Exception):
     pass
+
+
+def search_module(block):
+    """A block's own search pieces, from its description. None means the
+    bias cell, whose pieces live here and in search."""
+    from . import blocks
+    module = blocks.get(block)
+    if hasattr(module, "SIZED"):
+        return module
+    if block == "fg_bias_cell":
+        return None
+    raise SpaceError(f"{block}: its block description holds no search pieces")
+
+
+def pieces(block):
+    return search_module(block) or BIAS_CELL
 
 
 @dataclass(frozen=True)
@@ -51,13 +76,13 @@ class Space:
             low, high = self.bounds[name]
             if not low - 1e-9 <= value <= high + 1e-9:
                 raise SpaceError(f"sizes: {name} = {value} um lies outside {low} to {high} um")
-        devices = {}
-        for role, device in self.cell.devices.items():
+        devices = dict(self.cell.devices)
+        for role in pieces(self.cell.block).SIZED:
             w = sizes[f"w_{role}"]
             l = sizes.get(f"l_{role}", w)
-            devices[role] = dataclasses.replace(device, w=float(w), l=float(l))
+            devices[role] = dataclasses.replace(devices[role], w=float(w), l=float(l))
         replicas = dict(self.cell.replicas)
-        for role, follows in FOLLOWERS.items():
+        for role, follows in pieces(self.cell.block).FOLLOWERS.items():
             replicas[role] = dataclasses.replace(replicas[role], w=devices[follows].w, l=devices[follows].l)
         return dataclasses.replace(self.cell, devices=devices, replicas=replicas)
 
@@ -82,6 +107,19 @@ def _number(value, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SpaceError(f"{path}: expected a number, got {value!r}")
     return float(value)
+
+
+def _margin(value, path):
+    """A row's margin: a number is its least value, a table gives min, max
+    or both, as (low, high)."""
+    if not isinstance(value, dict):
+        return (_number(value, path), None)
+    if not value or set(value) - {"min", "max"}:
+        raise SpaceError(f"{path}: expected a number or a table of min and max, got {value!r}")
+    low, high = (None if value.get(key) is None else _number(value[key], f"{path}.{key}") for key in ("min", "max"))
+    if low is not None and high is not None and not low < high:
+        raise SpaceError(f"{path}: min {low} is not below max {high}")
+    return (low, high)
 
 
 def load(path):
@@ -118,12 +156,12 @@ def load(path):
     space = data["space"]
     if not isinstance(space, dict):
         raise SpaceError("space: expected a table")
+    own = pieces(cell.block)
     bounds = {}
-    for role in cell.devices:
+    for role, kinds in own.SIZED.items():
         node = space.get(role)
         if not isinstance(node, dict):
             raise SpaceError(f"space.{role}: missing")
-        kinds = ("w",) if role == "cin" else ("w", "l")
         for key in node:
             if key not in kinds:
                 raise SpaceError(f"space.{role}.{key}: unknown key")
@@ -141,11 +179,14 @@ def load(path):
     for role in space:
         if role not in cell.devices:
             raise SpaceError(f"space.{role}: not a device of {cell.cell}")
+        if role not in own.SIZED:
+            raise SpaceError(f"space.{role}: not sized by the search of {cell.cell}")
 
     margins = data["margins"]
-    if not isinstance(margins, dict) or set(margins) != set(MARGINS):
-        raise SpaceError(f"margins: expected exactly {', '.join(MARGINS)}")
-    margins = {key: _number(margins[key], f"margins.{key}") for key in MARGINS}
+    if not isinstance(margins, dict) or set(margins) != set(own.MARGINS):
+        raise SpaceError(f"margins: expected exactly {', '.join(own.MARGINS)}")
+    margins = {key: _number(value, f"margins.{key}") if key == "pelgrom_sigma" else _margin(value, f"margins.{key}")
+               for key, value in margins.items()}
 
     counts = {key: _count(data, key, 0 if key == "seed" else 1) for key in COUNTS}
     return Space(cell, str(spec_path), step, bounds, margins, **counts)
@@ -169,7 +210,7 @@ def write_sizes(path, cell):
     lines = path.read_text().splitlines(keepends=True)
     section, done = None, set()
     wanted = {("devices", role): cell[role] for role in cell.devices}
-    wanted.update({("replicas", role): cell.replicas[role] for role in FOLLOWERS})
+    wanted.update({("replicas", role): cell.replicas[role] for role in pieces(cell.block).FOLLOWERS})
     for index, line in enumerate(lines):
         top = re.match(r"^(\w+):", line)
         if top:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spec.py   read and check a cell specification
+# spec.py   read and check a block specification
 # ----------------------------------------------------------------------------
 
 import math
@@ -18,28 +18,9 @@ class SpecError(Exception):
 
 # ---------------------------------------------------------------- schema
 
-ROLES = {
-    "programmer": "p",
-    "agent_p":    "p",
-    "cascode_p":  "p",
-    "agent_n":    "n",
-    "cascode_n":  "n",
-    "tunnel":     "p",
-    "cin":        "cap",
-}
-
-BIAS = ("crossover_current", "vtun", "vg")
-VOLTAGES = ("vtun", "vg")
-
-# Bench-periphery replicas: kind of device and the least total current. The
-# V_meas follower takes the programmer's current (up to 100 nA), so it must
-# run at ten times that.
-REPLICAS = {
-    "casp":   ("p", 0.0),
-    "casn":   ("n", 0.0),
-    "v_meas": ("p", 10 * 100e-9),
-}
+# device roles, bias values and replicas come from the block's description
 REPLICA_MAX_CURRENT = 100e-6
+CURRENT_MAX = 1e-6
 
 
 @dataclass(frozen=True)
@@ -77,6 +58,7 @@ class Spec:
     bias: dict
     replicas: dict
     source: str
+    block: str              # name of the block description, the cell's unless given
 
     def __getitem__(self, role):
         return self.devices[role]
@@ -161,11 +143,17 @@ def load(path):
 
 def parse(data, source="<spec>"):
     top = _table(data, "spec")
-    _keys(top, "", ("cell", "kit", "supply", "devices", "bias", "replicas"))
+    _keys(top, "", ("cell", "kit", "supply", "devices", "bias", "replicas"), ("block",))
 
     cell = top["cell"]
     if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
         raise SpecError(f"cell: expected a lower-case name, got {cell!r}")
+    block_name = top.get("block", cell)
+    from . import blocks
+    try:
+        block = blocks.get(block_name)
+    except blocks.BlockError as error:
+        raise SpecError(str(error)) from None
 
     if not isinstance(top["kit"], str):
         raise SpecError(f"kit: expected a name, got {top['kit']!r}")
@@ -185,9 +173,9 @@ def parse(data, source="<spec>"):
 
     # devices
     table = _table(top["devices"], "devices")
-    _keys(table, "devices", tuple(ROLES))
+    _keys(table, "devices", tuple(block.ROLES))
     devices = {}
-    for role, kind in ROLES.items():
+    for role, kind in block.ROLES.items():
         path = f"devices.{role}"
         node = _table(table[role], path)
         _keys(node, path, ("device", "w", "l"))
@@ -196,19 +184,19 @@ def parse(data, source="<spec>"):
 
     # bias
     node = _table(top["bias"], "bias")
-    _keys(node, "bias", BIAS)
-    bias = {key: _number(node, key, f"bias.{key}") for key in BIAS}
-    if not 0 < bias["crossover_current"] <= 1e-6:
-        raise SpecError(f"bias.crossover_current: {bias['crossover_current']} A lies outside 0 to 1 uA")
-    for key in VOLTAGES:
-        if not 0 <= bias[key] <= vdd:
+    _keys(node, "bias", tuple(block.BIAS))
+    bias = {key: _number(node, key, f"bias.{key}") for key in block.BIAS}
+    for key, kind in block.BIAS.items():
+        if kind == "current" and not 0 < bias[key] <= CURRENT_MAX:
+            raise SpecError(f"bias.{key}: {bias[key]} A lies outside 0 to 1 uA")
+        if kind == "voltage" and not 0 <= bias[key] <= vdd:
             raise SpecError(f"bias.{key}: {bias[key]} V lies outside 0 V to VDD ({vdd} V)")
 
     # replicas
     table = _table(top["replicas"], "replicas")
-    _keys(table, "replicas", tuple(REPLICAS))
+    _keys(table, "replicas", tuple(block.REPLICAS))
     replicas = {}
-    for role, (kind, least) in REPLICAS.items():
+    for role, (kind, least) in block.REPLICAS.items():
         path = f"replicas.{role}"
         node = _table(table[role], path)
         _keys(node, path, ("device", "w", "l", "copies", "current"))
@@ -221,7 +209,7 @@ def parse(data, source="<spec>"):
             raise SpecError(f"{path}.current: {current} A lies outside 0 to {REPLICA_MAX_CURRENT} A")
         if current < least:
             raise SpecError(f"{path}.current: {current} A is under {least:.3g} A, "
-                            f"ten times the 100 nA programmer current that it takes")
+                            f"ten times the programmer current that it takes")
         replicas[role] = Replica(role, name, kit.model(name), w, l, copies, current)
 
-    return Spec(cell, kit, vdd, vdd_range, temp_range, devices, bias, replicas, source)
+    return Spec(cell, kit, vdd, vdd_range, temp_range, devices, bias, replicas, source, block_name)

@@ -50,7 +50,7 @@ def write_config(path, cell, spec, schematic, benches, layout=""):
     return path
 
 
-def sim(config, benches, out, log, samples=0, schematic=True, corners=None):
+def sim(config, benches, out, log, samples=0, schematic=True, corners=None, cores=None):
     """signoff sim of some benches into a fresh out folder. signoff prints a
     verdict on every row that they feed and exits 1 when one is missed, so
     0 and 1 both count as a run."""
@@ -65,6 +65,8 @@ def sim(config, benches, out, log, samples=0, schematic=True, corners=None):
         command.append("--schematic")
     if corners:
         command += ["--corner", ",".join(corners)]
+    if cores:
+        command += ["-j", str(cores)]
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
@@ -75,17 +77,18 @@ def sim(config, benches, out, log, samples=0, schematic=True, corners=None):
     return result.returncode
 
 
-def monte_carlo(cell, spec, schematic, workdir, samples, layout=""):
-    """sigma/mean of both ratios from signoff's own Monte Carlo of a
-    variant, on its schematic or, with a layout, its extracted netlist."""
+def monte_carlo(cell, spec, schematic, workdir, samples, layout="", figures=montecarlo.FIGURES, cores=None):
+    """sigma/mean of each ratio (the bias cell's two unless named) from
+    signoff's own Monte Carlo of a variant, on its schematic or, with a
+    layout, its extracted netlist."""
     workdir = Path(workdir).resolve()
     config = write_config(workdir / "monte_carlo.toml", cell, spec, schematic, ["mismatch"], layout)
     out, log = workdir / "run", workdir / "signoff.out"
-    sim(config, ["mismatch"], out, log, samples, schematic=not layout)
+    sim(config, ["mismatch"], out, log, samples, schematic=not layout, cores=cores)
 
     # the run counts only if signoff's verdicts agree with the samples
     try:
-        summaries = montecarlo.summarize(montecarlo.read_run(out, samples))
+        summaries = montecarlo.summarize(montecarlo.read_run(out, samples, figures))
         montecarlo.read_verdicts(log, montecarlo.read_limits(limits_path(cell)), summaries)
     except montecarlo.MonteCarloError as error:
         raise VariantError(f"Monte Carlo of {project_path(spec)}: {error} (log {log})") from None

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 cell: demo_cell
+block: fg_bias_cell
 kit:  sky130
 
 supply:

@@ -1,0 +1,344 @@
+# ----------------------------------------------------------------------------
+# fg_bias_cell.py   block description of the FG bias cell
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from .. import bench, layout
+from ..layout import Rect
+
+NAME = "fg_bias_cell"
+TITLE = "FG bias cell"
+
+# ============================================================================
+# ports, devices and nets
+# ============================================================================
+
+PORTS = ("VDD", "VSS", "VG", "VTUN", "PROG_S", "PROG_D", "CASP", "CASN", "OUTP", "OUTN")
+
+ROLES = {
+    "programmer": "p",
+    "agent_p":    "p",
+    "cascode_p":  "p",
+    "agent_n":    "n",
+    "cascode_n":  "n",
+    "tunnel":     "p",
+    "cin":        "cap",
+}
+
+# bias values: a current or a voltage between VSS and VDD
+BIAS = {
+    "crossover_current": "current",
+    "vtun":              "voltage",
+    "vg":                "voltage",
+}
+
+# Bench-periphery replicas: kind of device and the least total current. The
+# V_meas follower takes the programmer's current (up to 100 nA), so it must
+# run at ten times that.
+REPLICAS = {
+    "casp":   ("p", 0.0),
+    "casn":   ("n", 0.0),
+    "v_meas": ("p", 10 * 100e-9),
+}
+
+NOTES = ("The MiM top plate is the floating gate (fg).",)
+
+# netlist groups: comment, then (instance, role, nets)
+NETLIST = (
+    ("programmer, own n-well at PROG_S", (
+        ("XPROG", "programmer", ("PROG_D", "fg", "PROG_S", "PROG_S")),)),
+    ("pFET source agent and cascode", (
+        ("XAGP", "agent_p", ("xp", "fg", "VDD", "VDD")),
+        ("XCASP", "cascode_p", ("OUTP", "CASP", "xp", "VDD")))),
+    ("nFET sink agent and cascode", (
+        ("XAGN", "agent_n", ("xn", "fg", "VSS", "VSS")),
+        ("XCASN", "cascode_n", ("OUTN", "CASN", "xn", "VSS")))),
+    ("tunnelling capacitor, own n-well at VTUN", (
+        ("XTUN", "tunnel", ("VTUN", "fg", "VTUN", "VTUN")),)),
+    ("control-gate capacitor, top plate first", (
+        ("XCIN", "cin", ("fg", "VG")),)),
+)
+
+# each floating gate and the agent drains that must couple to it
+FLOATING_GATES = {"fg": ("xp", "xn")}
+
+# MOS gates on each floating gate, and internal nets labelled in the top cell
+FG_GATES = {"fg": 4}
+LABELS = ("fg", "xp", "xn")
+
+# ============================================================================
+# layout
+# ============================================================================
+
+# nets on each device's left strip, right strip and gate strip
+TERMINALS = {
+    "programmer": ("PROG_S", "PROG_D", "fg"),
+    "agent_p":    ("VDD", "xp", "fg"),
+    "cascode_p":  ("xp", "OUTP", "CASP"),
+    "agent_n":    ("xn", "VSS", "fg"),
+    "cascode_n":  ("OUTN", "xn", "CASN"),
+    "tunnel":     ("VTUN", "VTUN", "fg"),
+}
+
+# layout items, each drawn from its role's device
+LAYOUT = {role: role for role in ROLES}
+
+
+def floorplan(spec, shapes):
+    """Programmer and pFET pair in n-wells above the nFET pair, the
+    tunnelling well beside it, Cin over the devices."""
+    rules = spec.kit.rules
+    drawing = layout.Drawing()
+    s = shapes
+    diff_space = 0.3
+
+    def at(role, dx, dy):
+        drawing.devices.append((role, (dx, dy)))
+        return dx, dy
+
+    # ------------------------------------------------------------ row 2: nFET pair
+    # The cascode sits left of the agent with the diffusion tops aligned, so
+    # xn is one short hop and the agent's gate faces the row above.
+    casn, agn = s["cascode_n"], s["agent_n"]
+    top2 = max(agn.diff.y2 - agn.outline.y1, casn.diff.y2 - casn.outline.y1)
+    casn_at = at("cascode_n", -casn.outline.x1, top2 - casn.diff.y2)
+    agn_x = casn_at[0] + casn.diff.x2 + diff_space - agn.diff.x1
+    agn_at = at("agent_n", agn_x, top2 - agn.diff.y2)
+    casn_box = casn.outline.moved(*casn_at)
+    agn_box = agn.outline.moved(*agn_at)
+    row2 = casn_box.union(agn_box)
+
+    # ------------------------------------------------------------ row 1: pFETs
+    prog, agp, casp = s["programmer"], s["agent_p"], s["cascode_p"]
+    well1_bottom = row2.y2 + rules["hvi_space"]
+    encl = rules["nwell_pdiff_encl"]
+    top1 = well1_bottom + max(max(shape.diff.y2 - shape.outline.y1, shape.diff.height + encl)
+                              for shape in (prog, agp, casp))
+
+    tap_reach = rules["diff_tap_space"] + rules["tap_width"] + rules["nwell_ntap_encl"]
+    prog_at = at("programmer", tap_reach - prog.diff.x1, top1 - prog.diff.y2)
+    prog_well = layout.well_tap(drawing, rules, prog, *prog_at, "left")
+    drawing.add("nwell", prog_well)
+
+    agp_left = prog_well.x2 + rules["nwell_hv_space"]
+    agp_at = at("agent_p", agp_left + tap_reach - agp.diff.x1, top1 - agp.diff.y2)
+    agp_well = layout.well_tap(drawing, rules, agp, *agp_at, "left")
+    casp_x = agp_at[0] + agp.diff.x2 + diff_space - casp.diff.x1
+    casp_at = at("cascode_p", casp_x, top1 - casp.diff.y2)
+    vdd_well = agp_well.union(casp.outline.moved(*casp_at))
+    vdd_well = vdd_well.union(casp.diff.moved(*casp_at).grown(encl))
+    vdd_well = Rect(vdd_well.x1, min(agp_well.y1, well1_bottom), vdd_well.x2, vdd_well.y2)
+    drawing.add("nwell", vdd_well)
+
+    # ------------------------------------------------------------ tunnelling device
+    tun = s["tunnel"]
+    tun_x_left = max(agn_box.x2 + rules["hvi_space"], prog_well.x2 + 0.5)
+    tun_top = min(prog_well.y1, vdd_well.y1) - rules["nwell_hv_space"]
+    tun_at = at("tunnel", tun_x_left + tap_reach - tun.diff.x1, tun_top - tun.outline.y2)
+    tun_well = layout.well_tap(drawing, rules, tun, *tun_at, "left")
+    drawing.add("nwell", tun_well)
+    if tun_well.x1 < agn_box.x2 + rules["hvi_space"] - layout.GRID / 2:
+        raise layout.LayoutError("floorplan: tunnelling device does not fit beside the nFET pair")
+
+    # both tunnelling terminals to VTUN: a met1 loop under the diffusion
+    left, right = tun.left_m1.moved(*tun_at), tun.right_m1.moved(*tun_at)
+    loop_y = left.y1 - 0.4
+    drawing.add("metal1", Rect(left.x1, loop_y, left.x2, left.y1 + 0.1), "VTUN")
+    drawing.add("metal1", Rect(right.x1, loop_y, right.x2, right.y1 + 0.1), "VTUN")
+    drawing.add("metal1", Rect(left.x1, loop_y, right.x2, loop_y + 0.3), "VTUN")
+    drawing.label("VTUN", "metal1", left)
+
+    # ------------------------------------------------------------ floating gate
+    prog_gate = prog.gate_m1.moved(*prog_at)
+    agp_gate = agp.gate_m1.moved(*agp_at)
+    bus = drawing.add("metal1", Rect(prog_gate.x1, prog_gate.y1, agp_gate.x2, prog_gate.y2), "fg")
+    drawing.label("fg", "metal1", Rect(prog_gate.cx - 0.1, bus.y1, prog_gate.cx + 0.1, bus.y2))
+
+    # Drop between the two wells, then a channel between the rows. The nFET
+    # gate strips stand above the row's outline, and the drop can land over
+    # the cascode's (CASN), so the channel clears both strips and reaches
+    # the drop wherever it falls.
+    drop_x = (prog_well.x2 + agp_well.x1) / 2
+    agn_gate = agn.gate_m1.moved(*agn_at)
+    casn_gate = casn.gate_m1.moved(*casn_at)
+    tun_gate = tun.gate_m1.moved(*tun_at)
+    channel_y = max(row2.y2, agn_gate.y2, casn_gate.y2) + 0.2
+    channel = Rect(0, channel_y, 0, channel_y + 0.3)
+    stub_agn = agn_gate.x2 - 0.3
+    drawing.add("metal1", Rect(drop_x - 0.15, channel.y1, drop_x + 0.15, bus.y2), "fg")
+    drawing.add("metal1", Rect(min(stub_agn, drop_x - 0.15), channel.y1, max(tun_gate.x2, drop_x + 0.15),
+                               channel.y2), "fg")
+    drawing.add("metal1", Rect(stub_agn, agn_gate.y1, stub_agn + 0.3, channel.y2), "fg")
+    drawing.add("metal1", Rect(tun_gate.x1, tun_gate.y1, tun_gate.x2, channel.y2), "fg")
+
+    # ------------------------------------------------------------ internal drains
+    agp_right, casp_left = agp.right_m1.moved(*agp_at), casp.left_m1.moved(*casp_at)
+    hop_y = casp_left.cy
+    drawing.label("xp", "metal1", Rect(agp_right.x1, hop_y - 0.15, casp_left.x2, hop_y + 0.15))
+    casn_right, agn_left = casn.right_m1.moved(*casn_at), agn.left_m1.moved(*agn_at)
+    hop_y = casn_right.cy
+    drawing.label("xn", "metal1", Rect(casn_right.x1, hop_y - 0.15, agn_left.x2, hop_y + 0.15))
+
+    # ------------------------------------------------------------ ports on strips
+    drawing.label("PROG_S", "metal1", prog.left_m1.moved(*prog_at))
+    drawing.label("PROG_D", "metal1", prog.right_m1.moved(*prog_at))
+    drawing.label("VDD", "metal1", agp.left_m1.moved(*agp_at))
+    drawing.label("OUTP", "metal1", casp.right_m1.moved(*casp_at))
+    drawing.label("CASP", "metal1", casp.gate_m1.moved(*casp_at))
+    drawing.label("OUTN", "metal1", casn.left_m1.moved(*casn_at))
+    drawing.label("CASN", "metal1", casn.gate_m1.moved(*casn_at))
+
+    # ------------------------------------------------------------ control-gate capacitor
+    # The FG leaves the top plate on met4 through a stack placed at the
+    # bus's left end, outside the bottom plate, so nothing else sits under it.
+    cin = s["cin"]
+    stack_x = prog_gate.x1 + 0.3
+    stack_y = bus.y1 + 0.3
+    stack = layout.via_stack(drawing, stack_x, stack_y, "fg")
+    cin_left = max(stack.x2 + rules["plate_m3_space"] - cin.outline.x1,
+                   stack.x2 + rules["mim_m3_space"] - cin.capm.x1)
+    content = prog_well.union(vdd_well).union(row2).union(tun_well).union(stack)
+    ring_in = content.grown(rules["ring_clearance"])
+    ring_out = ring_in.grown(rules["tap_width"])
+    cin_y = min(ring_in.y2 - cin.outline.y2, stack_y - cin.top_m4.y1 - 0.5)
+    cin_y = max(cin_y, ring_in.y1 - cin.outline.y1)
+    cin_at = at("cin", cin_left, cin_y)
+    top_m4 = cin.top_m4.moved(*cin_at)
+    drawing.add("metal4", Rect(stack.x1, stack.y1, top_m4.x1 + 0.5, stack.y2), "fg")
+    plate = cin.outline.moved(*cin_at)
+    vg = Rect(plate.x2 - 0.45, plate.cy - 0.5, plate.x2 - 0.05, plate.cy + 0.5)
+    drawing.label("VG", "metal3", vg)
+
+    # ------------------------------------------------------------ VSS
+    agn_right = agn.right_m1.moved(*agn_at)
+    drawing.add("metal1", Rect(agn_right.x1, ring_in.y1 - 0.2, agn_right.x2, agn_right.y1 + 0.1), "VSS")
+
+    # ------------------------------------------------------------ guard ring
+    # The MiM is a device of the cell, so it lies inside the ring's hole too.
+    ring_out = layout.guard_ring(drawing, rules, ring_out.union(plate.grown(rules["tap_width"])))
+
+    placed = dict((role, corner) for role, corner in drawing.devices)
+    return layout.Plan(drawing, ring_out, placed, shapes, TERMINALS)
+# ============================================================================
+# benches
+# ============================================================================
+
+# bench node of each port
+PORT_NODES = {
+    "VDD": "vdd", "VSS": "vss", "VG": "vg", "VTUN": "vtun", "PROG_S": "progs",
+    "PROG_D": "progd", "CASP": "casp", "CASN": "casn", "OUTP": "outp", "OUTN": "outn",
+}
+# Ports that the bench periphery drives through switches (replicas, buffer)
+# are held through their own sources while the couplings are measured.
+PROBED_PORTS = {"PROG_S", "PROG_D", "CASP", "CASN"}
+SOURCES = {"VDD": "vvdd", "VSS": "vvss", "VG": "vstep", "VTUN": "vvtun",
+           "OUTP": "voutp", "OUTN": "voutn"}
+
+# Mode bench: the output is stepped from its measurement value (1.65 V) to
+# both ends of its run range, a step every 10 us, each read 0.1 us before the next.
+RUN = {
+    "currents": ("1n", "10n", "100n"),
+    "times": ("4.9u", "14.9u", "24.9u"),
+    "stop": "25u",
+    "outputs": "pwl(0 1.65 5u 1.65 5.1u 2.5 15u 2.5 15.1u 0.8)",
+}
+VG_STEP = 0.1
+
+# V_low replica copies and its unity buffer (um, A)
+PERIPHERY = {
+    "copies":   16,
+    "tail":     4e-6,
+    "tail_w":   10,  "tail_l":   2,
+    "pair_w":   20,  "pair_l":   4,
+    "mirror_w": 5,   "mirror_l": 4,
+}
+
+
+def bench_values(cell, name):
+    """Values of the bias cell's bench decks beyond the common ones."""
+    prog, agent_n = cell["programmer"], cell["agent_n"]
+    return {
+        "bias": cell.bias, "replicas": cell.replicas,
+        "models": {"p": prog.model, "n": agent_n.model},
+        "replica": {"pw": prog.w, "pl": prog.l, "nw": agent_n.w, "nl": agent_n.l},
+        "periphery": PERIPHERY,
+        "sweep": {"below": 0.6, "above": 0.6, "step": "0.5m"},
+        "steps": {"vfg": 0.002, "vq": "0.2m"},
+        "step": {"at": "5u", "rise": "5.1u", "before": "4.9u", "stop": "15u", "size": VG_STEP},
+        "ratio_p": (cell["agent_p"].w / cell["agent_p"].l) / (prog.w / prog.l),
+        "waves": {"voutp": RUN["outputs"], "voutn": RUN["outputs"]} if name == "mode" else {},
+        "run": RUN,
+        "vlow_fixed": None,
+        "batch": False,
+    }
+
+
+def transfer_p(values, results, workdir):
+    prog, agent, _ = bench.read_columns(Path(workdir) / f"{values['bench']}.dat", 3)
+    return bench.transfer_figures(prog, agent, values["ratio_p"]) + [("c_total_ff", results["p_c_total"] * 1e15)]
+
+
+def transfer_n(values, results, workdir):
+    prog, agent, _, _ = bench.read_columns(Path(workdir) / f"{values['bench']}.dat", 4)
+    slopes = bench.local_slopes(prog, agent, 1e-9, 100e-9, window=agent)
+    inside = [p for p, a in zip(prog, agent) if 1e-9 <= a <= 100e-9]
+    least = min(inside)
+    if least < 100e-12:
+        raise bench.BenchError(f"programmer carries {least:.3g} A inside the range, under 100 pA")
+    return [("slope", min(slopes)), ("slope", max(slopes)), ("prog_min_a", least),
+            ("c_total_ff", results["n_c_total"] * 1e15)]
+
+
+def _output(side, values, results, workdir):
+    return bench.output_figures(side, values, workdir) + [("c_total_ff", results["cascode_c_total"] * 1e15)]
+
+
+def output_p(values, results, workdir):
+    return _output("p", values, results, workdir)
+
+
+def output_n(values, results, workdir):
+    return _output("n", values, results, workdir)
+
+
+def coupling(values, results, workdir):
+    figures = []
+    for tag in ("p", "n"):
+        bench.check_start(results, tag)
+        step, predicted = results[f"{tag}_step"], results[f"{tag}_pred"]
+        figures.append(("cin_ratio", step / VG_STEP))
+        figures.append(("fg_step_error_pct", bench.step_error_pct(predicted, step)))
+        figures.append((f"c_total_ff_{tag}", results[f"{tag}_c_total"] * 1e15))
+        figures.append((f"cin_over_ct_{tag}", results[f"{tag}_c_VG"] / results[f"{tag}_c_total"]
+                        if f"{tag}_c_VG" in results else 0.0))
+        # an output that does not touch the FG has no coupling of its own
+        for output in ("OUTP", "OUTN"):
+            coupled = results.get(f"{tag}_c_{output}", 0.0)
+            figures.append(("out_fg_ratio", coupled / results[f"{tag}_c_total"]))
+    return figures
+
+
+def mode(values, results, workdir):
+    figures = []
+    for side in ("p", "n"):
+        for current in values["run"]["currents"]:
+            tag = f"{side}{current}"
+            for key in (f"{tag}_t0", f"{tag}_fg", f"{tag}_i0", f"{tag}_i1", f"{tag}_i2"):
+                if key not in results:
+                    raise bench.BenchError(f"mode: {key} missing from the log")
+            bench.check_start(results, tag)
+            measured = results[f"{tag}_i0"]
+            if measured <= 0:
+                raise bench.BenchError(f"mode: agent current of {tag} is not positive")
+            for step in ("i1", "i2"):
+                figures.append(("run_over_measured", results[f"{tag}_{step}"] / measured))
+    return figures
+
+
+def mismatch(values, results, workdir):
+    return [("ratio_p", results["ratio_p"]), ("ratio_n", results["ratio_n"])]
+
+
+BENCHES = {"coupling": coupling, "mismatch": mismatch, "mode": mode, "transfer_p": transfer_p,
+           "transfer_n": transfer_n, "output_p": output_p, "output_n": output_n}

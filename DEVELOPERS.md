@@ -15,6 +15,9 @@ The project's own sign-off files are listed below.
 | `signoff/fg_bias_cell.toml` | the cell's sign-off: library, rebuilt views, the rows over the supply range and the planted faults |
 | `signoff/fg_bias_cell.benches.toml` | the benches and the own rows at the locked corners (headroom, run_over_measured), included by both configurations |
 | `signoff/fg_bias_cell_crossings.toml` | the crossing corners of `make crossings`, which runs outside CI |
+| `signoff/fg_mirror_p.toml`, `signoff/fg_mirror_p.benches.toml`, `signoff/fg_mirror_p_crossings.toml` | the same three for the pFET mirror, with its own rows (headroom, the control-gate sequence) and its planted fault |
+
+A block is added by a description in `src/kobfgsizer/blocks/` (registered in its `__init__.py`), its specification and views files in `specs/`, its bench templates and the three sign-off files, and its name in the Makefile's `BLOCKS`. Every target takes `SPEC=specs/NAME.yaml`.
 
 ## 2 Loop
 

@@ -1,6 +1,8 @@
 # kobfgsizer
 
-kobfgsizer sizes, draws and signs off the smallest indirectly programmed floating-gate (FG) bias cell on SKY130. One programmer pFET and two agents share one floating gate: a cascoded pFET current source and a cascoded nFET current sink. A MiM control-gate capacitor (Cin), whose top plate is the FG, and a pFET tied as a tunnelling capacitor complete the cell. Every device is a 5 V thick-oxide device run at 3.3 V. The method follows "Indirect Programming of Floating-Gate Transistors" (Graham et al.), sections II to IV.
+kobfgsizer sizes, draws and signs off the smallest indirectly programmed floating-gate (FG) bias cell on SKY130. One programmer pFET and two agents share one floating gate: a cascoded pFET current source and a cascoded nFET current sink. A MiM control-gate capacitor (Cin), whose top plate is the FG, and a pFET tied as a tunnelling capacitor complete the cell. Every device is a 5 V thick-oxide device run at 3.3 V. The method follows "Indirect Programming of Floating-Gate Transistors" (Graham et al.), sections II to IV. The same code builds the paper's cascoded pFET FG current mirror (fg_mirror_p, its Fig. 2(c)) from the same parts.
+
+Each block is a description in `src/kobfgsizer/blocks/` (ports, devices and their nets, labelled inner nets, the floorplan and the benches' own values and figures), read by the netlist, layout and bench code, which hold nothing of any one block.
 
 ## 1 Use
 
@@ -9,9 +11,9 @@ Two commands set up a fresh machine and run everything.
 | Command | Does |
 |---|---|
 | `make` | installs the Python packages into `.venv`, then writes the netlist, draws the layout, writes the LEF abstract and xschem symbol of the default specification (`specs/fg_bias_cell.yaml`) and compiles its Verilog-A current map, all into `build/` |
-| `make test` | runs the unit tests, the layout checks of section 4 (`make check`), an 8-trial smoke run of the sizing search with its re-simulation (`make size-smoke`), `signoff run signoff/fg_bias_cell.toml`, and then the comparison of the committed Verilog-A map with that run's extracted cell (`make model-check`, section 9) |
+| `make test` | runs the unit tests, the layout checks of section 4 on every block (`make checks`), an 8-trial smoke run of the sizing search with its re-simulation (`make size-smoke`), `signoff run` of every block (`signoff/fg_bias_cell.toml`, `signoff/fg_mirror_p.toml`; it fails if any block fails), and then the comparison of the committed Verilog-A map with the bias cell's extracted cell of that run (`make model-check`, section 9) |
 
-`make views` copies the netlist, LEF and symbol just built into `cells/`, where they are committed (section 9). `make SPEC=specs/OTHER.yaml` builds another specification. The sizing commands, the datasheet, the current map's fit and four studies run outside CI, and write their results into `doc/`.
+`make views` copies the netlist, LEF and symbol just built into `cells/`, where they are committed (section 9). `make SPEC=specs/fg_mirror_p.yaml` builds the mirror, and every target below takes `SPEC` the same way. The sizing commands, the datasheet, the current map's fit and four studies run outside CI, and write their results into `doc/`.
 
 | Command | Does |
 |---|---|
@@ -84,17 +86,47 @@ The sizes below are the winner of the sizing search of section 7 (trial 280 of t
 | Tunnelling capacitor | pfet_g5v0d10v5 | 1 / 0.5 |
 | Cin | cap_mim_m3_1 | 14 x 14 |
 
+### 3.3 Cascoded pFET FG mirror
+
+The mirror copies the current drawn from IN to OUT. Its input and output devices are pFET agents, each on an FG of its own (fg_in, fg_out) with its own programmer and tunnelling capacitor, and the bottom plates of both Cin share the control-gate net CG. In run mode a T-gate ties IN to CG, so the input agent sets CG for the input current and the output agent follows. While the charges are programmed the T-gate is open, and two more switches hold CG and IN at VMID, so that both programmers are measured at one control-gate voltage and the input node cannot rail (findings R2 and S3 of the design review). The two programmers and the two agents are one unit device, and the programmers share the agents' VDD well, so the design ratio is one and each agent is measured against a programmer of its own kind and size. The ports are listed below.
+
+| Port | Run mode | Programming measurement |
+|---|---|---|
+| VDD | 3.0 V to 3.6 V (3.3 V nominal) | as in run mode |
+| VSS | 0 V, substrate and guard ring | 0 V |
+| VTUN | constant DC (3.3 V) | as in run mode |
+| CASP | from the CASP replica | as in run mode |
+| PROG_DI, PROG_DO | as in measurement | V_meas from a follower bank of its own; the input and the output programmer's current |
+| RUN, RUN_B | VDD and VSS: T-gate closed, holds open | VSS and VDD: T-gate open, CG and IN held |
+| VMID | 1.65 V, cut off by the holds | 1.65 V, holds CG and IN |
+| CG | follows IN through the T-gate | held at VMID |
+| IN | input current drawn out of the cell | held at VMID |
+| OUT | sourced mirror current | held at the bench's output voltage |
+
+The programming order is the bias cell's for each programmer. Both charges are set with RUN low, then RUN rises, which closes the T-gate and opens the holds in one step, and the input current is applied. The mirror's sizes are given below. The unit is the four 8/8 um pFETs of the plan, and Cin is a 17.75 x 11 um plate (399 fF) that the floorplan stacks twice over the units, because the agreement of the driven and floating FG models (row 4) is the binding row: it reads 2.04 % at fast_cold on the schematic with a 12 x 12 um Cin and 1.69 % on the extracted layout with this one.
+
+| Device | Kit device | W / L (um) |
+|---|---|---|
+| Programmers and agents (four units) | pfet_g5v0d10v5 | 8 / 8 |
+| Cascodes (two) | pfet_g5v0d10v5 | 2.5 / 1.25 |
+| Tunnelling capacitors (two) | pfet_g5v0d10v5 | 1 / 0.5 |
+| Cin (two) | cap_mim_m3_1 | 17.75 x 11 |
+| Switches, nFET (three) | nfet_g5v0d10v5 | 1 / 0.5 |
+| Switches, pFET (three) | pfet_g5v0d10v5 | 1 / 0.5 |
+
 ## 4 Layout
 
 The programmer's n-well (PROG_S) and the n-well of the pFET agent and cascode (VDD) form the upper row, 2.0 um apart. The nFET cascode and agent sit below them in the substrate, beside the tunnelling capacitor's own n-well (VTUN). One closed p+ ring at VSS surrounds the cell, and Cin lies inside it over the devices, its bottom plate (VG) between the FG top plate and every route below. The FG leaves the top plate on met4 and drops to met1 through a via stack outside the bottom plate, and no OUTP, OUTN, xp or xn route runs under FG metal.
 
-The floorplan draws every point of the search space of section 7. The FG channel between the rows runs 0.2 um above the nFET gate strips and reaches the drop from the pFET row wherever it falls, the pFET row is as tall as its tallest device with the cascode counted, and the tunnelling well may reach below the nFET row. Magic's full DRC found no error in any of the 51 layouts that `make area` drew with these rules, and every one had four MOS gates on its extracted FG net.
+The mirror's four units form a 2 x 2 block in one VDD well, each row the programmer and the agent of one FG, all drawn in one orientation with their drains to the left. The cascodes and the pFET switches stand in a column of the same well on the left, and the nFET switches, the VTUN well of both tunnelling devices and the last pFET switch sit above the units. The two Cin are stacked over nearly all of it on one met3 bottom plate (CG), beginning just right of the agents' drain strips, so no IN, OUT, xin or xout metal runs under a top plate. Each FG runs on a met1 bus along its row's gate strips to a via stack in the column and up to a met4 strap into its top plate. The layout checks count three MOS gates on each FG.
+
+The bias cell's floorplan draws every point of the search space of section 7. The FG channel between the rows runs 0.2 um above the nFET gate strips and reaches the drop from the pFET row wherever it falls, the pFET row is as tall as its tallest device with the cascode counted, and the tunnelling well may reach below the nFET row. Magic's full DRC found no error in any of the 51 layouts that `make area` drew with these rules, and every one had four MOS gates on its extracted FG net.
 
 Two layout checks of the project's own run on the GDS that Magic writes (`make check`, part of `make test`). Layer numbers come from the kit's KLayout layer properties.
 
 | Check | Fails when |
 |---|---|
-| fg_net | the net traced from the `fg` label through poly, li1, met1 to met5, their contacts and vias and the MiM top plate reaches a source or drain, a tap or a resistor body, reaches no capacitor plate, or reaches another number of MOS gates than the cell's (`--gates`). Via3 over capm joins the top plate to met4 only, so the bottom plate stays off the net. |
+| fg_net | the net traced from each FG label (`fg`, or `fg_in` and `fg_out`) through poly, li1, met1 to met5, their contacts and vias and the MiM top plate reaches a source or drain, a tap or a resistor body, reaches no capacitor plate, or reaches another number of MOS gates than the cell's (`--gates`). Via3 over capm joins the top plate to met4 only, so the bottom plate stays off the net. |
 | guard_ring | the p+ tap outside the n-wells is not exactly one closed ring with one hole, a diffusion, gate, n-well, tap or MiM top plate lies outside the hole, or the ring's net carries a label other than VSS |
 
 Signoff does not judge antennas, so the FG check prints the net's antenna ratios against the figures of the antenna section of the kit's Magic technology file, where each layer is judged alone (model partial) and the figure is the ratio of sidewall area (perimeter times thickness) to gate area. The FG check also requires exactly four MOS gates on the FG (programmer, both agents and the tunnelling device), so an FG split in two fails. The table gives the ratios that `make check` printed for the layout of the adopted sizes (commit 5fd56a4), over 93.8 um2 of connected gate. The cumulative row is held against the top metal's figure.
@@ -121,6 +153,16 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 | coupling | FG step over a 0.1 V VG step in the floating model (cin_ratio), its error against the driven model, and C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio) |
 | mismatch | agent/programmer ratio at 10 nA for one mismatch sample |
 | mode | agent current after the outputs step to their run range, over its measured value (run_over_measured) |
+
+The mirror's benches set both charges through the programmers as the bias cell's do, each FG with its own driven model, while CG and IN are held at VMID. Then RUN rises and the input current (a B source of 1 nA times exp(u)) is drawn from IN.
+
+| Bench | Prints |
+|---|---|
+| transfer | least and greatest local slope of the output against the input current (1 nA to 100 nA, charges set for 10 nA), and the gain at 10 nA over the design ratio |
+| output | drift over OUT 0.8 V to 2.5 V at 100 nA with and without the cascodes, and the headroom of xout to VDD and to OUT |
+| coupling | each FG's step over a 0.1 V step of CG through its hold switch (cin_ratio), its error against the driven model, and C(OUT, FG)/C_T and C(IN, FG)/C_T |
+| mismatch | output over input current at 10 nA for one mismatch sample, both charges set through their programmers |
+| sequence | a floating .tran: both charges set with CG and IN held, with no input and with 100 nA in; at 20 us RUN rises and 10 nA comes in; the ratio read at 200 us over the programmers' ratio read at 19.9 us (ratio_over_measured), once settled to 0.5 % since 150 us |
 
 ## 6 Hand analysis
 
