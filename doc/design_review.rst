@@ -130,7 +130,7 @@ mirror (fg_mirror_p) covers them; the nFET mirror is not built yet.
      - medium
      - A mirror's control-gate net has no driver while its T-gate is open, so switch leakage moves it and both floating gates with it between the two programmer measurements.
      - Fixed in the pFET mirror. The control-gate net is the port CG, and two switches (XHCN, XHCP) hold it at VMID (1.65 V) while RUN is low and the T-gate is open, so both programmers are measured at one control-gate voltage. The nFET mirror is not built yet and stays under fg_mirror_n in the pending list.
-     - The sequence bench of fg_mirror_p: both charges set with CG and IN held, then the T-gate closes, CG and IN are released and 10 nA comes in; the own row sequence_ratio and its supply and cold, low-supply copies hold the run ratio over the measured one to 0.8 to 1.25 (sign-off). A pytest that ties the CG holds off is a listed miss: the ratio stays within 0.01 % of the held case at tt, ss and ff, because the bench measures both programmers at one instant and the models' off switches leak too little in its 20 us to move CG.
+     - The sequence bench of fg_mirror_p: both charges set with CG and IN held, then the T-gate closes, CG and IN are released and 10 nA comes in; the own row sequence_ratio and its supply and cold, low-supply copies hold the run ratio over the measured one to 0.8 to 1.25 (sign-off). A pytest that ties the CG holds off is a listed miss: the ratio stays within 0.02 % of the held case at tt, ss and ff, because the bench measures both programmers at one instant and the models' off switches leak too little in its 20 us to move CG.
    * - R3
      - high
      - The replica fed with 10 nA cannot supply the programmer of a sink cell, which carries about 80 nA when the agent is at 1 nA. With PROG_S on the replica node, transfer_n at fast_cold gave a worst local slope of -6.4 and a programmer that levels off at 7.5 nA.
@@ -151,7 +151,7 @@ mirror (fg_mirror_p) covers them; the nFET mirror is not built yet.
      - medium
      - The mirror's input node rails while the T-gate is open. With CG held but IN left between the input current source and the input agent, IN and the agent's drain go to VDD whenever the two currents differ, and the return moves the input FG through the agent's drain coupling.
      - Fixed in the pFET mirror. Two switches (XHIN, XHIP) hold IN at VMID on the other side of the T-gate while it is open, and the sequence bench runs with no input and with 100 nA in while the charges are set.
-     - pytest on the schematic: with the IN holds tied off and no input, the run ratio reads 0.851 (tt), 0.845 (ss) and 0.860 (ff) of the measured one, against 1.0000 to 1.0001 with the holds; with 100 nA in the node goes low, the cascode keeps xin, and the ratio reads 1.0006 to 1.0008. The pytest holds the unheld case under 0.9 and the held case within 1 %; against the sequence row's 0.8 to 1.25 window the unheld case is a listed miss.
+     - pytest on the schematic: with the IN holds tied off and no input, the run ratio reads 0.866 (tt), 0.861 (ss) and 0.875 (ff) of the measured one on the adopted sizes, against 1.0000 to 1.0002 with the holds; with 100 nA in the node goes low, the cascode keeps xin, and the ratio reads 1.0003 to 1.0005. The pytest holds the unheld case under 0.9 and the held case within 1 %; against the sequence row's 0.8 to 1.25 window the unheld case is a listed miss.
    * - Budget
      - low
      - The CI budget still counted six benches at three corners. With the supply rows, three blocks at the budget's 12 s a run come to about 58 minutes.

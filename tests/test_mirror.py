@@ -43,7 +43,8 @@ def test_netlist_is_the_committed_one(cell):
 def test_four_pfets_are_one_unit(cell):
     text = netlist.render(cell)
     sizes = {line.split()[0]: line.split()[-2:] for line in text.splitlines() if line.startswith("X")}
-    assert sizes["XPRGI"] == sizes["XPRGO"] == sizes["XAGI"] == sizes["XAGO"] == ["w=8", "l=8"]
+    unit = [f"w={cell['unit'].w:g}", f"l={cell['unit'].l:g}"]
+    assert sizes["XPRGI"] == sizes["XPRGO"] == sizes["XAGI"] == sizes["XAGO"] == unit
 
 
 def test_each_gate_couples_to_its_own_nets(cell):
@@ -142,10 +143,10 @@ def holds_off(*names):
 
 
 # Listed miss: with CG left undriven while the T-gate is open, the sequence
-# bench still reads the measured ratio within 0.01 %, because both programmers
+# bench still reads the measured ratio within 0.02 %, because both programmers
 # are measured at one instant and the models' off switches leak too little in
 # 20 us to move CG.
-@pytest.mark.xfail(reason="listed miss: an undriven CG keeps the measured ratio within 0.01 % in the bench",
+@pytest.mark.xfail(reason="listed miss: an undriven CG keeps the measured ratio within 0.02 % in the bench",
                    strict=False)
 def test_undriven_cg_breaks_the_sequence(tmp_path, cell):
     figures, _ = run(tmp_path, cell, "sequence", cell_edit=holds_off("XHCN", "XHCP"))
@@ -153,10 +154,10 @@ def test_undriven_cg_breaks_the_sequence(tmp_path, cell):
 
 
 # Listed miss: with IN left unheld and no input current while the charges are
-# set, IN and xin rail to VDD, and fg_in is measured 8 mV to 9 mV above the
-# level that it returns to in run mode. The ratio then reads 0.85 of the
-# measured one on the unit sizes, which is inside the sequence row's window.
-@pytest.mark.xfail(reason="listed miss: an unheld IN gives 0.85 of the measured ratio, inside the window",
+# set, IN and xin rail to VDD, and fg_in is measured above the level that it
+# returns to in run mode. The ratio then reads 0.86 to 0.87 of the measured
+# one on the adopted sizes, which is inside the sequence row's window.
+@pytest.mark.xfail(reason="listed miss: an unheld IN gives 0.86 of the measured ratio, inside the window",
                    strict=False)
 def test_unheld_input_breaks_the_sequence(tmp_path, cell):
     figures, _ = run(tmp_path, cell, "sequence", cell_edit=holds_off("XHIN", "XHIP"))
