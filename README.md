@@ -103,14 +103,14 @@ The mirror copies the current drawn from IN to OUT. Its input and output devices
 | IN | input current drawn out of the cell | held at VMID |
 | OUT | sourced mirror current | held at the bench's output voltage |
 
-The programming order is the bias cell's for each programmer. Both charges are set with RUN low, then RUN rises, which closes the T-gate and opens the holds in one step, and the input current is applied. The mirror's sizes are given below. The unit is the four 8/8 um pFETs of the plan, and Cin is a 17.75 x 11 um plate (399 fF) that the floorplan stacks twice over the units, because the agreement of the driven and floating FG models (row 4) is the binding row: it reads 2.04 % at fast_cold on the schematic with a 12 x 12 um Cin and 1.69 % on the extracted layout with this one.
+The programming order is the bias cell's for each programmer. Both charges are set with RUN low, then RUN rises, which closes the T-gate and opens the holds in one step, and the input current is applied. The sizes below are the winner of the mirror's sizing search (section 7.1), which replaced the first sizes of the plan (four 8/8 um units, 2.5/1.25 um cascodes) with a Cin of 17.75 x 11 um. The binding rows are the agreement of the driven and floating FG models (row 4), which is the second-order nonlinearity of the units' gate capacitance over the 0.1 V step and falls as Cin/C_T rises (2.04 % at fast_cold on the schematic of the 8/8 um units with a 12 x 12 um Cin), row 5 and the area.
 
 | Device | Kit device | W / L (um) |
 |---|---|---|
-| Programmers and agents (four units) | pfet_g5v0d10v5 | 8 / 8 |
-| Cascodes (two) | pfet_g5v0d10v5 | 2.5 / 1.25 |
+| Programmers and agents (four units) | pfet_g5v0d10v5 | 6.25 / 9 |
+| Cascodes (two) | pfet_g5v0d10v5 | 1 / 1.25 |
 | Tunnelling capacitors (two) | pfet_g5v0d10v5 | 1 / 0.5 |
-| Cin (two) | cap_mim_m3_1 | 17.75 x 11 |
+| Cin (two) | cap_mim_m3_1 | 18.75 x 9 |
 | Switches, nFET (three) | nfet_g5v0d10v5 | 1 / 0.5 |
 | Switches, pFET (three) | pfet_g5v0d10v5 | 1 / 0.5 |
 
@@ -209,6 +209,12 @@ A trial whose Pelgrom estimate cannot pass even with n at 2.6 (above any n that 
 
 The run recorded in `doc/fg_bias_cell_search.rst` (300 trials in batches of 10, seed 1, 8 workers) took 32 min 42 s and 90 ngspice runs. It simulated 280 trials and passed over 20 on the Pelgrom floor, and 6 trials were feasible after their 40-seed confirmation. The best, trial 280, came in the last round at 332.2 um2 against the 401.9 um2 of the hand sizes (the first trial; 401.4 um2 before the floorplan changes of section 4). `kobfgsizer.resim` found all 104 figures of the winner in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.10 % (ratio_p) and 5.55 % (ratio_n), so it was adopted. The coarse grid (two levels a parameter, 8192 points) simulated 600 points from 301.1 um2 to 355.7 um2 of model area in 180 ngspice runs and 76 min, part of it beside the sign-off and study runs of the adopted cell on the same machine, and stopped at its count of 60 batches with no feasible point. Its best therefore lies above 355.7 um2, where the search reached 332.2 um2 in 90 runs. Of the 600 simulated grid points, 504 failed the Pelgrom screen of ratio_p, 274 cin_ratio and 216 the pFET gain (a point can fail several), since two levels leave no size between the small and the large device.
 
+### 7.1 Mirror search
+
+The same search sizes the mirror over `specs/fg_mirror_p.search.yaml`: W and L of the unit, of the cascodes and of Cin, each on the 0.25 um step (unit 6 to 10 um, cascode W 1 to 6 um and L 0.5 to 3 um, Cin 8 to 22 um each way). The tunnelling devices and the switches keep their sizes, and the CASP replica follows the cascode. The batch deck runs the mirror's transfer, output and coupling benches, and the Pelgrom screen takes n of each of the four units from an .op at 10 nA. There is no fitted area model: a trial's area is the GDS box of the mirror's floorplan placed on probe shapes of the trial's own devices, each size drawn once by Magic, and it matched the drawn box at every point checked. The search adds no parasitic allowance. The margins are those of architecture section 5.1: slope 0.92 to 1.08, gain 0.845 to 1.205, drift at most 1.8 %, cin_ratio at least 0.55, model agreement at most 1.8 % and the Pelgrom screen at 6.2 %.
+
+`make size SPEC=specs/fg_mirror_p.yaml` at commit 5ed85ec (300 trials in batches of 10, seed 1, 8 workers, `doc/fg_mirror_p_search.rst`) took 12 min 29 s with its re-simulation and adoption, 90 ngspice runs and 8 40-seed confirmations. Eight trials were feasible, and the best, trial 252, came at 545.7 um2 against the 588.0 um2 of the first sizes (trial 0). `kobfgsizer.resim` found all 64 of its figures in agreement with `signoff sim`, and 500 samples of its extracted netlist gave 6.33 %, so it was adopted. Its binding row in the search was the model agreement, 1.747 % at fast_cold on the schematic against the margin's 1.8 %. No coarse grid was run for the mirror.
+
 ## 8 Results
 
 `signoff run signoff/fg_bias_cell.toml` on the circuit and layout of the adopted sizes (commit 5fd56a4) gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
@@ -237,6 +243,27 @@ The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extract
 
 `make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C) at commit f1d7732, on the adopted sizes. Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The pFET slope stayed within 0.979 to 1.007, the gain within 1.012 to 1.143, the least cin_ratio was 0.626 at cap_low_ff_cold, and run_over_measured stayed within 0.9965 to 0.997. `make mc` gave sigma/mean of 6.10 % (ratio_p) and 5.55 % (ratio_n) over 500 samples of the extracted netlist, in `doc/fg_bias_cell_mc.rst` (commit 5fd56a4).
 
+### 8.1 Mirror
+
+`signoff run signoff/fg_mirror_p.toml` on the adopted sizes (commit 9aec4c1) ended in `SIGNOFF PASS` and gave the worst values below on the extracted netlist, with the same corners, samples and supply rows as the bias cell.
+
+| Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
+|---|---|---|---|---|---|
+| 1 | transfer.slope | 0.9700 | 0.9688 | 0.9941 | 0.9 to 1.1 |
+| 1 | transfer.gain | 0.9935 | 0.9927 | 0.9941 | 0.8 to 1.25 |
+| 3 | output.drift_pct | 0.189 % | 0.232 % | 0.232 % | at most 2 % |
+| 3 stretch | output.drift_bare_pct | 16.9 % | | | at most 20 % |
+| 4 | coupling.cin_ratio | 0.703 | 0.703 | 0.714 | at least 0.5 |
+| 4 | coupling.fg_step_error_pct | 1.65 % | 1.64 % | 1.64 % | at most 2 % |
+| 5 | mismatch.ratio | 7.07 % | | | at most 8 % |
+| 6 | fg_mirror_p.area_um2 | 545.7 um2 | | | at most 600 um2 (stretch 400 um2, missed) |
+| own | output.headroom_ut | 8.07 U_T | 6.61 U_T | 9.35 U_T | at least 4 U_T |
+| own | sequence.ratio_over_measured | 0.9936 | 0.9929 | 0.9943 | 0.8 to 1.25 |
+
+The slope is least at slow_hot near 1 nA on the extracted netlist, where the schematic of the search gave 0.9971; the extracted devices carry junction areas that the schematic does not give them, which the bias cell showed to matter near 1 nA at slow_hot (section 9.1), but the mirror was not checked that way. The model agreement is worst at fast_cold. The gain stays within 0.9935 to 0.9984 over the locked corners, because each agent is measured against a programmer of its own unit. The planted fault output_w_doubled (the output agent drawn and netlisted at twice the unit's W) gave a gain of 1.84 to 1.90 and is caught in the same run. The 40 seeds of CI read 7.07 %, where 500 samples of the same extracted netlist read 6.33 % in the adoption run. The area stretch row of 400 um2 is not met: the two plates of Cin and the four units set the box.
+
+`make crossings SPEC=specs/fg_mirror_p.yaml` ran the transfer, output, coupling and sequence benches at the same ten crossings at commit 9aec4c1, and every row, stretch rows included, was met in every case (`doc/fg_mirror_p_crossings.rst`). The slope stayed within 0.969 to 0.997, the gain within 0.993 to 0.999, the least cin_ratio was 0.688 and the largest model error 1.73 %, both at cap_low_ff_cold, and the sequence ratio stayed within 0.993 to 0.999. `make mc SPEC=specs/fg_mirror_p.yaml` gave sigma/mean of 6.33 % over 500 samples of the extracted netlist at the same commit (`doc/fg_mirror_p_mc.rst`).
+
 ## 9 Views
 
 Each view below is written from the cell's netlist, its layout and `specs/fg_bias_cell.views.yaml`, which gives every port's direction and use and the names of the devices. The port order is always that of the `.subckt` in the netlist. No view code holds anything of the bias cell, so a mirror gets its views from the same modules and its own views file.
@@ -255,6 +282,8 @@ Each view below is written from the cell's netlist, its layout and `specs/fg_bia
 xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and the test holds its gain at 10 nA of programmer current inside row 1's window of 0.8 to 1.25. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
 
 `doc/fg_bias_cell.rst` was written by `make datasheet` from the whole sign-off run of commit 9512969, which ended in `SIGNOFF PASS` with the lef check and the three `[[rebuilt]]` views passing. Its figures are those of section 8 and its plots come from the same run. The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
+
+The mirror's views come from the same modules and `specs/fg_mirror_p.views.yaml`: `cells/fg_mirror_p.spice`, `cells/fg_mirror_p.lef` (the GDS box, 25.95 x 21.03 um), `cells/fg_mirror_p.sym`, the datasheet `doc/fg_mirror_p.rst` with its plots (written by `make datasheet SPEC=specs/fg_mirror_p.yaml` from the whole sign-off run of commit 9aec4c1, which ended in `SIGNOFF PASS`), and the current map `cells/fg_mirror_p.va` with `cells/fg_mirror_p_map.lib`. Signoff's `[[rebuilt]]` check holds the first three as it does the bias cell's.
 
 ### 9.1 Verilog-A current map
 
@@ -277,6 +306,8 @@ ngspice needs `osdi build/cells/fg_bias_cell.osdi` in its `.spiceinit` or contro
 
 The model is held to 1 % at every point. `make model-check`, the last step of `make test`, compares the committed model, as `make` compiled it, with the extracted cell of the sign-off run just made, at the three corners and every bench point, and fails above 1 %. The same step runs `tests/cases/veriloga/sink_fed_source.lib`, whose sink cards are the source cards, and fails unless that model misses (on the bench data of that `make veriloga` run its sink errors were 98.6 % to 20,209 %, largest at fast_cold). `tests/test_veriloga.py` holds the compiled model to its own equations (a second implementation in Python, to 1e-6), checks the fitted map at 10 nA against the schematic's transfer benches at each corner and mode, and fails the swapped cards there too. The schematic is not the reference of the fit: at slow_hot its sink agent carries 6 % less than the extracted one where it is near 1 nA, because the schematic gives the devices no junction areas and so no junction leakage. With the extracted areas added to its devices, the schematic's transfer_n at slow_hot gave the extracted current to five digits at that point.
 
+The mirror's map (`fg_mirror_p_map`, the mirror's ports in its order) draws the input current from VDD into IN through a diode fitted to the transfer bench's CG voltage, and sources 10 nA times exp(map + shift) into OUT, where the map is a quintic in ln(I_in / 10 nA) at OUT 1.65 V and the shift a cubic in the OUT voltage from the output bench. It holds the mirror as programmed, both charges set for 10 nA at 3.3 V. The cards were fitted from the sign-off run of commit 9aec4c1 by the same code (`make veriloga SPEC=specs/fg_mirror_p.yaml`, `doc/fg_mirror_p_veriloga.rst`), and the largest errors were 0.004 % on the map, 0.004 % on the output and 0.072 % on the input branch, at 99.5 nA. `make model-check` holds it to 1 % at every point as well, and runs `tests/cases/veriloga/fg_mirror_p_gain_2.lib` (the map raised by ln 2), which must miss.
+
 ## 10 Programming model
 
 Injection and erase are described only by a stated behavioural model, and no row of the specification depends on it. `cells/fg_inject_erase.va` is a Verilog-A element on the FG that contributes currents alone: hot-electron injection out of the FG, proportional to the programmer's drain current and rising with its source-to-drain voltage, and Fowler-Nordheim tunnelling into the FG from VTUN across the tunnelling device's 11.75 nm oxide. The charge lives on the FG's own capacitors in a floating .tran. `doc/programming.rst` states the equations, every value and its origin, what is not modelled, and the programming voltages against the 5 V devices' ratings. The injection efficiency (1e-7 at 5.0 V, ten times that at 6.0 V) is the project's own assumption and not a measured figure.
@@ -285,4 +316,6 @@ Injection and erase are described only by a stated behavioural model, and no row
 
 ## 11 Status
 
-DRC, LVS, extraction, the LEF abstract, rows 1 to 6 (the area stretch row included), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built, and so are the LEF, symbol, datasheet and Verilog-A views and the behavioural programming model. The mirrors, their Monte Carlo and crossing studies, the bias column and the SG13G2 port are not built yet and stand in `signoff/pending`.
+DRC, LVS, extraction, the LEF abstract, rows 1 to 6 (the area stretch row included), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built, and so are the LEF, symbol, datasheet and Verilog-A views and the behavioural programming model.
+
+The cascoded pFET mirror passes DRC, LVS, extraction, its LEF abstract and rebuilt views, every binding row with its own headroom, sequence and supply rows, and its planted fault, and its run ends in `SIGNOFF PASS`; only its area stretch row is missed. Both layout checks pass on it. The nFET mirror, the bias column and the SG13G2 port are not built yet and stand in `signoff/pending`, with the nFET mirror's Monte Carlo and crossing studies.
