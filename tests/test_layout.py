@@ -5,25 +5,17 @@
 import klayout.db as db
 import pytest
 
-from conftest import DEFAULT
+from conftest import DEFAULT, top_labels
 from kobfgsizer import layout, spec
 
 PORTS = {"VDD", "VSS", "VG", "VTUN", "PROG_S", "PROG_D", "CASP", "CASN", "OUTP", "OUTN"}
-METAL = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (68, 16), (69, 16), (70, 16), (71, 16)}
 
 
 def test_every_port_and_inner_net_is_labelled_on_metal(drawn_layout):
     _, _, gds = drawn_layout
     found = db.Layout()
     found.read(str(gds))
-    top = found.top_cell()
-    texts = set()
-    for index in found.layer_indexes():
-        info = found.get_info(index)
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            assert (info.layer, info.datatype) in METAL, (shape.text.string, info)
-            texts.add(shape.text.string)
-    assert PORTS | {"fg", "xp", "xn"} <= texts
+    assert PORTS | {"fg", "xp", "xn"} <= top_labels(found)
 
 
 def test_no_output_or_drain_route_under_fg_metal(drawn_layout):

@@ -8,7 +8,7 @@ import io
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, top_labels
 from kobfgsizer import layout, layoutcheck, spec
 from kobfgsizer import space as spaces
 from kobfgsizer.blocks import fg_mirror_p
@@ -17,7 +17,6 @@ SPEC = ROOT / "specs" / "fg_mirror_p.yaml"
 SEARCH = ROOT / "specs" / "fg_mirror_p.search.yaml"
 PORTS = {"VDD", "VSS", "VTUN", "CASP", "PROG_DI", "PROG_DO", "RUN", "RUN_B", "VMID", "CG", "IN", "OUT"}
 INNER = {"fg_in", "fg_out", "xin", "xout"}
-METAL = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (68, 16), (69, 16), (70, 16), (71, 16)}
 UNITS = ("prog_in", "agent_in", "prog_out", "agent_out")
 
 # Points of the search space: W and L of the unit, the cascode and Cin
@@ -88,14 +87,7 @@ def test_one_ring_and_fg_nets_on_gates_and_plates_only(mirror):
 
 def test_every_port_and_inner_net_is_labelled_on_metal(mirror):
     _, _, _, _, found = mirror
-    top = found.top_cell()
-    texts = set()
-    for index in found.layer_indexes():
-        info = found.get_info(index)
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            assert (info.layer, info.datatype) in METAL, (shape.text.string, info)
-            texts.add(shape.text.string)
-    assert PORTS | INNER <= texts
+    assert PORTS | INNER <= top_labels(found)
 
 
 def test_no_output_or_drain_route_under_fg_metal(mirror):
