@@ -12,6 +12,7 @@ import pytest
 
 from conftest import ROOT
 from kobfgsizer import hand, limits, search, space as spaces
+from kobfgsizer.blocks import fg_bias_cell, fg_mirror_p
 
 SPACE = ROOT / "specs" / "fg_bias_cell.search.yaml"
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
@@ -23,7 +24,7 @@ ALLOWANCE = {"c_outp_fg": 1e-18, "c_outn_fg": 3e-18, "c_fg_other": 12e-15}
 
 def search_rows():
     space = spaces.load(SPACE)
-    return search.rows([limits.load(LIMITS), limits.load(BENCHES)], space.margins)
+    return search.rows([limits.load(LIMITS), limits.load(BENCHES)], space.margins, fg_bias_cell.SEARCH_BENCHES)
 
 
 def test_rows_are_the_binding_rows_of_the_search_benches():
@@ -111,13 +112,13 @@ def test_garbled_result_line_fails_its_bench():
 # ---------------------------------------------------------------- deck
 
 def test_parameters_make_cin_square():
-    pairs = dict(search.parameters({"w_programmer": 6.0, "w_cin": 12.25}))
+    pairs = dict(fg_bias_cell.parameters({"w_programmer": 6.0, "w_cin": 12.25}))
     assert pairs == {"w_programmer": "6", "w_cin": "12.25", "l_cin": "12.25"}
 
 
 def test_search_netlist_carries_the_parasitic_allowance():
     space = spaces.load(SPACE)
-    text = search.cell_netlist(space.cell, ALLOWANCE, parametric=True)
+    text = fg_bias_cell.cell_netlist(space.cell, ALLOWANCE, parametric=True)
     assert "w={w_programmer} l={l_programmer}" in text
     assert "CPOUTP OUTP   fg     1e-18" in text
     assert "CPFG   fg     VSS    1.2e-14" in text
@@ -134,7 +135,7 @@ def test_batch_deck_holds_each_trial_and_bench(tmp_path):
     assert text.count("\nreset\n") == 2 + 2 * 2          # a trial's own and the coupling bench's two
     assert "alterparam w_agent_n = 3" in text and "alterparam l_cin = 11" in text
     for index in (0, 1):
-        for name in (*search.BENCHES, search.OP_BENCH):
+        for name in (*fg_bias_cell.SEARCH_BENCHES, fg_bias_cell.OP_BENCH):
             assert f'echo "BENCH {index} {name}"' in text
             assert values[(index, name)]["bench"] == f"t{index}_{name}"
     assert "quit 1" not in text.split(".control")[1]
@@ -149,7 +150,7 @@ def test_batch_deck_holds_each_trial_and_bench(tmp_path):
 def test_pelgrom_floor_lies_under_the_estimate():
     space = spaces.load(SPACE)
     constants = hand.Constants.read(space.cell)
-    floor = search.pelgrom_floor(space.cell, constants)
+    floor = fg_bias_cell.pelgrom_floor(space.cell, constants)
     # hand analysis at typical: 5.49 % and 5.80 %
     assert 0.035 < floor["ratio_p"] < 0.0549
     assert 0.035 < floor["ratio_n"] < 0.0580
@@ -418,7 +419,7 @@ def test_mirror_margin_without_its_row_fails(margins, message):
 
 
 def test_mirror_pelgrom_floor_by_hand():
-    from kobfgsizer.blocks import fg_mirror_p as mirror
+    mirror = fg_mirror_p
 
     space = spaces.load(MIRROR_SPACE)
     cell = space.sized(dict(space.sizes_of(space.cell), w_unit=8.0, l_unit=8.0))
@@ -459,7 +460,7 @@ def test_mirror_batch_deck_holds_each_trial_and_bench(tmp_path):
 
 def test_mirror_area_is_the_drawn_box(tmp_path):
     from kobfgsizer import area, layout
-    from kobfgsizer.blocks import fg_mirror_p as mirror
+    mirror = fg_mirror_p
 
     space = spaces.load(MIRROR_SPACE)
     measure = mirror.Area(space, tmp_path / "probes")
@@ -478,7 +479,7 @@ def test_mirror_area_is_the_drawn_box(tmp_path):
 
 def test_mirror_area_without_magic_fails(tmp_path, monkeypatch):
     from kobfgsizer import area
-    from kobfgsizer.blocks import fg_mirror_p as mirror
+    mirror = fg_mirror_p
 
     space = spaces.load(MIRROR_SPACE)
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))

@@ -210,6 +210,12 @@ def render(name, values):
     return environment().get_template(f"{template}.sp.j2").render(**values)
 
 
+def template_block(name, block, values):
+    """One block of a bench template, rendered alone."""
+    template = environment().get_template(f"{name}.sp.j2")
+    return "".join(template.blocks[block](template.new_context(values))).strip()
+
+
 def simulate(name, values, workdir, text=None):
     """Run one bench deck, rendered here unless its text is given."""
     ngspice = shutil.which("ngspice")

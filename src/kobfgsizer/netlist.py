@@ -29,6 +29,13 @@ def parameter(kind, role):
     return f"{kind}_{role}"
 
 
+def parametric_replica(replica, follows):
+    """A replica's values for a parametric deck: W and L from the .params of
+    the device that it follows."""
+    return {"model": replica.model, "copies": replica.copies, "current": replica.current,
+            "w": f"{{{parameter('w', follows)}}}", "l": f"{{{parameter('l', follows)}}}"}
+
+
 def _line(name, nets, model, w, l):
     columns = " ".join(net.ljust(6) for net in nets)
     return f"{name.ljust(6)} {columns} {model} w={w} l={l}"

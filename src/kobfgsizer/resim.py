@@ -12,10 +12,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import blocks, limits as limits_file, montecarlo, space as spaces, variant, verdicts
+from .blocks import fg_bias_cell
 
 ROOT = Path(__file__).resolve().parents[2]
 
-BENCHES = ("transfer_p", "transfer_n", "output_p", "output_n", "coupling")
+BENCHES = fg_bias_cell.SEARCH_BENCHES
 MISMATCH = "mismatch"
 RELATIVE, ABSOLUTE = "relative", "absolute"
 
@@ -37,7 +38,7 @@ class Tolerance:
 
 
 # Both sides run the same bench code on the same netlist and models. The
-# search's decks are batched, sweep on the coarser steps of search.STEPS and
+# search's decks are batched, sweep on the coarser steps of the block's STEPS and
 # leave out the coupling bench's rshunt, which leaks the FG during the step
 # in proportion to 1/Cin. The effect of each on the present cell is noted
 # against its figure, and every limit is at least twice that, catches a
@@ -141,14 +142,11 @@ def _figures(node, where):
 
 
 def block_pieces(cell, where):
-    """Benches, mismatch figures and own tolerances of a cell's search; the
-    bias cell's are those of this module."""
+    """Benches, mismatch figures and own tolerances of a cell's search."""
     try:
-        own = spaces.search_module(cell)
+        own = spaces.pieces(cell)
     except (spaces.SpaceError, blocks.BlockError) as error:
         raise ResimError(f"{where}: {error}") from None
-    if own is None:
-        return BENCHES, montecarlo.FIGURES, {}
     tolerances = {figure: Tolerance(kind, limit) for figure, (kind, limit) in own.TOLERANCES.items()}
     return tuple(own.SEARCH_BENCHES), tuple(own.MISMATCH_ROWS), tolerances
 

@@ -15,29 +15,16 @@ import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-from types import SimpleNamespace
 
 from . import (area as areas, bench, blocks, hand, layout, limits as limits_file, montecarlo, netlist, revision,
                space as spaces, variant)
 
 ROOT = Path(__file__).resolve().parents[2]
 
-BENCHES = ("transfer_p", "transfer_n", "output_p", "output_n", "coupling")
-OP_BENCH = "hand"
-MISMATCH_ROWS = {"ratio_p": "pfet_ratio_sigma", "ratio_n": "nfet_ratio_sigma"}
 ERROR = re.compile(r"singular matrix|timestep too small|no convergence|error", re.I)
 MARKER = re.compile(r"(?:BENCH|DONE|RESULT|FAIL) \S.*$")
 
-# The sim-free screen takes n above any that the .op gives (2.0 to 2.3 at
-# tt), so a trial that it passes over would fail the full screen too.
-N_CEILING = 2.6
 FAILED = 1.0                # constraint value of a row that could not be measured
-
-# Coarser steps than signoff's benches, to save 3/4 of the points. A 1 mV
-# sweep step still moves a current by under 3 % at -40 C; the held-FG and
-# charge searches only place the operating points.
-STEPS = {"vfg": 0.01, "vq": "1m"}
-SWEEP_STEP = "1m"
 
 
 class SearchError(Exception):
@@ -82,7 +69,7 @@ def corners(limits):
     return found
 
 
-def rows(tables, margins, benches=BENCHES):
+def rows(tables, margins, benches):
     """The binding rows that the search's benches feed at the locked corners,
     with the search's own margins in place of a row's limit where they are
     tighter. A margin is the least value, or a (low, high) pair."""
@@ -133,30 +120,8 @@ def violation(row, values):
 # batch deck
 # ============================================================================
 
-def parameters(sizes):
-    """.param names and values of one trial; Cin is square."""
-    pairs = [(netlist.parameter(*name.split("_", 1)), value) for name, value in sizes.items()]
-    if "w_cin" in sizes:
-        pairs.append((netlist.parameter("l", "cin"), sizes["w_cin"]))
-    return [(name, f"{value:g}") for name, value in pairs]
-
-
-def parasitic_lines(allowance):
-    return (f"* parasitic allowance from the extracted layouts\n"
-            f"CPOUTP OUTP   fg     {allowance['c_outp_fg']:.4g}\n"
-            f"CPOUTN OUTN   fg     {allowance['c_outn_fg']:.4g}\n"
-            f"CPFG   fg     VSS    {allowance['c_fg_other']:.4g}\n")
-
-
-def cell_netlist(cell, allowance, parametric=False):
-    """The cell's netlist as the search simulates it."""
-    text = netlist.render(cell, parametric=parametric)
-    return text.replace(f".ends {cell.cell}", parasitic_lines(allowance) + f"\n.ends {cell.cell}")
-
-
-def control(environment, name, values, own=None):
+def control(environment, name, values, own):
     """One bench's control block, rendered alone with its own values."""
-    own = own or BIAS_CELL
     template = environment.get_template(f"{values.get('template', name)}.sp.j2")
     macros = environment.get_template(own.MACROS).make_module(values)
     names = {**values, "m": macros}
@@ -211,36 +176,6 @@ def render_batch(job, space):
 
 def bench_names(own, pelgrom):
     return [*own.SEARCH_BENCHES, own.OP_BENCH] if pelgrom else list(own.SEARCH_BENCHES)
-
-
-def _bias_values(values):
-    values = dict(values, steps=STEPS)
-    values["sweep"] = dict(values["sweep"], step=SWEEP_STEP)
-    return values
-
-
-def _bias_deck(environment, values, trials):
-    """The periphery's replicas follow the parameters too."""
-    first = values[(0, BENCHES[0])]
-    return {
-        "replicas": {role: _parametric(replica, spaces.FOLLOWERS.get(role)) for role, replica in first["replicas"].items()},
-        "replica": {key: f"{{{netlist.parameter(kind, role)}}}" for key, kind, role in
-                    (("pw", "w", "programmer"), ("pl", "l", "programmer"), ("nw", "w", "agent_n"), ("nl", "l", "agent_n"))},
-        "bench": "search", "params": trials[0]["params"], "trials": trials,
-        "vg_step": _block(environment, "coupling", "vg_step", first),
-    }
-
-
-def _parametric(replica, follows):
-    if follows is None:
-        return replica
-    return {"model": replica.model, "copies": replica.copies, "current": replica.current,
-            "w": f"{{{netlist.parameter('w', follows)}}}", "l": f"{{{netlist.parameter('l', follows)}}}"}
-
-
-def _block(environment, name, block, values):
-    template = environment.get_template(f"{name}.sp.j2")
-    return "".join(template.blocks[block](template.new_context(values))).strip()
 
 
 def segments(text):
@@ -331,46 +266,12 @@ def run_batch(job):
 
 
 # ============================================================================
-# screens
-# ============================================================================
-
-def pelgrom_floor(cell, constants, temp=27.0):
-    """Least sigma/mean of each ratio that the Pelgrom estimate can give:
-    n at its ceiling and the V_low periphery left out."""
-    sigma = {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
-             for role in ("programmer", "agent_p", "agent_n")}
-    return {"ratio_p": hand.spread(math.hypot(sigma["programmer"], sigma["agent_p"]), N_CEILING, temp),
-            "ratio_n": hand.spread(math.hypot(sigma["programmer"], sigma["agent_n"]), N_CEILING, temp)}
-
-
-def _bias_estimate(cell, results, constants, temp):
-    figured = hand.analyse(cell, hand.points_of(results), constants, temp)
-    return {side: figured[f"{side}_sigma"].value for side in MISMATCH_ROWS}
-
-
-def _bias_area(space, workdir, area_path):
-    model = areas.load(area_path)
-    return (lambda sizes: model.predict(space.sized(sizes))), {key: getattr(model, key) for key in areas.PARASITICS}
-
-
-# ============================================================================
 # block pieces
 # ============================================================================
 
-# The bias cell's pieces live in this module, in hand and in area; every
-# other block keeps its own in its description (see space.search_module).
-BIAS_CELL = SimpleNamespace(
-    SEARCH_BENCHES=BENCHES, OP_BENCH=OP_BENCH, MISMATCH_ROWS=MISMATCH_ROWS, DECK="search", MACROS="macros.j2",
-    search_values=_bias_values, batch_control=lambda text: text, op_values=hand.op_values,
-    parameters=lambda sizes, cell: parameters(sizes), deck_values=_bias_deck, cell_netlist=cell_netlist,
-    constants=hand.Constants.read, pelgrom_floor=pelgrom_floor, pelgrom_estimate=_bias_estimate,
-    area_of=_bias_area, TOLERANCES={},
-)
-
-
 def pieces(cell):
-    """The search pieces of a cell's block."""
-    return spaces.search_module(cell.block) or BIAS_CELL
+    """The search pieces of a cell's block, from its description."""
+    return spaces.pieces(cell.block)
 
 
 @dataclass
@@ -835,9 +736,9 @@ def _document(space_path, size_dir, grid_dir, area_path, command, commit):
         if any(set(trial["sizes"]) != set(space.bounds) for trial in grid_data["trials"]):
             raise SearchError(f"grid {grid_dir / 'trials.json'}: its points are not of the {cell} space")
 
-    # the bias cell's search measures a fitted model; other blocks measure
-    # their own way and name their allowance through their pieces
-    model = areas.load(area_path) if own.area_of is _bias_area else None
+    # a block's search measures a fitted model or its own way, and names its
+    # allowance through its pieces
+    model = areas.load(area_path) if own.AREA_MODEL else None
     allowance = {key: getattr(model, key) for key in areas.PARASITICS} if model else \
         own.area_of(space, size_dir, area_path)[1]
     area_name = "model area" if model else "drawn area"

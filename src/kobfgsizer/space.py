@@ -7,7 +7,6 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from types import SimpleNamespace
 
 import yaml
 
@@ -17,36 +16,18 @@ ROOT = Path(__file__).resolve().parents[2]
 
 COUNTS = ("trials", "batch", "seed", "samples")
 
-# The bias cell's own pieces: every device sized, Cin square, and the
-# replicas drawn at the size of the cascode that they bias.
-MARGINS = ("cin_ratio", "pelgrom_sigma")
-FOLLOWERS = {"casp": "cascode_p", "casn": "cascode_n"}
-BIAS_CELL = SimpleNamespace(
-    SIZED={"programmer": ("w", "l"), "agent_p": ("w", "l"), "cascode_p": ("w", "l"), "agent_n": ("w", "l"),
-           "cascode_n": ("w", "l"), "tunnel": ("w", "l"), "cin": ("w",)},
-    FOLLOWERS=FOLLOWERS,
-    MARGINS=MARGINS,
-)
-
 
 class SpaceError(Exception):
     pass
 
 
-def search_module(block):
-    """A block's own search pieces, from its description. None means the
-    bias cell, whose pieces live here and in search."""
+def pieces(block):
+    """A block's search pieces, which its description holds."""
     from . import blocks
     module = blocks.get(block)
-    if hasattr(module, "SIZED"):
-        return module
-    if block == "fg_bias_cell":
-        return None
-    raise SpaceError(f"{block}: its block description holds no search pieces")
-
-
-def pieces(block):
-    return search_module(block) or BIAS_CELL
+    if not hasattr(module, "SIZED"):
+        raise SpaceError(f"{block}: its block description holds no search pieces")
+    return module
 
 
 @dataclass(frozen=True)

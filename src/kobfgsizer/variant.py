@@ -77,7 +77,7 @@ def sim(config, benches, out, log, samples=0, schematic=True, corners=None, core
     return result.returncode
 
 
-def monte_carlo(cell, spec, schematic, workdir, samples, layout="", figures=montecarlo.FIGURES, cores=None):
+def monte_carlo(cell, spec, schematic, workdir, samples, layout="", figures=None, cores=None):
     """sigma/mean of each ratio (the bias cell's two unless named) from
     signoff's own Monte Carlo of a variant, on its schematic or, with a
     layout, its extracted netlist."""
@@ -88,7 +88,7 @@ def monte_carlo(cell, spec, schematic, workdir, samples, layout="", figures=mont
 
     # the run counts only if signoff's verdicts agree with the samples
     try:
-        summaries = montecarlo.summarize(montecarlo.read_run(out, samples, figures))
+        summaries = montecarlo.summarize(montecarlo.read_run(out, samples, figures or montecarlo.FIGURES))
         montecarlo.read_verdicts(log, montecarlo.read_limits(limits_path(cell)), summaries)
     except montecarlo.MonteCarloError as error:
         raise VariantError(f"Monte Carlo of {project_path(spec)}: {error} (log {log})") from None

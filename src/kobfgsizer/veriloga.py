@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import importlib
 import math
 import re
 import shlex
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from . import bench, limits as limits_file, revision
+from . import bench, blocks, limits as limits_file, revision
 from .blocks import fg_bias_cell
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -71,38 +70,15 @@ class Block:
         return self.drive in self.ports
 
 
-BIAS_CELL = {
-    "module": "fg_bias_cell_map",
-    "model": "fg_bias_cell_va",
-    "sides": {
-        "p": {"transfer": "transfer_p", "columns": 3, "output": "output_p", "port": "OUTP", "flag": "sink=0"},
-        "n": {"transfer": "transfer_n", "columns": 4, "output": "output_n", "port": "OUTN", "flag": "sink=1",
-              "sink": True, "by_output": True},
-    },
-    "drive": "iprog",
-    "input_name": "programmer",
-    "mode": LEVELS,
-    "groups": {"map": "map at 1.65 V, programmer or sink agent 1 nA to 100 nA",
-               "output": "output 0.8 V to 2.5 V, agent at 100 nA",
-               "mode": "mode bench, 1, 10 and 100 nA at 1.65, 2.5 and 0.8 V"},
-    "side_names": {"p": "source", "n": "sink"},
-    "planted": "tests/cases/veriloga/sink_fed_source.lib",
-    "usage": ".lib fg_bias_cell_map.lib CORNER, then N... fg_bias_cell_va iprog=... sink=0|1",
-}
-
-TABLES = {"fg_bias_cell": BIAS_CELL}
-
-
 def block(cell):
-    """The map of a block, from VERILOGA in its description or this
-    module's TABLES, in that order."""
+    """The map of a block, from VERILOGA in its description."""
     if not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
         raise VerilogAError(f"{cell!r}: not a block name")
     try:
-        description = importlib.import_module(f"{__package__}.blocks.{cell}")
-    except ModuleNotFoundError:
+        description = blocks.get(cell)
+    except blocks.BlockError:
         raise VerilogAError(f"{cell}: no block description") from None
-    table = getattr(description, "VERILOGA", None) or TABLES.get(cell)
+    table = getattr(description, "VERILOGA", None)
     if table is None:
         raise VerilogAError(f"{cell}: no Verilog-A map table")
     table = dict(table)

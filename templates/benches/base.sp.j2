@@ -1,4 +1,5 @@
 * {{ bench }}: {{ cell }} testbench, rendered by kobfgsizer.bench
+{% import "periphery.j2" as p with context -%}
 {% block options %}{% endblock %}
 .include {{ header }}
 .include {{ netlist }}
@@ -18,9 +19,7 @@ voutn  outn  0    dc 1.65 ac 0 {{ waves.get("voutn", "") }}
 * ============================================================== port switches
 * Each switched port has a path from its replica (rX...r) and a path from a
 * forcing source (vX...x); the control block opens one of them to 1e15 ohm.
-{% for port, node in [("ps", "progs"), ("pd", "progm"), ("casp", "casp"), ("casn", "casn")] %}r{{ port }}r  {{ port }}r  {{ node }} 1
-v{{ port }}x  {{ port }}x  0    0
-r{{ port }}x  {{ port }}x  {{ node }} 1e15
+{% for port, node in [("ps", "progs"), ("pd", "progm"), ("casp", "casp"), ("casn", "casn")] %}{{ p.switch(port, node) }}
 {% endfor %}
 * programmer current, out of PROG_D
 vprogd progd progm 0
@@ -30,18 +29,16 @@ vprogd progd progm 0
 vpstep psr   pbuf dc 0 {{ waves.get("vpstep", "") }}
 
 * CASP replica: cascode-sized pFET diodes from VDD
-icasp  caspr 0    {{ replicas.casp.current }}
-{% for index in range(replicas.casp.copies) %}xrcp{{ index }} caspr caspr vdd vdd {{ replicas.casp.model }} w={{ replicas.casp.w }} l={{ replicas.casp.l }}
-{% endfor %}
+{{ p.casp_replica() }}
+
 * CASN replica: cascode-sized nFET diodes to VSS
 icasn  vdd   casnr {{ replicas.casn.current }}
 {% for index in range(replicas.casn.copies) %}xrcn{{ index }} casnr casnr 0 0 {{ replicas.casn.model }} w={{ replicas.casn.w }} l={{ replicas.casn.l }}
 {% endfor %}
 * V_meas: pFET followers with their gates on CASP, so that PROG_D sits at
 * the level of XP; the CASP node itself carries no DC load
-imeas  vdd   pdr  {{ replicas.v_meas.current }}
-{% for index in range(replicas.v_meas.copies) %}xrvm{{ index }} 0 caspr pdr vdd {{ replicas.v_meas.model }} w={{ replicas.v_meas.w }} l={{ replicas.v_meas.l }}
-{% endfor %}
+{{ p.followers("pdr", replicas.v_meas.current, replicas.v_meas.copies) }}
+
 * V_low replica: agent-sized nFET diodes under programmer-sized pFET diodes.
 * Each side is {{ periphery.copies }} separate devices in parallel, each at the crossover
 * current, so the periphery's own mismatch stays small beside the cell's.

@@ -1,5 +1,6 @@
 * {{ bench }}: {{ cell }} testbench, rendered by kobfgsizer.bench
 .param vfg_ic_i=0 vfg_ic_o=0 u_prog=-40 u_run=-40 vsup={{ vdd }}
+{% import "periphery.j2" as p with context -%}
 {% block options %}{% endblock %}
 .include {{ header }}
 .include {{ netlist }}
@@ -25,18 +26,15 @@ bin    in    0    i = 1e-9*exp(v(u))
 * ============================================================== periphery
 * CASP from its replica (rcaspr) or forced (vcaspx); the control block
 * opens one path to 1e15 ohm
-rcaspr caspr casp 1
-vcaspx caspx 0    0
-rcaspx caspx casp 1e15
-icasp  caspr 0    {{ replicas.casp.current }}
-{% for index in range(replicas.casp.copies) %}xrcp{{ index }} caspr caspr vdd vdd {{ replicas.casp.model }} w={{ replicas.casp.w }} l={{ replicas.casp.l }}
-{% endfor %}
+{{ p.switch("casp", "casp") }}
+{{ p.casp_replica() }}
+
 * V_meas: pFET followers with their gates on CASP, one bank for each
 * programmer, so that the two drains are separate nodes when the couplings
 * are measured
-{% for gate in gates %}imeas_{{ gate.tag }} vdd  pdr_{{ gate.tag }} {{ replicas.v_meas.current / gates | length }}
-{% for index in range(replicas.v_meas.copies // gates | length) %}xrvm{{ gate.tag }}{{ index }} 0 caspr pdr_{{ gate.tag }} vdd {{ replicas.v_meas.model }} w={{ replicas.v_meas.w }} l={{ replicas.v_meas.l }}
-{% endfor %}v{{ gate.probe[1:] }} {{ gate.probe[1:] }} pdr_{{ gate.tag }} 0
+{% for gate in gates %}{{ p.followers("pdr_" ~ gate.tag, replicas.v_meas.current / gates | length,
+                                     replicas.v_meas.copies // gates | length, "_" ~ gate.tag) }}
+v{{ gate.probe[1:] }} {{ gate.probe[1:] }} pdr_{{ gate.tag }} 0
 {% endfor %}
 * ============================================================== driven floating gates
 * V(fg) = Q/C_T + sum of (C_i/C_T) V_i for each gate, with Q/C_T on vq and

@@ -10,13 +10,9 @@ alter vrunb dc = 0
 {%- endmacro %}
 
 {# CASP from its replica, or forced to a value #}
+{% from "macros.j2" import port %}
 {% macro casp(value=none) -%}
-{% if value is none %}alter rcaspr = 1
-alter rcaspx = 1e15
-{% else %}alter rcaspr = 1e15
-alter rcaspx = 1
-alter vcaspx dc = {{ value }}
-{% endif %}
+{{ port("casp", value) }}
 {%- endmacro %}
 
 {# input current of 1 nA times exp(u) #}

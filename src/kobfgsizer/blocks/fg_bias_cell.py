@@ -2,9 +2,10 @@
 # fg_bias_cell.py   block description of the FG bias cell
 # ----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
-from .. import bench, layout
+from .. import area as areas, bench, hand, layout, netlist
 from ..layout import Rect
 
 NAME = "fg_bias_cell"
@@ -342,3 +343,135 @@ def mismatch(values, results, workdir):
 
 BENCHES = {"coupling": coupling, "mismatch": mismatch, "mode": mode, "transfer_p": transfer_p,
            "transfer_n": transfer_n, "output_p": output_p, "output_n": output_n}
+
+
+# ============================================================================
+# sizing search
+# ============================================================================
+
+# every device sized, Cin square; the replicas follow the cascodes
+SIZED = {
+    "programmer": ("w", "l"),
+    "agent_p":    ("w", "l"),
+    "cascode_p":  ("w", "l"),
+    "agent_n":    ("w", "l"),
+    "cascode_n":  ("w", "l"),
+    "tunnel":     ("w", "l"),
+    "cin":        ("w",),
+}
+FOLLOWERS = {"casp": "cascode_p", "casn": "cascode_n"}
+MARGINS = ("cin_ratio", "pelgrom_sigma")
+
+SEARCH_BENCHES = ("transfer_p", "transfer_n", "output_p", "output_n", "coupling")
+OP_BENCH = "hand"
+MISMATCH_ROWS = {"ratio_p": "pfet_ratio_sigma", "ratio_n": "nfet_ratio_sigma"}
+DECK = "search"
+MACROS = "macros.j2"
+TOLERANCES = {}
+AREA_MODEL = True
+
+# The sim-free screen takes n above any that the .op gives (2.0 to 2.3 at
+# tt), so a trial that it passes over would fail the full screen too.
+N_CEILING = 2.6
+
+# Coarser steps than signoff's benches, to save 3/4 of the points. A 1 mV
+# sweep step still moves a current by under 3 % at -40 C; the held-FG and
+# charge searches only place the operating points.
+STEPS = {"vfg": 0.01, "vq": "1m"}
+SWEEP_STEP = "1m"
+
+
+def search_values(values):
+    values = dict(values, steps=STEPS)
+    values["sweep"] = dict(values["sweep"], step=SWEEP_STEP)
+    return values
+
+
+def batch_control(text):
+    return text
+
+
+def op_values(cell):
+    return hand.op_values(cell)
+
+
+def constants(cell):
+    return hand.Constants.read(cell)
+
+
+def parameters(sizes, cell=None):
+    """.param names and values of one trial; Cin is square."""
+    pairs = [(netlist.parameter(*name.split("_", 1)), value) for name, value in sizes.items()]
+    if "w_cin" in sizes:
+        pairs.append((netlist.parameter("l", "cin"), sizes["w_cin"]))
+    return [(name, f"{value:g}") for name, value in pairs]
+
+
+def parasitic_lines(allowance):
+    return (f"* parasitic allowance from the extracted layouts\n"
+            f"CPOUTP OUTP   fg     {allowance['c_outp_fg']:.4g}\n"
+            f"CPOUTN OUTN   fg     {allowance['c_outn_fg']:.4g}\n"
+            f"CPFG   fg     VSS    {allowance['c_fg_other']:.4g}\n")
+
+
+def cell_netlist(cell, allowance, parametric=False):
+    """The cell's netlist as the search simulates it."""
+    text = netlist.render(cell, parametric=parametric)
+    return text.replace(f".ends {cell.cell}", parasitic_lines(allowance) + f"\n.ends {cell.cell}")
+
+
+def deck_values(environment, values, trials):
+    """The periphery's replicas follow the parameters too."""
+    first = values[(0, SEARCH_BENCHES[0])]
+    return {
+        "replicas": {role: netlist.parametric_replica(replica, FOLLOWERS[role]) if role in FOLLOWERS else replica
+                     for role, replica in first["replicas"].items()},
+        "replica": {key: f"{{{netlist.parameter(kind, role)}}}" for key, kind, role in
+                    (("pw", "w", "programmer"), ("pl", "l", "programmer"), ("nw", "w", "agent_n"), ("nl", "l", "agent_n"))},
+        "bench": "search", "params": trials[0]["params"], "trials": trials,
+        "vg_step": bench.template_block("coupling", "vg_step", first),
+    }
+
+
+def pelgrom_floor(cell, constants, temp=27.0):
+    """Least sigma/mean of each ratio that the Pelgrom estimate can give:
+    n at its ceiling and the V_low periphery left out."""
+    sigma = {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
+             for role in ("programmer", "agent_p", "agent_n")}
+    return {"ratio_p": hand.spread(math.hypot(sigma["programmer"], sigma["agent_p"]), N_CEILING, temp),
+            "ratio_n": hand.spread(math.hypot(sigma["programmer"], sigma["agent_n"]), N_CEILING, temp)}
+
+
+def pelgrom_estimate(cell, results, constants, temp):
+    figured = hand.analyse(cell, hand.points_of(results), constants, temp)
+    return {side: figured[f"{side}_sigma"].value for side in MISMATCH_ROWS}
+
+
+def area_of(space, workdir, area_path):
+    """The fitted area model, and the parasitic allowance that it carries."""
+    model = areas.load(area_path)
+    return (lambda sizes: model.predict(space.sized(sizes))), {key: getattr(model, key) for key in areas.PARASITICS}
+
+
+# ============================================================================
+# Verilog-A current map
+# ============================================================================
+
+VERILOGA = {
+    "module": "fg_bias_cell_map",
+    "model": "fg_bias_cell_va",
+    "sides": {
+        "p": {"transfer": "transfer_p", "columns": 3, "output": "output_p", "port": "OUTP", "flag": "sink=0"},
+        "n": {"transfer": "transfer_n", "columns": 4, "output": "output_n", "port": "OUTN", "flag": "sink=1",
+              "sink": True, "by_output": True},
+    },
+    "drive": "iprog",
+    "input_name": "programmer",
+    "mode": RUN["currents"],
+    "groups": {"map": "map at 1.65 V, programmer or sink agent 1 nA to 100 nA",
+               "output": "output 0.8 V to 2.5 V, agent at 100 nA",
+               "mode": "mode bench, 1, 10 and 100 nA at 1.65, 2.5 and 0.8 V"},
+    "side_names": {"p": "source", "n": "sink"},
+    "planted": "tests/cases/veriloga/sink_fed_source.lib",
+    "usage": ".lib fg_bias_cell_map.lib CORNER, then N... fg_bias_cell_va iprog=... sink=0|1",
+}

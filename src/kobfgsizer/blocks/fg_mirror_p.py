@@ -688,8 +688,10 @@ OP_PARAMETERS = ("id", "gm")
 # would miss the estimate too.
 N_CEILING = 2.3
 
-# no parasitic allowance yet: the search runs on the bare schematic
+# no parasitic allowance yet: the search runs on the bare schematic, and a
+# trial's area is its drawn box, not a fitted model
 ALLOWANCE = {}
+AREA_MODEL = False
 
 
 def search_values(values):
@@ -724,9 +726,7 @@ def deck_values(environment, values, trials):
     first = values[(0, SEARCH_BENCHES[0])]
     replicas = dict(first["replicas"])
     for role, follows in FOLLOWERS.items():
-        replica = replicas[role]
-        replicas[role] = {"model": replica.model, "copies": replica.copies, "current": replica.current,
-                          "w": f"{{{netlist.parameter('w', follows)}}}", "l": f"{{{netlist.parameter('l', follows)}}}"}
+        replicas[role] = netlist.parametric_replica(replicas[role], follows)
     return {"replicas": replicas, "bench": "search", "params": trials[0]["params"], "trials": trials,
             "waves": values[(0, "coupling")]["waves"]}
 

@@ -2,7 +2,7 @@
 
 kobfgsizer sizes, draws and signs off the smallest indirectly programmed floating-gate (FG) bias cell on SKY130. One programmer pFET and two agents share one floating gate: a cascoded pFET current source and a cascoded nFET current sink. A MiM control-gate capacitor (Cin), whose top plate is the FG, and a pFET tied as a tunnelling capacitor complete the cell. Every device is a 5 V thick-oxide device run at 3.3 V. The method follows "Indirect Programming of Floating-Gate Transistors" (Graham et al.), sections II to IV. The same code builds the paper's cascoded pFET FG current mirror (fg_mirror_p, its Fig. 2(c)) from the same parts.
 
-Each block is a description in `src/kobfgsizer/blocks/` (ports, devices and their nets, labelled inner nets, the floorplan and the benches' own values and figures), read by the netlist, layout and bench code, which hold nothing of any one block.
+Each block is a description in `src/kobfgsizer/blocks/` (ports, devices and their nets, labelled inner nets, the floorplan, the benches' own values and figures, the pieces of its sizing search and the table of its Verilog-A map), read by the netlist, layout, bench, search and Verilog-A code, which hold nothing of any one block.
 
 ## 1 Use
 
