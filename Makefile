@@ -76,8 +76,10 @@ datasheet: all
 # ---------------------------------------------------------------- tests
 test: pytest checks size-smoke signoff model-check
 
+# One worker a core. A module's tests stay on one worker, so that its
+# simulated fixtures run once.
 pytest: setup
-	PYTHONPATH=src $(PYTHON) -m pytest -q
+	PYTHONPATH=src $(PYTHON) -m pytest -q -n auto --dist loadscope
 
 # every block is built and signed off, and the target fails if any block does
 signoff: setup

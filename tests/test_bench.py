@@ -108,6 +108,69 @@ def test_headroom_bad_input():
         bench.headroom("q", [0.8, 2.5], [3.0, 3.0], 3.3)
 
 
+# ---------------------------------------------------------------- bare sweep
+
+def test_bare_gate_past_each_rail():
+    assert bench.bare_gate("p", 3.3) == pytest.approx(-2.5)
+    assert bench.bare_gate("n", 3.3) == pytest.approx(5.8)
+    assert bench.bare_gate("n", 3.6) == pytest.approx(6.1)
+
+
+def test_bare_gate_just_inside_and_past_the_rating():
+    # the nFET gate sees 0.8 V at the low end, the pFET gate 2.5 V at the top
+    assert bench.bare_gate("n", 3.3, overdrive=3.0) == pytest.approx(6.3)
+    with pytest.raises(bench.BenchError, match="rating"):
+        bench.bare_gate("n", 3.3, overdrive=3.01)
+    assert bench.bare_gate("p", 3.3, overdrive=3.0) == pytest.approx(-3.0)
+    with pytest.raises(bench.BenchError, match="rating"):
+        bench.bare_gate("p", 3.3, overdrive=3.01)
+    with pytest.raises(bench.BenchError, match="unknown side"):
+        bench.bare_gate("q", 3.3)
+
+
+def test_drain_just_inside_and_past_10_mv():
+    output = [0.8, 1.65, 2.5]
+    assert bench.drain_follows(output, [0.8099, 1.65, 2.5]) == pytest.approx(0.0099)
+    with pytest.raises(bench.BenchError, match="does not pass"):
+        bench.drain_follows(output, [0.8101, 1.65, 2.5])
+    with pytest.raises(bench.BenchError, match="does not pass"):
+        bench.drain_follows(output, [0.8, 1.65, 2.4899])
+
+
+def test_drain_gap_worst_in_both_orders():
+    output = [0.8, 1.65, 2.5]
+    drain = [0.805, 1.65, 2.498]
+    assert bench.drain_follows(output, drain) == pytest.approx(0.005)
+    assert bench.drain_follows(output[::-1], drain[::-1]) == pytest.approx(0.005)
+    assert bench.drain_follows(output, [0.802, 1.65, 2.495]) == pytest.approx(0.005)
+
+
+def test_drain_gap_bad_input():
+    with pytest.raises(bench.BenchError, match="unequal"):
+        bench.drain_follows([0.8, 2.5], [0.8])
+    with pytest.raises(bench.BenchError, match="unequal"):
+        bench.drain_follows([0.8], [0.8])
+
+
+def sweep_file(path, output, current, drain):
+    path.write_text("".join(f"{v:g} {i:g} {v:g} {d:g}\n" for v, i, d in zip(output, current, drain)))
+
+
+def test_output_figures_fail_on_a_drain_that_stops(tmp_path):
+    """The first bare set-up: XP held near 1.43 V below that output."""
+    output = [0.8 + 0.05 * k for k in range(35)]
+    current = [100e-9 * (1 + 0.01 * (v - 1.65)) for v in output]
+    sweep_file(tmp_path / "output_p_cascode.dat", output, current, [3.1] * len(output))
+    sweep_file(tmp_path / "output_p_bare.dat", output, current, [max(v, 1.433) for v in output])
+    values = {"bench": "output_p", "vdd": 3.3, "temp": 27}
+    with pytest.raises(bench.BenchError, match="633.0 mV from the output at 0.800 V"):
+        bench.output_figures("p", values, tmp_path)
+    sweep_file(tmp_path / "output_p_bare.dat", output, current, [v + 1e-3 for v in output])
+    figures = dict(bench.output_figures("p", values, tmp_path))
+    assert figures["bare_drain_gap_v"] == pytest.approx(1e-3)
+    assert figures["drift_bare_pct"] == pytest.approx(1.7, rel=1e-6)
+
+
 # ---------------------------------------------------------------- coupling checks
 
 def coupling_results(start, held, step=0.07, predicted=0.07):

@@ -19,14 +19,15 @@ def cell():
     return spec.load(MIRROR)
 
 
-def run(tmp_path, cell, name, process="tt", temp=27, vdd=3.3, cell_edit=None):
-    """One mirror bench on the schematic; cell_edit changes the cell's netlist."""
+def run(tmp_path, cell, name, process="tt", temp=27, vdd=3.3, cell_edit=None, **overrides):
+    """One mirror bench on the schematic; cell_edit changes the cell's netlist
+    and overrides replace bench values."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = bench.kit_header(tmp_path / "header.spice", cell, process, temp, vdd)
     text = netlist.render(cell)
     cells = tmp_path / "cells.spice"
     cells.write_text(text if cell_edit is None else cell_edit(text))
-    values = bench.context(cell, name, str(header), str(cells), vdd, temp)
+    values = {**bench.context(cell, name, str(header), str(cells), vdd, temp), **overrides}
     results = bench.simulate(name, values, tmp_path)
     figures = {}
     for figure, value in fg_mirror_p.BENCHES[name](values, results, tmp_path):
@@ -171,3 +172,17 @@ def test_unheld_input_moves_the_ratio_that_the_hold_keeps(tmp_path, cell):
     zero, full = unheld["ratio_over_measured"]
     assert zero < 0.9
     assert abs(full - 1) < 0.01
+
+
+# ---------------------------------------------------------------- V1: bare sweep
+# CASP at VSS stops passing OUT near 1.44 V, so the bench must refuse it.
+
+def test_bare_casp_at_vss_fails_the_drain_check(tmp_path, cell):
+    with pytest.raises(bench.BenchError, match="does not pass"):
+        run(tmp_path, cell, "output", bare={"p": 0.0, "n": 3.3})
+
+
+def test_bare_casp_past_vss_passes_the_whole_range(tmp_path, cell):
+    figures, _ = run(tmp_path, cell, "output")
+    assert figures["bare_drain_gap_v"][0] < bench.DRAIN_FOLLOW
+    assert figures["drift_bare_pct"][0] > figures["drift_pct"][0]

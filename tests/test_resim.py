@@ -19,6 +19,9 @@ from conftest import DEFAULT, ROOT
 from kobfgsizer import bench, resim, spec, variant
 from kobfgsizer.blocks import fg_bias_cell
 
+# A re-simulation of trial 47 of an earlier study, trimmed to two corners and
+# three samples. Its output benches were replaced by those of trial 0 of a
+# `make size-smoke` run once the bare sweep printed the drain check.
 CASES = Path(__file__).parent / "cases" / "resim"
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
 CORNERS = ["typical", "slow_hot"]
@@ -332,12 +335,12 @@ def test_command_line_agrees_and_writes_its_section(tmp_path, winner, fake_signo
     code = resim.main(command(tmp_path, write_record(tmp_path, winner), "-o", str(section)))
     printed = capsys.readouterr().out
     assert code == 0
-    assert "resim: trial 47 of fg_bias_cell: all 70 figures agree" in printed
+    assert "resim: trial 47 of fg_bias_cell: all 74 figures agree" in printed
     assert "DISAGREES" not in printed
     text = section.read_text()
     assert text.startswith("Re-simulation of trial 47\n-------------------------\n")
     assert re.search(r"^typical +mismatch +ratio_n +0.0320297 +0.0320297 ", text, re.MULTILINE)
-    assert text.endswith("\n\nAll 70 figures agree.\n")
+    assert text.endswith("\n\nAll 74 figures agree.\n")
     assert (tmp_path / "work" / "corners.out").is_file() and (tmp_path / "work" / "mismatch.out").is_file()
 
 
@@ -347,7 +350,7 @@ def test_command_line_lists_the_disagreements(tmp_path, winner, fake_signoff, ca
     printed = capsys.readouterr().out
     assert code == 1
     assert "DISAGREES typical transfer_p gain: search 2.01879, signoff sim 1.0094" in printed
-    assert "resim: trial 47 of fg_bias_cell: 1 of 70 figures DISAGREE" in printed
+    assert "resim: trial 47 of fg_bias_cell: 1 of 74 figures DISAGREE" in printed
 
 
 def test_command_line_accepts_a_missed_row(tmp_path, winner, fake_signoff, monkeypatch):

@@ -180,3 +180,54 @@ def test_replica_offset_moves_the_ratios_little(tmp_path, port, node, ratio, rep
     _, moved, _ = run(tmp_path / "moved", "mismatch", "typical", edit=offset(port, node, f"{volts:.4f}"))
     assert moved[ratio][0] != nominal[ratio][0]
     assert abs(moved[ratio][0] / nominal[ratio][0] - 1) < 0.005
+
+
+# ---------------------------------------------------------------- V1: bare sweep
+# With its gate at the rail a bare cascode stops passing the output about
+# 1.43 V from that rail, so the bench must refuse the first set-up.
+
+@pytest.mark.parametrize("name, side, rail", [("output_p", "p", 0.0), ("output_n", "n", 3.3)])
+def test_bare_cascode_gate_at_its_rail_fails_the_drain_check(tmp_path, name, side, rail):
+    with pytest.raises(bench.BenchError, match="does not pass"):
+        run(tmp_path, name, "typical", bare={side: rail})
+
+
+@pytest.mark.parametrize("name", ["output_p", "output_n"])
+def test_bare_cascode_gate_past_its_rail_passes_the_whole_range(tmp_path, name):
+    _, figures, _ = run(tmp_path, name, "typical")
+    assert figures["bare_drain_gap_v"][0] < bench.DRAIN_FOLLOW
+    assert figures["drift_bare_pct"][0] > figures["drift_pct"][0]
+
+
+# ---------------------------------------------------------------- V2: floating decks
+# The mode bench steps the outputs 1.65 V, 2.5 V, 0.8 V; the same steps in the
+# other order must read the same currents, which a draining FG does not.
+
+REVERSED = "pwl(0 1.65 5u 1.65 5.1u 0.8 15u 0.8 15.1u 2.5)"
+
+
+def both_orders(tmp_path, edit=None):
+    """Largest relative difference between the two orders' readings at each end."""
+    forward = run(tmp_path / "forward", "mode", "typical", edit=edit)[2]
+    backward = run(tmp_path / "backward", "mode", "typical", edit=edit,
+                   waves={"voutp": REVERSED, "voutn": REVERSED})[2]
+    worst = 0.0
+    for side in ("p", "n"):
+        for current in fg_bias_cell.RUN["currents"]:
+            tag = f"{side}{current}"
+            for first, second in (("i1", "i2"), ("i2", "i1")):
+                worst = max(worst, abs(forward[f"{tag}_{first}"] / backward[f"{tag}_{second}"] - 1))
+    return worst
+
+
+def test_mode_readings_agree_in_both_orders(tmp_path):
+    assert both_orders(tmp_path) < 1e-4
+
+
+def draining(text):
+    """The first floating decks: rshunt of 1e12 and the default gmin."""
+    return swap(text, ".option rshunt=1e+18 gmin=1e-15\n", ".option rshunt=1e12\n")
+
+
+def test_draining_fg_reads_differently_in_the_two_orders(tmp_path):
+    assert both_orders(tmp_path, edit=draining) > 1e-4

@@ -20,6 +20,20 @@ TEMPLATES = ROOT / "templates" / "benches"
 IC_TOLERANCE = 1e-3
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
+# Bare sweep: the cascode gate is driven this far past its own rail, so that
+# the cascode passes the whole output range and the agent's drain follows the
+# output within DRAIN_FOLLOW. The gate must stay within GATE_RATING of the
+# channel at both ends of the sweep.
+BARE_OVERDRIVE = 2.5
+DRAIN_FOLLOW = 10e-3
+GATE_RATING = 5.5
+OUTPUT_RANGE = (0.8, 2.5)
+
+# Every deck whose FG floats. The defaults (rshunt of 1e12 in the first decks,
+# gmin of 1e-12) drain a floating FG by tens of uV in 10 us and put pA on
+# every junction, enough to move a reading by 0.1 %.
+FLOATING_OPTIONS = {"rshunt": 1e18, "gmin": 1e-15}
+
 
 class BenchError(Exception):
     pass
@@ -164,6 +178,35 @@ def value_at(reference, other, target):
     raise BenchError(f"value_at: reference never crosses {target:.3g}")
 
 
+def bare_gate(side, vdd, overdrive=BARE_OVERDRIVE):
+    """Cascode gate of the bare sweep: past VSS for a pFET cascode, past VDD
+    for an nFET one, inside the gate rating at both ends of the sweep."""
+    if side == "p":
+        gate = -overdrive
+    elif side == "n":
+        gate = vdd + overdrive
+    else:
+        raise BenchError(f"bare gate: unknown side {side!r}")
+    across = max(abs(gate - output) for output in OUTPUT_RANGE)
+    if across > GATE_RATING + 1e-9:
+        raise BenchError(f"bare gate: {gate:g} V puts {across:.2f} V across the cascode's gate oxide, "
+                         f"over its {GATE_RATING:g} V rating")
+    return gate
+
+
+def drain_follows(output, drain, limit=DRAIN_FOLLOW):
+    """Largest distance of the agent's drain from the output over a bare
+    sweep; the cascode must pass every point within limit."""
+    if not len(output) == len(drain) >= 2:
+        raise BenchError("bare sweep: sweeps of unequal or too short length")
+    worst = max(range(len(output)), key=lambda k: abs(drain[k] - output[k]))
+    gap = abs(drain[worst] - output[worst])
+    if gap > limit:
+        raise BenchError(f"bare sweep: the agent's drain is {1e3 * gap:.1f} mV from the output at "
+                         f"{output[worst]:.3f} V, over {1e3 * limit:g} mV, so the cascode does not pass it")
+    return gap
+
+
 def drift_pct(currents, nominal):
     """Spread of a current over an output sweep, in % of its nominal value."""
     if not currents or nominal <= 0:
@@ -196,6 +239,8 @@ def context(cell, name, header, netlist, vdd, temp):
     values = {
         "bench": name, "cell": cell.cell, "header": header, "netlist": netlist,
         "vdd": vdd, "temp": temp, "ports": block.PORTS,
+        "bare": {side: bare_gate(side, vdd) for side in ("p", "n")},
+        "float_options": " ".join(f"{key}={value:g}" for key, value in FLOATING_OPTIONS.items()),
         "nodes": [block.PORT_NODES[port] for port in block.PORTS],
         "floating": {fg: fg_inputs(text, block, fg, cell.cell) for fg in block.FLOATING_GATES},
     }
@@ -320,16 +365,20 @@ def transfer_figures(reference, other, ratio):
 
 
 def output_figures(side, values, workdir):
-    """Drift over the output sweep with and without the cascode, and the
-    headroom of the agent's drain at both ends of the cascoded sweep."""
+    """Drift over the output sweep with and without the cascode, the
+    headroom of the agent's drain at both ends of the cascoded sweep, and how
+    far the drain strays from the output in the bare one."""
     figures = []
+    low, high = OUTPUT_RANGE
     for kind, figure in (("cascode", "drift_pct"), ("bare", "drift_bare_pct")):
         path = Path(workdir) / f"{values['bench']}_{kind}.dat"
         output, current, drain = read_columns(path, 2, sweep=True)
-        if min(output) > 0.8 + 1e-6 or max(output) < 2.5 - 1e-6:
-            raise BenchError(f"{path.name}: output sweep does not span 0.8 V to 2.5 V")
+        if min(output) > low + 1e-6 or max(output) < high - 1e-6:
+            raise BenchError(f"{path.name}: output sweep does not span {low:g} V to {high:g} V")
         nominal = current[min(range(len(output)), key=lambda k: abs(output[k] - 1.65))]
         figures.append((figure, drift_pct(current, nominal)))
+        if kind == "bare":
+            figures.append(("bare_drain_gap_v", drain_follows(output, drain)))
         if kind == "cascode":
             rail, across = headroom(side, output, drain, values["vdd"])
             thermal = thermal_voltage(values["temp"])

@@ -72,10 +72,9 @@ TIMES["fixed"] = TIMES["lower"] + 4 * TIMES["edge"] + 2 * TIMES["dwell"]
 
 DATA = "segments.dat"
 
-# A floating deck this long needs rshunt and gmin far below their defaults,
-# as the bias column's floating decks do.
-RSHUNT = 1e18
-GMIN   = 1e-15
+# the options of every floating deck
+RSHUNT = bench.FLOATING_OPTIONS["rshunt"]
+GMIN   = bench.FLOATING_OPTIONS["gmin"]
 
 
 class ProgrammingError(Exception):

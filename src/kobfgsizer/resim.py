@@ -38,12 +38,12 @@ class Tolerance:
 
 
 # Both sides run the same bench code on the same netlist and models. The
-# search's decks are batched, sweep on the coarser steps of the block's STEPS and
-# leave out the coupling bench's rshunt, which leaks the FG during the step
-# in proportion to 1/Cin. The effect of each on the present cell is noted
-# against its figure, and every limit is at least twice that, catches a
-# factor of 2 or a swapped sign and, where the figure follows the corner,
-# lies under the least spread between the locked corners.
+# search's decks are batched, sweep on the coarser steps of the block's
+# STEPS and leave out the floating decks' rshunt and gmin options. The
+# effect of each on the present cell is noted against its figure, and every
+# limit is at least twice that, catches a factor of 2 or a swapped sign and,
+# where the figure follows the corner, lies under the least spread between
+# the locked corners.
 TOLERANCES = {
     # transfer_p, transfer_n
     "slope":              Tolerance(RELATIVE, 1e-2),    # steps 0.4 %, c_total_ff shows a wrong corner
@@ -53,12 +53,13 @@ TOLERANCES = {
     # output_p, output_n
     "drift_pct":          Tolerance(RELATIVE, 1e-2),    # steps 0.08 %, corners 15 % apart
     "drift_bare_pct":     Tolerance(RELATIVE, 5e-3),    # steps 0.005 %, corners 12 % apart
+    "bare_drain_gap_v":   Tolerance(ABSOLUTE, 1e-4),    # V, about 1 mV against the 10 mV check
     "headroom_rail_v":    Tolerance(RELATIVE, 2e-3),    # steps 0.005 %, corners 15 % apart
     "headroom_out_v":     Tolerance(RELATIVE, 2e-3),    # steps 0.001 %, corners 7 % apart
     "headroom_ut":        Tolerance(RELATIVE, 2e-3),    # steps 0.005 %, corners 2 % apart
     # coupling
-    "cin_ratio":          Tolerance(RELATIVE, 2e-3),    # rshunt 0.07 %, corners 0.4 % apart
-    "fg_step_error_pct":  Tolerance(ABSOLUTE, 0.15),    # % points, can be near zero; rshunt 0.06, corners 0.19 apart
+    "cin_ratio":          Tolerance(RELATIVE, 2e-3),    # options 0.007 %, corners 0.4 % apart
+    "fg_step_error_pct":  Tolerance(ABSOLUTE, 0.15),    # % points, can be near zero; options 0.003, corners 0.19 apart
     "c_total_ff_p":       Tolerance(RELATIVE, 3e-4),    # as c_total_ff
     "c_total_ff_n":       Tolerance(RELATIVE, 3e-4),    # as c_total_ff
     "cin_over_ct_p":      Tolerance(RELATIVE, 1e-3),    # steps 0.008 %, corners 0.2 % apart

@@ -1,7 +1,7 @@
 {% extends "mirror_base.sp.j2" %}
 {% import "mirror_macros.j2" as m with context %}
 {% block options %}
-.option rshunt=1e18
+.option {{ float_options }}
 .ic v(xdut.fg_in)={vfg_ic_i} v(xdut.fg_out)={vfg_ic_o}
 {% endblock %}
 {% block control %}

@@ -1,7 +1,7 @@
 {% extends "base.sp.j2" %}
 {% import "macros.j2" as m with context %}
 {% block options %}
-.option rshunt=1e12
+.option {{ float_options }}
 .param vfg_ic=0
 .param prog_s_step=0
 .ic v(xdut.fg)={vfg_ic}

@@ -6,9 +6,10 @@
 {{ m.output_point("cascode", "i(voutn)", "-100n", 0, 2) }}
 {{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", bench ~ "_cascode.dat") }}
 
-* bare: cascode gate at VDD, so the cascode is a closed switch; the
-* couplings are measured again, since XN now follows OUTN
-{{ m.port("casn", vdd) }}
+* bare: cascode gate {{ "%g" % (bare.n - vdd) }} V above VDD, so that the cascode passes
+* every OUTN up to 2.5 V; the couplings are measured again, since XN now
+* follows OUTN
+{{ m.port("casn", bare.n) }}
 {{ m.output_point("bare", "i(voutn)", "-100n", 0, 2) }}
 {{ m.output_sweep("voutn", "i(voutn)", "-", "xdut.xn", bench ~ "_bare.dat") }}
 {% endblock %}

@@ -6,9 +6,10 @@
 {{ m.output_point("cascode", "i(voutp)", "100n", 0.5, vdd) }}
 {{ m.output_sweep("voutp", "i(voutp)", "", "xdut.xp", bench ~ "_cascode.dat") }}
 
-* bare: cascode gate at VSS, so the cascode is a closed switch; the
-* couplings are measured again, since XP now follows OUTP
-{{ m.port("casp", 0) }}
+* bare: cascode gate {{ "%g" % -bare.p }} V below VSS, so that the cascode passes
+* every OUTP down to 0.8 V; the couplings are measured again, since XP now
+* follows OUTP
+{{ m.port("casp", bare.p) }}
 {{ m.output_point("bare", "i(voutp)", "100n", 0.5, vdd) }}
 {{ m.output_sweep("voutp", "i(voutp)", "", "xdut.xp", bench ~ "_bare.dat") }}
 {% endblock %}

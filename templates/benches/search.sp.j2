@@ -3,11 +3,12 @@
     run again for each trial after alterparam and reset, so that the kit's
     models load once. A reset costs more than a bench's analyses, so there
     is one a trial; every bench sets each port, hold and source that it
-    uses before its first analysis. The coupling bench's .option rshunt is left out, since
-    it would load every other bench's nodes; a cell without faults has no
-    capacitor-only node beside the FG, which its .ic sets. On the present
-    cell this moves cin_ratio by 0.07 % and fg_step_error_pct by 0.06
-    points, which the re-simulation allows for. #}
+    uses before its first analysis. The floating decks' rshunt and gmin
+    options are left out, since they would reach every other bench; a cell
+    without faults has no capacitor-only node beside the FG, which its .ic
+    sets. On the present cell this moves cin_ratio by under 0.01 % and
+    fg_step_error_pct by under 0.004 points, which the re-simulation allows
+    for. #}
 {% block options %}
 * sizes of the first trial; every trial sets its own
 .param {% for name, value in params %}{{ name }}={{ value }} {% endfor %}

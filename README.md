@@ -11,7 +11,7 @@ Two commands set up a fresh machine and run everything.
 | Command | Does |
 |---|---|
 | `make` | installs the Python packages into `.venv`, then writes the netlist, draws the layout, writes the LEF abstract and xschem symbol of the default specification (`specs/fg_bias_cell.yaml`) and compiles its Verilog-A current map, all into `build/` |
-| `make test` | runs the unit tests, the layout checks of section 4 on every block (`make checks`), an 8-trial smoke run of the sizing search with its re-simulation (`make size-smoke`), `signoff run` of every block (`signoff/fg_bias_cell.toml`, `signoff/fg_mirror_p.toml`; it fails if any block fails), and then the comparison of the committed Verilog-A map with the bias cell's extracted cell of that run (`make model-check`, section 9) |
+| `make test` | runs the unit tests across the cores (pytest-xdist, one single-threaded ngspice a worker, each test in a folder of its own), the layout checks of section 4 on every block (`make checks`), an 8-trial smoke run of the sizing search with its re-simulation (`make size-smoke`), `signoff run` of every block (`signoff/fg_bias_cell.toml`, `signoff/fg_mirror_p.toml`; it fails if any block fails), and then the comparison of each block's committed Verilog-A map with its extracted cell of that run (`make model-check`, section 9) |
 
 `make views` copies the netlist, LEF and symbol just built into `cells/`, where they are committed (section 9). `make SPEC=specs/fg_mirror_p.yaml` builds the mirror, and every target below takes `SPEC` the same way. The sizing commands, the datasheet, the current map's fit and four studies run outside CI, and write their results into `doc/`.
 
@@ -38,7 +38,7 @@ The project needs the tools below on the machine. None of them is installed by t
 | `signoff` | DRC (KLayout and Magic), LVS (netgen), extraction, the specification table and the planted faults |
 | ngspice 45 | the testbenches, through `signoff` |
 | OpenVAF-reloaded (`openvaf`, whose version line reads `OpenVAF-reloaded unknown`) | compiling the Verilog-A models into OSDI libraries that ngspice loads with `osdi` |
-| Python 3.11 | the package, with PyYAML, Jinja2, KLayout, Matplotlib, NumPy, Optuna and pytest from PyPI |
+| Python 3.11 | the package, with PyYAML, Jinja2, KLayout, Matplotlib, NumPy, Optuna, pytest and pytest-xdist from PyPI |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `.ci/run` prints.
 
@@ -153,6 +153,8 @@ Every bench is a `command` bench of `signoff`. Python renders an ngspice deck fr
 | coupling | FG step over a 0.1 V VG step in the floating model (cin_ratio), its error against the driven model, and C(OUTP, FG)/C_T and C(OUTN, FG)/C_T (out_fg_ratio) |
 | mismatch | agent/programmer ratio at 10 nA for one mismatch sample |
 | mode | agent current after the outputs step to their run range, over its measured value (run_over_measured) |
+
+The sweep without the cascode drives the cascode's gate 2.5 V past its own rail (CASP at -2.5 V, CASN at VDD + 2.5 V), a bias of the bench alone that keeps the gate within the 5.5 V rating of the oxide at both ends of the sweep. With the gate only at its rail a closed pFET cascode stops passing OUTP below about 1.43 V, and the agent's drain then stays put while the output moves (finding V1 of the design review). The bench therefore fails unless the agent's drain is within 10 mV of the output at every point, and prints the largest gap (bare_drain_gap_v). Every deck in which the FG floats (coupling, mode, and the mirror's coupling and sequence) sets rshunt to 1e18 ohm and gmin to 1e-15, because the first decks' rshunt of 1e12 ohm drained a source cell's FG by about 38 uV every 10 us and made the mode bench's readings depend on the order of the output steps (finding V2).
 
 The mirror's benches set both charges through the programmers as the bias cell's do, each FG with its own driven model, while CG and IN are held at VMID. Then RUN rises and the input current (a B source of 1 nA times exp(u)) is drawn from IN.
 
