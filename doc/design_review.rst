@@ -74,7 +74,7 @@ in the table below.
    * - L3
      - medium
      - Under the cin_top_plate_open fault a B source naming an unlabelled xdut.xp stops ngspice on a singular matrix (exit 1). With xp labelled, the opened plate is a capacitor-only node, gmin and source stepping fail, and the .tran starts with the FG at 3.235 V instead of 2.37 V, yet ngspice exits 0. A cin_ratio read from the MiM device's value would not see the fault.
-     - The fg, xp and xn labels are placed in the top cell of the layout. The floating decks set ``.option rshunt=1e12``, cin_ratio is the .tran FG step over the VG step, and the bench fails if v(fg) at t = 0 is more than 1 mV off its .ic or the log reports a singular matrix (sections 4 and 6). Only the labels exist so far.
+     - The fg, xp and xn labels are placed in the top cell of the layout. The floating decks set ``.option rshunt=1e12`` (1e18 with gmin at 1e-15 since finding V2), cin_ratio is the .tran FG step over the VG step, and the bench fails if v(fg) at t = 0 is more than 1 mV off its .ic or the log reports a singular matrix (sections 4 and 6).
      - Coupling bench with rshunt and the 1 mV start check. Under cin_top_plate_open it printed cin_ratio 0.016 to 0.019 and failed spec:cin_ratio (sign-off faults). A pytest runs the bench on a netlist without xp and requires a non-zero exit.
    * - L4
      - low
@@ -160,7 +160,47 @@ mirror (fg_mirror_p) covers them; the nFET mirror is not built yet.
 
 The replicas' own mismatch was checked by moving each replica output by 12 mV, three sigma of one replica device from the kit's threshold mismatch (12 mV um for the 5 V pFET, 8.2 mV um for the 5 V nFET). On the schematic at typical this moved ratio_p by -0.09 % (CASP) and +0.14 % (V_meas), and ratio_n by -0.12 % (CASN), against the cell's own sigma of about 5 %. A pytest holds each under 0.5 %.
 
-3  Checked and not changed
+3  Held-out runs on the landed blocks
+====================================
+
+Runs on the signed-off bias cell and pFET mirror that their sign-off does not
+make found faults in what two benches measure and in the pending list. They
+are listed in the table below. Findings V3, V4 and V6 (the abstracts, the
+package's imports and the current maps over supply) are taken up with the
+work that they name and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 37 28 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The sweep without the cascode closed the cascode with its gate at the rail. A pFET cascode closed that way does not pass an output below about 1.43 V, so in output_p at typical XP stayed at 1.433 V to 1.437 V while OUTP went from 0.8 V to 1.4 V. The nFET side stopped near 1.95 V and the mirror's xout at 1.438 V. The stretch rows of the bare drift were reported met over about 1.43 V to 2.5 V only (9.6 %, 8.6 % and 10.9 % for the pFET agent, 5.3 %, 4.4 % and 6.4 % for the nFET agent and 16.9 % for the mirror at typical, slow_hot and fast_cold).
+     - Fixed. The bare sweep drives the cascode gate 2.5 V past its own rail (CASP at -2.5 V, CASN at VDD + 2.5 V), a bias of the bench alone that keeps the gate within 5.5 V of the channel at both ends of the sweep. The bench fails unless the agent's drain is within 10 mV of the output at every point, and prints the largest gap (kobfgsizer architecture, section 4).
+     - Sign-off of both blocks at commit 335d5b4: the drain stayed within 1.5 mV (bias cell) and 4.1 mV (mirror) of the output at every corner and supply case. Over the whole range the bias cell's bare drift is 15.44 %, 12.44 % and 18.75 % (pFET) and 7.72 %, 5.99 % and 9.86 % (nFET) at typical, slow_hot and fast_cold, and its stretch rows are met. The mirror's is 24.74 %, 19.88 % and 29.67 %, so its stretch row is missed and listed with that figure. pytest: the gate at its rail fails the drain check for output_p, output_n and the mirror's output, and the gate past it passes, on the schematic at typical.
+   * - V2
+     - medium
+     - The coupling and mode benches floated the FG with ``.option rshunt=1e12``. A source cell's FG near 2.3 V fell about 38 uV every 10 us, its current moved 0.08 % to 0.1 % between readings, and the mode bench's reading depended on the order of the output steps. The current map's run-mode correction was fitted to those readings.
+     - Fixed. Every floating deck (coupling, mode, the mirror's coupling and sequence) sets rshunt to 1e18 ohm and gmin to 1e-15, and the coupling bench keeps its 1 mV start check, so the cin_top_plate_open fault still fails as a figure. Both current maps were fitted again from a sign-off run with the new decks.
+     - The mode bench on the extracted bias cell with the outputs stepped 1.65 V, 2.5 V, 0.8 V and in the other order: the two orders differed by up to 0.085 % (typical), 0.069 % (slow_hot) and 0.103 % (fast_cold) with the first decks, and by at most 0.001 %, the printed resolution, with the new ones. pytest on the schematic at typical holds the two orders within 0.01 % and requires the first decks to miss it (0.090 %). Sign-off: cin_top_plate_open printed cin_ratio 0.0176 to 0.0205 and failed spec:cin_ratio. ``make model-check`` holds both refitted maps to 1 %.
+   * - V5
+     - low
+     - A missed stretch row was on no list. signoff prints the pFET mirror's area stretch row (545.7 um2 against 400 um2) as a note and refuses a pending row under which nothing fails.
+     - Fixed. A missed stretch row stands in signoff/pending as kobfgsizer:stretch:BLOCK_ROW with its figure, as the locked list requires.
+     - ``signoff lock`` with the rows kobfgsizer:stretch:fg_mirror_p_area (545.7 um2) and kobfgsizer:stretch:fg_mirror_p_drift_bare (29.67 % at fast_cold). The bias cell's bare-drift row left the list once V1 measured it over the whole range.
+
+The review's own runs met every locked row of the pFET mirror at five
+crossings outside its sign-off and in a 300-sample Monte Carlo with another
+seed, and found the bias cell's current map within 0.117 % and the mirror's
+within 0.055 % at currents and outputs that the fit did not use, all at
+3.3 V. Those runs were not repeated here.
+
+4  Checked and not changed
 ==========================
 
 The review also worked the following cases and found that they held, so the

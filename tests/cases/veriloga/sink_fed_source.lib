@@ -4,12 +4,12 @@
 
 .lib typical
 .model fg_bias_cell_va fg_bias_cell_map
-+ n_a0=-0.000430507034
-+ n_a1=0.000370476871
-+ n_a2=-0.000249044588
-+ n_b0=0.00174011689
-+ n_b1=-0.00013416176
-+ n_b2=-4.70357439e-05
++ n_a0=0.000454475624
++ n_a1=-0.000168795564
++ n_a2=-0.000126691119
++ n_b0=0.000110002302
++ n_b1=-2.84232743e-05
++ n_b2=-2.8582485e-05
 + n_m0=0.59600879
 + n_m1=1.000111
 + n_m2=0.000482131967
@@ -21,14 +21,14 @@
 + n_o3=-0.000115849501
 + n_xhi=2.29735127
 + n_xlo=-2.30202221
-+ n_yhi=2.89977739
-+ n_ylo=-1.70450712
-+ p_a0=-0.000430507034
-+ p_a1=0.000370476871
-+ p_a2=-0.000249044588
-+ p_b0=0.00174011689
-+ p_b1=-0.00013416176
-+ p_b2=-4.70357439e-05
++ n_yhi=2.89956272
++ n_ylo=-1.70551939
++ p_a0=0.000454475624
++ p_a1=-0.000168795564
++ p_a2=-0.000126691119
++ p_b0=0.000110002302
++ p_b1=-2.84232743e-05
++ p_b2=-2.8582485e-05
 + p_m0=0.59600879
 + p_m1=1.000111
 + p_m2=0.000482131967
@@ -40,19 +40,19 @@
 + p_o3=-0.000115849501
 + p_xhi=2.29735127
 + p_xlo=-2.30202221
-+ p_yhi=2.89977739
-+ p_ylo=-1.70450712
++ p_yhi=2.89956272
++ p_ylo=-1.70551939
 + umax=0.85
 .endl typical
 
 .lib slow_hot
 .model fg_bias_cell_va fg_bias_cell_map
-+ n_a0=-0.000393504749
-+ n_a1=0.000397654901
-+ n_a2=-0.000231863081
-+ n_b0=0.00141078599
-+ n_b1=-0.000107969555
-+ n_b2=-3.45604433e-05
++ n_a0=0.000402954199
++ n_a1=-0.000148344723
++ n_a2=-0.000100904335
++ n_b0=9.35591519e-05
++ n_b1=-2.72696408e-05
++ n_b2=-2.3794414e-05
 + n_m0=0.541788097
 + n_m1=0.999655779
 + n_m2=0.000488950593
@@ -64,14 +64,14 @@
 + n_o3=-0.000112793904
 + n_xhi=2.29911147
 + n_xlo=-2.2982468
-+ n_yhi=2.85037119
-+ n_ylo=-1.75885481
-+ p_a0=-0.000393504749
-+ p_a1=0.000397654901
-+ p_a2=-0.000231863081
-+ p_b0=0.00141078599
-+ p_b1=-0.000107969555
-+ p_b2=-3.45604433e-05
++ n_yhi=2.8501977
++ n_ylo=-1.75978417
++ p_a0=0.000402954199
++ p_a1=-0.000148344723
++ p_a2=-0.000100904335
++ p_b0=9.35591519e-05
++ p_b1=-2.72696408e-05
++ p_b2=-2.3794414e-05
 + p_m0=0.541788097
 + p_m1=0.999655779
 + p_m2=0.000488950593
@@ -83,19 +83,19 @@
 + p_o3=-0.000112793904
 + p_xhi=2.29911147
 + p_xlo=-2.2982468
-+ p_yhi=2.85037119
-+ p_ylo=-1.75885481
++ p_yhi=2.8501977
++ p_ylo=-1.75978417
 + umax=0.85
 .endl slow_hot
 
 .lib fast_cold
 .model fg_bias_cell_va fg_bias_cell_map
-+ n_a0=-0.000423285621
-+ n_a1=0.000333940101
-+ n_a2=-0.000277097758
-+ n_b0=0.00209701917
-+ n_b1=-0.000170456416
-+ n_b2=-6.17026239e-05
++ n_a0=0.000564899459
++ n_a1=-0.00019797998
++ n_a2=-0.000165079367
++ n_b0=0.000132685262
++ n_b1=-3.51474158e-05
++ n_b2=-3.43506626e-05
 + n_m0=0.662968668
 + n_m1=0.99888683
 + n_m2=-6.44891344e-05
@@ -107,14 +107,14 @@
 + n_o3=-0.000126059112
 + n_xhi=2.29759714
 + n_xlo=-2.29791925
-+ n_yhi=2.95438931
-+ n_ylo=-1.63460701
-+ p_a0=-0.000423285621
-+ p_a1=0.000333940101
-+ p_a2=-0.000277097758
-+ p_b0=0.00209701917
-+ p_b1=-0.000170456416
-+ p_b2=-6.17026239e-05
++ n_yhi=2.95413394
++ n_ylo=-1.63602832
++ p_a0=0.000564899459
++ p_a1=-0.00019797998
++ p_a2=-0.000165079367
++ p_b0=0.000132685262
++ p_b1=-3.51474158e-05
++ p_b2=-3.43506626e-05
 + p_m0=0.662968668
 + p_m1=0.99888683
 + p_m2=-6.44891344e-05
@@ -126,7 +126,7 @@
 + p_o3=-0.000126059112
 + p_xhi=2.29759714
 + p_xlo=-2.29791925
-+ p_yhi=2.95438931
-+ p_ylo=-1.63460701
++ p_yhi=2.95413394
++ p_ylo=-1.63602832
 + umax=0.85
 .endl fast_cold

@@ -219,7 +219,7 @@ The same search sizes the mirror over `specs/fg_mirror_p.search.yaml`: W and L o
 
 ## 8 Results
 
-`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of the adopted sizes (commit 5fd56a4) gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
+`signoff run signoff/fg_bias_cell.toml` on the circuit and layout of the adopted sizes (the datasheet's run of commit 335d5b4, section 9) gave the worst values below on the extracted netlist at typical, slow_hot and fast_cold, with 40 mismatch samples at typical. The supply columns are the own rows, which hold the same limits at each locked corner with VDD at 3.0 V and 3.6 V, and at -40 C with VDD at 3.0 V.
 
 | Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
 |---|---|---|---|---|---|
@@ -228,33 +228,33 @@ The same search sizes the mirror over `specs/fg_mirror_p.search.yaml`: W and L o
 | 2 | transfer_n.slope | -0.748 | -0.748 | -0.747 | -2.0 to -0.5 |
 | 3 | output_p.drift_pct | 0.244 % | 0.270 % | 0.270 % | at most 2 % |
 | 3 | output_n.drift_pct | 0.331 % | 0.340 % | 0.333 % | at most 2 % |
-| 3 stretch | output_p.drift_bare_pct | 10.9 % | | | at most 20 % |
-| 3 stretch | output_n.drift_bare_pct | 6.4 % | | | at most 20 % |
+| 3 stretch | output_p.drift_bare_pct | 18.7 % | | | at most 20 % |
+| 3 stretch | output_n.drift_bare_pct | 9.9 % | | | at most 20 % |
 | 4 | coupling.cin_ratio | 0.654 | 0.654 | 0.655 | at least 0.5 |
-| 4 | coupling.fg_step_error_pct | 1.01 % | 1.01 % | 1.02 % | at most 2 % |
+| 4 | coupling.fg_step_error_pct | 0.99 % | 0.99 % | 1.00 % | at most 2 % |
 | 5 | mismatch.ratio_p | 7.0 % | | | at most 8 % |
 | 5 | mismatch.ratio_n | 5.5 % | | | at most 8 % |
 | 6 | fg_bias_cell.area_um2 | 332.2 um2 | | | at most 600 um2 (stretch 400 um2, met) |
 | own | output_p.headroom_ut | 5.82 U_T | 5.75 U_T | 6.86 U_T | at least 4 U_T |
 | own | output_n.headroom_ut | 5.68 U_T | 5.68 U_T | 5.94 U_T | at least 4 U_T |
-| own | mode.run_over_measured | 0.9966 | 0.9966 (3.0 V) | | 0.8 to 1.25 |
+| own | mode.run_over_measured | 0.9972 | 0.9966 (3.0 V) | | 0.8 to 1.25 |
 
-Every worst value lies at fast_cold except the headroom, which is least at slow_hot. The pFET gain is highest there because the shorter agent and the longer programmer differ in threshold. The planted faults mim_spacing_cut (DRC), agent_w_doubled (transfer_p gain 1.91 to 2.11) and cin_top_plate_open (cin_ratio 0.017 to 0.019) are caught in the same run, and so are fg_diffusion_contact and guard_ring_removed, whose command is `make check` with only the check that each must fail. The bare drift is measured with the FG couplings taken again at the bare operating point, because the agent's drain then follows the output.
+Every worst value lies at fast_cold except the headroom, which is least at slow_hot. The pFET gain is highest there because the shorter agent and the longer programmer differ in threshold. The planted faults mim_spacing_cut (DRC), agent_w_doubled (transfer_p gain 1.91 to 2.11) and cin_top_plate_open (cin_ratio 0.018 to 0.020) are caught in the same run, and so are fg_diffusion_contact and guard_ring_removed, whose command is `make check` with only the check that each must fail. The bare drift is measured over the whole output range with the cascode gate 2.5 V past its rail (section 5), and with the FG couplings taken again at the bare operating point, because the agent's drain then follows the output. It reads 15.4 %, 12.4 % and 18.7 % for the pFET agent and 7.7 %, 6.0 % and 9.9 % for the nFET agent at typical, slow_hot and fast_cold, and XP and XN stayed within 1.5 mV of the output at every corner and supply case. Before that change the sweep passed only about 1.43 V to 2.5 V and read 10.9 % and 6.4 % at fast_cold. The same sweep at 3.0 V and -40 C, which no row holds, reads 19.2 % (pFET).
 
 The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extracted netlist read 6.1 % in the adoption run. The seeds are fixed, so the figure moves when a layout change reorders the extracted devices, and the 500-sample figure is the one that the adoption holds at 6.5 %.
 
-`make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C) at commit f1d7732, on the adopted sizes. Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The pFET slope stayed within 0.979 to 1.007, the gain within 1.012 to 1.143, the least cin_ratio was 0.626 at cap_low_ff_cold, and run_over_measured stayed within 0.9965 to 0.997. `make mc` gave sigma/mean of 6.10 % (ratio_p) and 5.55 % (ratio_n) over 500 samples of the extracted netlist, in `doc/fg_bias_cell_mc.rst` (commit 5fd56a4).
+`make crossings` ran every bench but the mismatch bench at ten crossings (ss and ff at -40 C and 125 C with 3.0 V and 3.6 V, sf and fs at 27 C, and the MiM's high and low corners with ss at 125 C and ff at -40 C) at commit 335d5b4, on the adopted sizes. Every row, stretch rows included, was met in every case, and `doc/crossings.rst` gives the table. The whole-range bare drift came nearest its stretch row at cap_low_ff_cold (19.73 %, pFET). The pFET slope stayed within 0.979 to 1.007, the gain within 1.012 to 1.143, the least cin_ratio was 0.626 at cap_low_ff_cold, and run_over_measured stayed within 0.9966 to 0.9983. `make mc` gave sigma/mean of 6.10 % (ratio_p) and 5.55 % (ratio_n) over 500 samples of the extracted netlist, in `doc/fg_bias_cell_mc.rst` (commit 5fd56a4).
 
 ### 8.1 Mirror
 
-`signoff run signoff/fg_mirror_p.toml` on the adopted sizes (commit 9aec4c1) ended in `SIGNOFF PASS` and gave the worst values below on the extracted netlist, with the same corners, samples and supply rows as the bias cell.
+`signoff run signoff/fg_mirror_p.toml` on the adopted sizes (the datasheet's run of commit 335d5b4) ended in `SIGNOFF PASS` and gave the worst values below on the extracted netlist, with the same corners, samples and supply rows as the bias cell.
 
 | Row | Figure | 3.3 V | 3.0 V, 3.6 V | -40 C, 3.0 V | Limit |
 |---|---|---|---|---|---|
 | 1 | transfer.slope | 0.9700 | 0.9688 | 0.9941 | 0.9 to 1.1 |
 | 1 | transfer.gain | 0.9935 | 0.9927 | 0.9941 | 0.8 to 1.25 |
 | 3 | output.drift_pct | 0.189 % | 0.232 % | 0.232 % | at most 2 % |
-| 3 stretch | output.drift_bare_pct | 16.9 % | | | at most 20 % |
+| 3 stretch | output.drift_bare_pct | 29.7 % | | | at most 20 % (missed) |
 | 4 | coupling.cin_ratio | 0.703 | 0.703 | 0.714 | at least 0.5 |
 | 4 | coupling.fg_step_error_pct | 1.65 % | 1.64 % | 1.64 % | at most 2 % |
 | 5 | mismatch.ratio | 7.07 % | | | at most 8 % |
@@ -262,9 +262,9 @@ The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extract
 | own | output.headroom_ut | 8.07 U_T | 6.61 U_T | 9.35 U_T | at least 4 U_T |
 | own | sequence.ratio_over_measured | 0.9936 | 0.9929 | 0.9943 | 0.8 to 1.25 |
 
-The slope is least at slow_hot near 1 nA on the extracted netlist, where the schematic of the search gave 0.9971; the extracted devices carry junction areas that the schematic does not give them, which the bias cell showed to matter near 1 nA at slow_hot (section 9.1), but the mirror was not checked that way. The model agreement is worst at fast_cold. The gain stays within 0.9935 to 0.9984 over the locked corners, because each agent is measured against a programmer of its own unit. The planted fault output_w_doubled (the output agent drawn and netlisted at twice the unit's W) gave a gain of 1.84 to 1.90 and is caught in the same run. The 40 seeds of CI read 7.07 %, where 500 samples of the same extracted netlist read 6.33 % in the adoption run. The area stretch row of 400 um2 is not met: the two plates of Cin and the four units set the box.
+The slope is least at slow_hot near 1 nA on the extracted netlist, where the schematic of the search gave 0.9971; the extracted devices carry junction areas that the schematic does not give them, which the bias cell showed to matter near 1 nA at slow_hot (section 9.1), but the mirror was not checked that way. The model agreement is worst at fast_cold. The gain stays within 0.9935 to 0.9984 over the locked corners, because each agent is measured against a programmer of its own unit. The planted fault output_w_doubled (the output agent drawn and netlisted at twice the unit's W) gave a gain of 1.84 to 1.90 and is caught in the same run. The 40 seeds of CI read 7.07 %, where 500 samples of the same extracted netlist read 6.33 % in the adoption run. The area stretch row of 400 um2 is not met: the two plates of Cin and the four units set the box. Nor is the stretch row of the bare drift, measured over the whole output range with CASP 2.5 V below VSS: 24.7 %, 19.9 % and 29.7 % at typical, slow_hot and fast_cold, with xout within 4.1 mV of OUT at every corner and supply case. Over the partial range that the first sweep passed it had read 16.9 %. Both misses stand in `signoff/pending` with their figures.
 
-`make crossings SPEC=specs/fg_mirror_p.yaml` ran the transfer, output, coupling and sequence benches at the same ten crossings at commit 9aec4c1, and every row, stretch rows included, was met in every case (`doc/fg_mirror_p_crossings.rst`). The slope stayed within 0.969 to 0.997, the gain within 0.993 to 0.999, the least cin_ratio was 0.688 and the largest model error 1.73 %, both at cap_low_ff_cold, and the sequence ratio stayed within 0.993 to 0.999. `make mc SPEC=specs/fg_mirror_p.yaml` gave sigma/mean of 6.33 % over 500 samples of the extracted netlist at the same commit (`doc/fg_mirror_p_mc.rst`).
+`make crossings SPEC=specs/fg_mirror_p.yaml` ran the transfer, output, coupling and sequence benches at the same ten crossings at commit 335d5b4, and every binding row was met in every case (`doc/fg_mirror_p_crossings.rst`). The slope stayed within 0.969 to 0.997, the gain within 0.992 to 0.999, the least cin_ratio was 0.688 and the largest model error 1.74 %, both at cap_low_ff_cold, and the sequence ratio stayed within 0.992 to 0.999. The stretch row of the bare drift was missed at nine of the ten crossings, from 20.1 % (ss_hot_3v0) to 31.3 % (cap_low_ff_cold), and met only at cap_high_ss_hot (18.9 %). `make mc SPEC=specs/fg_mirror_p.yaml` gave sigma/mean of 6.33 % over 500 samples of the extracted netlist at commit 9aec4c1 (`doc/fg_mirror_p_mc.rst`).
 
 ## 9 Views
 
@@ -283,9 +283,9 @@ Each view below is written from the cell's netlist, its layout and `specs/fg_bia
 
 xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and the test holds its gain at 10 nA of programmer current inside row 1's window of 0.8 to 1.25. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
 
-`doc/fg_bias_cell.rst` was written by `make datasheet` from the whole sign-off run of commit 9512969, which ended in `SIGNOFF PASS` with the lef check and the three `[[rebuilt]]` views passing. Its figures are those of section 8 and its plots come from the same run. The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
+`doc/fg_bias_cell.rst` was written by `make datasheet` from the whole sign-off run of commit 335d5b4, which ended in `SIGNOFF PASS` with the lef check and the three `[[rebuilt]]` views passing. Its figures are those of section 8 and its plots come from the same run. The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
 
-The mirror's views come from the same modules and `specs/fg_mirror_p.views.yaml`: `cells/fg_mirror_p.spice`, `cells/fg_mirror_p.lef` (the GDS box, 25.95 x 21.03 um), `cells/fg_mirror_p.sym`, the datasheet `doc/fg_mirror_p.rst` with its plots (written by `make datasheet SPEC=specs/fg_mirror_p.yaml` from the whole sign-off run of commit 9aec4c1, which ended in `SIGNOFF PASS`), and the current map `cells/fg_mirror_p.va` with `cells/fg_mirror_p_map.lib`. Signoff's `[[rebuilt]]` check holds the first three as it does the bias cell's.
+The mirror's views come from the same modules and `specs/fg_mirror_p.views.yaml`: `cells/fg_mirror_p.spice`, `cells/fg_mirror_p.lef` (the GDS box, 25.95 x 21.03 um), `cells/fg_mirror_p.sym`, the datasheet `doc/fg_mirror_p.rst` with its plots (written by `make datasheet SPEC=specs/fg_mirror_p.yaml` from the whole sign-off run of commit 335d5b4, which ended in `SIGNOFF PASS`), and the current map `cells/fg_mirror_p.va` with `cells/fg_mirror_p_map.lib`. Signoff's `[[rebuilt]]` check holds the first three as it does the bias cell's.
 
 ### 9.1 Verilog-A current map
 
@@ -298,17 +298,19 @@ n1 vdd vss vg vtun progs progd casp casn outp outn fg_bias_cell_va iprog=10n sin
 
 ngspice needs `osdi build/cells/fg_bias_cell.osdi` in its `.spiceinit` or control block before the netlist is read. The model describes the cell at 3.3 V at each locked corner. It holds neither the supply nor the temperature of a programmed cell, nor mismatch.
 
-`make veriloga` at commit ad82e57 fitted the cards to the five benches of its sign-off run on the extracted netlist and compared the compiled model with every bench point (`doc/fg_bias_cell_veriloga.rst`). The largest error over each corner and mode is listed below.
+`make veriloga` at commit 335d5b4 fitted the cards to the five benches of its sign-off run on the extracted netlist and compared the compiled model with every bench point (`doc/fg_bias_cell_veriloga.rst`). The largest error over each corner and mode is listed below.
 
 | Corner | Source cell, map | Source cell, all points | Sink cell, map | Sink cell, all points |
 |---|---|---|---|---|
-| typical | 0.025 % | 0.160 % (output bench, 0.8 V) | 0.026 % | 0.071 % (output bench, 0.8 V) |
-| slow_hot | 0.016 % | 0.128 % (output bench, 0.8 V) | 0.030 % | 0.063 % (output bench, 0.8 V) |
-| fast_cold | 0.031 % | 0.195 % (output bench, 0.8 V) | 0.059 % | 0.121 % (output bench, 0.8 V) |
+| typical | 0.025 % | 0.060 % (output bench, 2.5 V) | 0.026 % | 0.030 % (output bench, 0.92 V) |
+| slow_hot | 0.016 % | 0.095 % (mode bench, 1 nA, 2.5 V) | 0.030 % | 0.034 % (output bench, 0.95 V) |
+| fast_cold | 0.031 % | 0.073 % (output bench, 2.5 V) | 0.059 % | 0.067 % (output bench, 0.93 V) |
 
-The model is held to 1 % at every point. `make model-check`, the last step of `make test`, compares the committed model, as `make` compiled it, with the extracted cell of the sign-off run just made, at the three corners and every bench point, and fails above 1 %. The same step runs `tests/cases/veriloga/sink_fed_source.lib`, whose sink cards are the source cards, and fails unless that model misses (on the bench data of that `make veriloga` run its sink errors were 98.6 % to 20,209 %, largest at fast_cold). `tests/test_veriloga.py` holds the compiled model to its own equations (a second implementation in Python, to 1e-6), checks the fitted map at 10 nA against the schematic's transfer benches at each corner and mode, and fails the swapped cards there too. The schematic is not the reference of the fit: at slow_hot its sink agent carries 6 % less than the extracted one where it is near 1 nA, because the schematic gives the devices no junction areas and so no junction leakage. With the extracted areas added to its devices, the schematic's transfer_n at slow_hot gave the extracted current to five digits at that point.
+The run-mode correction was fitted before to mode readings of decks whose FG drained (finding V2), and the model then missed the output bench by up to 0.195 % at fast_cold.
 
-The mirror's map (`fg_mirror_p_map`, the mirror's ports in its order) draws the input current from VDD into IN through a diode fitted to the transfer bench's CG voltage, and sources 10 nA times exp(map + shift) into OUT, where the map is a quintic in ln(I_in / 10 nA) at OUT 1.65 V and the shift a cubic in the OUT voltage from the output bench. It holds the mirror as programmed, both charges set for 10 nA at 3.3 V. The cards were fitted from the sign-off run of commit 9aec4c1 by the same code (`make veriloga SPEC=specs/fg_mirror_p.yaml`, `doc/fg_mirror_p_veriloga.rst`), and the largest errors were 0.004 % on the map, 0.004 % on the output and 0.072 % on the input branch, at 99.5 nA. `make model-check` holds it to 1 % at every point as well, and runs `tests/cases/veriloga/fg_mirror_p_gain_2.lib` (the map raised by ln 2), which must miss.
+The model is held to 1 % at every point. `make model-check`, the last step of `make test`, compares the committed model, as `make` compiled it, with the extracted cell of the sign-off run just made, at the three corners and every bench point, and fails above 1 %. The same step runs `tests/cases/veriloga/sink_fed_source.lib`, whose sink cards are the source cards, and fails unless that model misses (on the bench data of that `make veriloga` run its sink errors were 98.6 % to 20,209 %, largest at fast_cold). The case holds the committed cards with every sink card set to its source card, so it is written again with each refit. `tests/test_veriloga.py` holds the compiled model to its own equations (a second implementation in Python, to 1e-6), checks the fitted map at 10 nA against the schematic's transfer benches at each corner and mode, and fails the swapped cards there too. The schematic is not the reference of the fit: at slow_hot its sink agent carries 6 % less than the extracted one where it is near 1 nA, because the schematic gives the devices no junction areas and so no junction leakage. With the extracted areas added to its devices, the schematic's transfer_n at slow_hot gave the extracted current to five digits at that point.
+
+The mirror's map (`fg_mirror_p_map`, the mirror's ports in its order) draws the input current from VDD into IN through a diode fitted to the transfer bench's CG voltage, and sources 10 nA times exp(map + shift) into OUT, where the map is a quintic in ln(I_in / 10 nA) at OUT 1.65 V and the shift a cubic in the OUT voltage from the output bench. It holds the mirror as programmed, both charges set for 10 nA at 3.3 V. The cards were fitted from the sign-off run of commit 335d5b4 by the same code (`make veriloga SPEC=specs/fg_mirror_p.yaml`, `doc/fg_mirror_p_veriloga.rst`), and came out as those fitted at commit 9aec4c1, because none of the mirror's fitted benches floats. The largest errors were 0.004 % on the map, 0.004 % on the output and 0.072 % on the input branch, at 99.5 nA. `make model-check` holds it to 1 % at every point as well, and runs `tests/cases/veriloga/fg_mirror_p_gain_2.lib` (the map raised by ln 2), which must miss.
 
 ## 10 Programming model
 
@@ -318,6 +320,6 @@ Injection and erase are described only by a stated behavioural model, and no row
 
 ## 11 Status
 
-DRC, LVS, extraction, the LEF abstract, rows 1 to 6 (the area stretch row included), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built, and so are the LEF, symbol, datasheet and Verilog-A views and the behavioural programming model.
+DRC, LVS, extraction, the LEF abstract, rows 1 to 6 (every stretch row included, the bare drift measured over the whole output range), the own supply, headroom and run-mode rows and five planted faults pass on the adopted sizes, and the run ends in `SIGNOFF PASS` for the bias cell. Both layout checks pass on it, and every hand figure lies within its tolerance of the simulation. The sizing search, its area model and its re-simulation are built, and so are the LEF, symbol, datasheet and Verilog-A views and the behavioural programming model.
 
-The cascoded pFET mirror passes DRC, LVS, extraction, its LEF abstract and rebuilt views, every binding row with its own headroom, sequence and supply rows, and its planted fault, and its run ends in `SIGNOFF PASS`; only its area stretch row is missed. Both layout checks pass on it. The nFET mirror, the bias column and the SG13G2 port are not built yet and stand in `signoff/pending`, with the nFET mirror's Monte Carlo and crossing studies.
+The cascoded pFET mirror passes DRC, LVS, extraction, its LEF abstract and rebuilt views, every binding row with its own headroom, sequence and supply rows, and its planted fault, and its run ends in `SIGNOFF PASS`. Its two stretch rows, the area and the bare drift over the whole output range, are missed and listed in `signoff/pending` with their figures. Both layout checks pass on it. The nFET mirror, the bias column and the SG13G2 port are not built yet and stand in `signoff/pending`, with the nFET mirror's Monte Carlo and crossing studies.
