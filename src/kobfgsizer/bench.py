@@ -20,6 +20,9 @@ TEMPLATES = ROOT / "templates" / "benches"
 IC_TOLERANCE = 1e-3
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
+# output sweep of every output bench (V)
+OUTPUT_RANGE = (0.8, 2.5)
+
 # Bare sweep: the cascode gate is driven this far past its own rail, so that
 # the cascode passes the whole output range and the agent's drain follows the
 # output within DRAIN_FOLLOW. The gate must stay within GATE_RATING of the
@@ -27,7 +30,6 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 BARE_OVERDRIVE = 2.5
 DRAIN_FOLLOW = 10e-3
 GATE_RATING = 5.5
-OUTPUT_RANGE = (0.8, 2.5)
 
 # Every deck whose FG floats. The defaults (rshunt of 1e12 in the first decks,
 # gmin of 1e-12) drain a floating FG by tens of uV in 10 us and put pA on
@@ -239,6 +241,7 @@ def context(cell, name, header, netlist, vdd, temp):
     values = {
         "bench": name, "cell": cell.cell, "header": header, "netlist": netlist,
         "vdd": vdd, "temp": temp, "ports": block.PORTS,
+        "output_range": " ".join(f"{volts:g}" for volts in OUTPUT_RANGE),
         "bare": {side: bare_gate(side, vdd) for side in ("p", "n")},
         "float_options": " ".join(f"{key}={value:g}" for key, value in FLOATING_OPTIONS.items()),
         "nodes": [block.PORT_NODES[port] for port in block.PORTS],

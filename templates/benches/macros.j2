@@ -109,7 +109,7 @@ alter vq dc = $vfg
 {# Output sweep at the set charge, written to a file with the agent's drain. #}
 {% macro output_sweep(source, current, sign, drain, file) -%}
 alter {{ source }} dc = 1.65
-dc {{ source }} 0.8 2.5 0.01
+dc {{ source }} {{ output_range }} 0.01
 let i_out = {{ sign }}{{ current }}
 wrdata {{ file }} i_out v({{ drain }})
 alter {{ source }} dc = 1.65

@@ -5,13 +5,13 @@
 {{ m.program("100n") }}
 {{ m.running() }}
 {{ m.input("full") }}
-dc vout 0.8 2.5 0.01
+dc vout {{ output_range }} 0.01
 let i_out = i(vout)
 wrdata {{ bench }}_cascode.dat i_out v(xdut.xout)
 
 * bare: CASP {{ "%g" % -bare.p }} V below VSS, so that the cascode passes every OUT
 {{ m.casp(bare.p) }}
-dc vout 0.8 2.5 0.01
+dc vout {{ output_range }} 0.01
 let i_out = i(vout)
 wrdata {{ bench }}_bare.dat i_out v(xdut.xout)
 {% endblock %}
