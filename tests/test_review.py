@@ -203,7 +203,14 @@ def test_bare_cascode_gate_past_its_rail_passes_the_whole_range(tmp_path, name):
 # The mode bench steps the outputs 1.65 V, 2.5 V, 0.8 V; the same steps in the
 # other order must read the same currents, which a draining FG does not.
 
-REVERSED = "pwl(0 1.65 5u 1.65 5.1u 0.8 15u 0.8 15.1u 2.5)"
+def reversed_steps(wave):
+    """The mode bench's output wave with its two run levels swapped."""
+    high, low = "1.65 5.1u 2.5 15u 2.5 15.1u 0.8)", "1.65 5.1u 0.8 15u 0.8 15.1u 2.5)"
+    assert wave.endswith(high), wave
+    return wave[:-len(high)] + low
+
+
+REVERSED = reversed_steps(fg_bias_cell.RUN["outputs"])
 
 
 def both_orders(tmp_path, edit=None):
