@@ -6,7 +6,7 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT
-from kobfgsizer import area, layout, space as spaces
+from kobfgsizer import area, blocks, layout, space as spaces
 
 SPACE = ROOT / "specs" / "fg_bias_cell.search.yaml"
 CALIBRATION = ROOT / "specs" / "fg_bias_cell.area.yaml"
@@ -71,7 +71,7 @@ def calibration(folder, name, data):
 
 def draw(cell, folder):
     gds = folder / f"{cell.cell}.gds"
-    layout.build(cell, folder / "work", gds)
+    layout.build(cell, blocks.get(cell.block), folder / "work", gds)
     return gds
 
 
@@ -238,7 +238,7 @@ def test_incomplete_calibration_fails_naming_the_gap(tmp_path, section, key, wor
 
 
 def test_point_that_cannot_be_drawn_is_named_by_its_sizes(space, monkeypatch, tmp_path):
-    def refuse(cell, workdir, gds):
+    def refuse(cell, block, workdir, gds):
         raise layout.LayoutError("floorplan: tunnelling device does not fit beside the nFET pair")
 
     monkeypatch.setattr(layout, "build", refuse)

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import DEFAULT, top_labels
-from kobfgsizer import layout, spec
+from kobfgsizer import blocks, layout, spec
 
 PORTS = {"VDD", "VSS", "VG", "VTUN", "PROG_S", "PROG_D", "CASP", "CASN", "OUTP", "OUTN"}
 
@@ -36,5 +36,5 @@ def test_missing_magic(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     cell = spec.load(DEFAULT)
     with pytest.raises(layout.LayoutError, match="magic: not found"):
-        layout.build(cell, tmp_path / "work", tmp_path / "cell.gds")
+        layout.build(cell, blocks.get(cell.block), tmp_path / "work", tmp_path / "cell.gds")
     assert not (tmp_path / "cell.gds").exists()

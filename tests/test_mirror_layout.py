@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, top_labels
-from kobfgsizer import layout, layoutcheck, spec
+from kobfgsizer import blocks, layout, layoutcheck, spec
 from kobfgsizer import space as spaces
 from kobfgsizer.blocks import fg_mirror_p
 
@@ -63,7 +63,7 @@ def mirror(request, tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         if doubled:
             patch.setattr(layout, "generator_call", output_doubled(layout.generator_call))
-        plan = layout.build(cell, work / "work", gds)
+        plan = layout.build(cell, blocks.get(cell.block), work / "work", gds)
     found = db.Layout()
     found.read(str(gds))
     return request.param, cell, plan, gds, found

@@ -11,7 +11,7 @@ import optuna
 import pytest
 
 from conftest import ROOT
-from kobfgsizer import hand, limits, search, space as spaces
+from kobfgsizer import blocks, hand, limits, search, space as spaces
 from kobfgsizer.blocks import fg_bias_cell, fg_mirror_p
 
 SPACE = ROOT / "specs" / "fg_bias_cell.search.yaml"
@@ -466,7 +466,7 @@ def test_mirror_area_is_the_drawn_box(tmp_path):
     measure = mirror.Area(space, tmp_path / "probes")
     sizes = space.sizes_of(space.cell)
     gds = tmp_path / "fg_mirror_p.gds"
-    layout.build(space.cell, tmp_path / "draw", gds)
+    layout.build(space.cell, blocks.get(space.cell.block), tmp_path / "draw", gds)
     width, height = area.drawn_box(gds, "fg_mirror_p")
     assert measure(sizes) == pytest.approx(width * height, abs=1e-6)
     assert measure.magic_runs == 2                      # every role in one run, and the ring

@@ -43,7 +43,7 @@ def main(argv=None):
                 raise spec.SpecError(f"{cell.block}: floating gates reach unequal gate counts {sorted(counts)}")
             print(f"--fg {' '.join(block.FG_GATES)} --gates {counts.pop()}")
         elif args.command == "layout":
-            plan = layout.build(cell, Path(args.work), Path(args.gds))
+            plan = layout.build(cell, blocks.get(cell.block), Path(args.work), Path(args.gds))
             print(f"{cell.cell}: layout {args.gds}, ring {plan.bbox.width:.2f} x "
                   f"{plan.bbox.height:.2f} um")
     except (spec.SpecError, kit.KitError, layout.LayoutError) as error:

@@ -398,13 +398,14 @@ class Drawn:
 
 def measure(job):
     """Draw and extract one point in its own folder."""
+    from . import blocks
     point, cell, folder = job
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     gds = folder / f"{cell.cell}.gds"
     try:
-        layout.build(cell, folder / "draw", gds)
+        layout.build(cell, blocks.get(cell.block), folder / "draw", gds)
         width, height = drawn_box(gds, cell.cell)
         found = extract(cell, gds, folder / "extract")
     except (layout.LayoutError, AreaError) as error:

@@ -229,6 +229,13 @@ class Drawing:
         return [rect for layer, rect, name in self.paint
                 if name == net and layer.startswith("metal")]
 
+    def moved(self, dx, dy):
+        moved = Drawing()
+        moved.paint = [(layer, rect.moved(dx, dy), net) for layer, rect, net in self.paint]
+        moved.devices = [(item, (x + dx, y + dy)) for item, (x, y) in self.devices]
+        moved.labels = [(text, layer, rect.moved(dx, dy)) for text, layer, rect in self.labels]
+        return moved
+
 
 @dataclass
 class Plan:
@@ -251,6 +258,11 @@ class Plan:
                 if name == net:
                     rects.append(strip.moved(dx, dy))
         return rects
+
+    def moved(self, dx, dy):
+        return Plan(self.drawing.moved(dx, dy), self.bbox.moved(dx, dy),
+                    {item: (x + dx, y + dy) for item, (x, y) in self.placed.items()},
+                    self.shapes, self.terminals)
 
 
 def via_stack(drawing, x, y, net):
@@ -338,17 +350,43 @@ def script(spec, block, plan, gds):
     return "\n".join(lines) + "\n"
 
 
-def build(spec, workdir, gds):
-    from . import blocks
-    block = blocks.get(spec.block)
-    workdir = Path(workdir)
+def drawn_corner(gds, cell):
+    """Lower left of a cell's box in a GDS file, every layer counted, um."""
+    import klayout.db as db
+
+    library = db.Layout()
+    library.read(str(gds))
+    if not library.has_cell(cell):
+        raise LayoutError(f"magic: {gds} holds no cell {cell}")
+    bounds = library.cell(cell).dbbox()
+    if bounds.empty():
+        raise LayoutError(f"magic: cell {cell} of {gds} is empty")
+    return bounds.left, bounds.bottom
+
+
+def build(spec, block, workdir, gds):
+    """Draw a block with the lower left of its GDS box at the origin.
+
+    The hvi that Magic grows round the thick-oxide ring only shows in the
+    GDS, so the cell is drawn once where the floorplan puts it, measured,
+    and drawn again moved by its own corner."""
+    workdir, gds = Path(workdir), Path(gds).resolve()
     shapes = probe(spec.kit, spec, workdir / "probe", block.LAYOUT)
     plan = block.floorplan(spec, shapes)
-    text = script(spec, block, plan, Path(gds).resolve())
-    path = workdir / f"{spec.cell}.tcl"
-    path.write_text(text)
-    Path(gds).parent.mkdir(parents=True, exist_ok=True)
-    magic_run(spec.kit, path, workdir, f"{spec.cell}.magic.log")
-    if not Path(gds).is_file():
-        raise LayoutError(f"magic: {gds} was not written")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    for attempt, target in enumerate((workdir / f"{spec.cell}.place.gds", gds)):
+        target = target.resolve()
+        target.unlink(missing_ok=True)
+        path = workdir / f"{spec.cell}{'.place' if attempt == 0 else ''}.tcl"
+        path.write_text(script(spec, block, plan, target))
+        magic_run(spec.kit, path, workdir, f"{spec.cell}{'.place' if attempt == 0 else ''}.magic.log")
+        if not target.is_file():
+            raise LayoutError(f"magic: {target} was not written")
+        left, bottom = drawn_corner(target, spec.cell)
+        if attempt == 0:
+            plan = plan.moved(snap(-left), snap(-bottom))
+    if max(abs(left), abs(bottom)) > GRID / 10:
+        gds.unlink()
+        raise LayoutError(f"magic: {spec.cell} was moved to the origin but its box starts at "
+                          f"{left:.3f}, {bottom:.3f} um")
     return plan

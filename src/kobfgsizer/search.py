@@ -631,7 +631,7 @@ def adopt(space_path, trials_path, workdir, samples, limit, candidates, spec_out
         spec_path, schematic = write_variant(space, record["sizes"], folder)
         gds = folder / "gds" / f"{cell.cell}.gds"
         try:
-            layout.build(cell, folder / "layout", gds)
+            layout.build(cell, blocks.get(cell.block), folder / "layout", gds)
             summaries = variant.monte_carlo(cell.cell, spec_path, schematic, folder / "mc", samples, layout=gds,
                                             figures=tuple(mismatch_rows))
         except (layout.LayoutError, variant.VariantError) as error:
