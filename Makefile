@@ -153,7 +153,7 @@ crossings: all
 		--cases "$(shell echo $(CROSSINGS) | tr ' ' ,)" \
 		--command "$(CROSSING_SIM) --corner CASE --out build/crossings/CASE" -o $(CROSSING_DOC)
 
-HAND := $(MODULE) kobfgsizer.hand $(SPEC) --work build/hand --compare --corners signoff/$(CELL).limits.toml
+HAND := $(MODULE) kobfgsizer.handcalc $(SPEC) --work build/hand --compare --corners signoff/$(CELL).limits.toml
 
 hand: setup
 	rm -rf build/hand

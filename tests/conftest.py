@@ -22,10 +22,10 @@ def raw():
 @pytest.fixture(scope="session")
 def drawn_layout(tmp_path_factory):
     """The default specification drawn once: its spec, plan and GDS."""
-    from kobfgsizer import blocks, layout, spec
+    from kobfgsizer import blocks, layout
 
     work = tmp_path_factory.mktemp("layout")
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     plan = layout.build(cell, blocks.get(cell.block), work / "work", work / "fg_bias_cell.gds")
     return cell, plan, work / "fg_bias_cell.gds"
 

@@ -5,8 +5,9 @@
 import pytest
 
 from conftest import CASES, DEFAULT
-from kobfgsizer import bench, netlist, spec
+from kobfgsizer import bench, blocks, netlist
 from kobfgsizer.blocks import fg_bias_cell
+from kobfgsizer import __main__ as command_line
 
 
 def power_law(exponent, low=0.5e-9, high=200e-9, points=400):
@@ -215,7 +216,7 @@ def test_missing_and_garbled_data(tmp_path):
 # ---------------------------------------------------------------- FG inputs
 
 def test_inputs_of_the_schematic():
-    text = netlist.render(spec.load(DEFAULT))
+    text = netlist.render(blocks.load(DEFAULT), fg_bias_cell)
     nets = {item["net"]: item for item in bench.fg_inputs(text, fg_bias_cell, "fg")}
     assert {"VG", "VDD", "VSS", "VTUN", "PROG_S", "PROG_D", "xp", "xn"} == set(nets)
     assert nets["xp"]["node"] == "xdut.xp" and nets["xp"]["probe"]
@@ -243,12 +244,12 @@ def test_coupling_bench_exits_non_zero_without_xp(tmp_path, monkeypatch, capsys)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert bench.main(["coupling"]) == 1
+    assert command_line.main(["bench", "coupling"]) == 1
     assert "xp does not couple" in capsys.readouterr().err
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main(["transfer_p"]) == 1
+    assert command_line.main(["bench", "transfer_p"]) == 1
     assert "not set" in capsys.readouterr().err

@@ -9,7 +9,8 @@ import pytest
 import yaml
 
 from conftest import DEFAULT
-from kobfgsizer import bench, hand, spec
+from kobfgsizer import bench, blocks, hand, handcalc
+from kobfgsizer.blocks import fg_bias_cell
 
 CASES = Path(__file__).parent / "cases" / "hand"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -65,7 +66,7 @@ def test_mim_in_another_form_fails():
 
 
 def test_the_installed_kit_gives_its_constants():
-    constants = hand.Constants.read(spec.load(DEFAULT))
+    constants = hand.Constants.read(blocks.load(DEFAULT), fg_bias_cell.FG_DEVICES)
     assert constants.mismatch == {NFET: 8.2e-3, PFET: 12e-3}
     assert constants.factor == 1.0
     assert constants.cin == pytest.approx(400.4e-15, rel=1e-3)
@@ -96,13 +97,13 @@ def test_spread_of_a_lognormal_ratio():
 
 
 def device(**values):
-    out = dict.fromkeys(hand.PARAMETERS, 0.0)
+    out = dict.fromkeys(fg_bias_cell.OP_PARAMETERS, 0.0)
     out.update(values)
     return out
 
 
 def output_point(agent_gds, agent_gm=0.0, agent_cgd=0.0, agent_cgdo=0.0):
-    point = {role: device() for role in hand.INSTANCES}
+    point = {role: device() for role in fg_bias_cell.OP_INSTANCES}
     point["agent_p"] = device(id=1e-7, gds=agent_gds, gm=agent_gm, cgd=agent_cgd, cgdo=agent_cgdo)
     point["cascode_p"] = device(id=1e-7, gds=1e-9, gm=1e-6)
     return point
@@ -112,23 +113,23 @@ def test_drift_by_hand():
     """1e-8 S behind a cascode of gm 1e-6 S and gds 1e-9 S, at 100 nA over 1.7 V."""
     points = [output_point(1e-8)] * 3
     expected = 100 * 1.7 * 1e-8 * 1e-9 / (1e-6 + 1e-9 + 1e-8) / 1e-7
-    assert hand.drift_pct(points, "agent_p", "cascode_p", 400e-15) == pytest.approx(expected, rel=1e-9)
+    assert fg_bias_cell.drift_pct(points, "agent_p", "cascode_p", 400e-15) == pytest.approx(expected, rel=1e-9)
 
 
 def test_drift_weights_the_middle_four_times_either_way_round():
     low, high = output_point(1e-8), output_point(3e-8)
-    one = hand.drift_pct([low, high, low], "agent_p", "cascode_p", 400e-15)
-    other = hand.drift_pct([high, low, high], "agent_p", "cascode_p", 400e-15)
+    one = fg_bias_cell.drift_pct([low, high, low], "agent_p", "cascode_p", 400e-15)
+    other = fg_bias_cell.drift_pct([high, low, high], "agent_p", "cascode_p", 400e-15)
     assert one > other
-    assert hand.drift_pct([low, low, high], "agent_p", "cascode_p", 400e-15) == \
-        pytest.approx(hand.drift_pct([high, low, low], "agent_p", "cascode_p", 400e-15))
+    assert fg_bias_cell.drift_pct([low, low, high], "agent_p", "cascode_p", 400e-15) == \
+        pytest.approx(fg_bias_cell.drift_pct([high, low, low], "agent_p", "cascode_p", 400e-15))
 
 
 def test_drift_counts_the_drain_coupling_with_its_overlap():
     """C(xp, fg) of 3 fF intrinsic and 1 fF overlap over C_T of 400 fF (the
     overlap counts in C_T too) adds gm / 100 to gds."""
-    plain = hand.drift_pct([output_point(2e-8)] * 3, "agent_p", "cascode_p", 400e-15)
-    coupled = hand.drift_pct([output_point(1e-8, agent_gm=1e-6, agent_cgd=-3e-15, agent_cgdo=1e-15)] * 3,
+    plain = fg_bias_cell.drift_pct([output_point(2e-8)] * 3, "agent_p", "cascode_p", 400e-15)
+    coupled = fg_bias_cell.drift_pct([output_point(1e-8, agent_gm=1e-6, agent_cgd=-3e-15, agent_cgdo=1e-15)] * 3,
                              "agent_p", "cascode_p", 399e-15)
     assert coupled == pytest.approx(plain, rel=1e-9)
 
@@ -173,44 +174,44 @@ def test_comparison_of_a_missing_figure_fails():
 
 
 def test_operating_point_with_a_missing_or_garbled_figure_fails():
-    results = {f"{point}_{role}_{parameter}": 1.0 for point in hand.POINTS for role in hand.INSTANCES
-               for parameter in hand.PARAMETERS}
-    assert hand.points_of(results)["sink"]["agent_n"]["gm"] == 1.0
+    results = {f"{point}_{role}_{parameter}": 1.0 for point in fg_bias_cell.OP_POINTS for role in fg_bias_cell.OP_INSTANCES
+               for parameter in fg_bias_cell.OP_PARAMETERS}
+    assert fg_bias_cell.points_of(results)["sink"]["agent_n"]["gm"] == 1.0
     del results["sink_agent_n_gm"]
     with pytest.raises(hand.HandError, match="sink_agent_n_gm missing"):
-        hand.points_of(results)
+        fg_bias_cell.points_of(results)
     results["sink_agent_n_gm"] = math.nan
     with pytest.raises(hand.HandError, match="is nan"):
-        hand.points_of(results)
+        fg_bias_cell.points_of(results)
 
 
 # ---------------------------------------------------------------- against simulation
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     work = tmp_path_factory.mktemp("hand")
-    figures = hand.analyse(cell, hand.operating_points(cell, work / "op"), hand.Constants.read(cell), 27.0)
+    figures = fg_bias_cell.analyse(cell, handcalc.operating_points(cell, work / "op"), hand.Constants.read(cell, fg_bias_cell.FG_DEVICES), 27.0)
     return cell, figures, work
 
 
 @pytest.fixture(scope="module")
 def against_benches(typical):
     cell, figures, work = typical
-    return {item.name: item for item in hand.bench_comparisons(cell, figures, work / "benches")}
+    return {item.name: item for item in handcalc.bench_comparisons(cell, figures, work / "benches")}
 
 
-@pytest.mark.parametrize("name", [name for name, _ in hand.BENCH_COMPARISONS])
+@pytest.mark.parametrize("name", [name for name, _ in handcalc.BENCH_COMPARISONS])
 def test_hand_figure_against_its_bench(against_benches, name):
     item = against_benches[name]
     assert item.met, f"{name}: hand {item.hand:.4g}, bench {item.simulated:.4g}"
 
 
-@pytest.mark.parametrize("side", hand.MONTE_CARLO_SIZES)
+@pytest.mark.parametrize("side", handcalc.MONTE_CARLO_SIZES)
 def test_pelgrom_against_monte_carlo(typical, side):
     cell, _, work = typical
     raw = yaml.safe_load(Path(DEFAULT).read_text())
-    item = hand.sigma_comparison(cell, raw, side, work / f"agent_n_{side:g}", hand.MONTE_CARLO_SAMPLES)
+    item = handcalc.sigma_comparison(cell, raw, side, work / f"agent_n_{side:g}", handcalc.MONTE_CARLO_SAMPLES)
     assert item.met, f"{item.name}: Pelgrom {item.hand:.4g}, Monte Carlo {item.simulated:.4g}"
 
 
@@ -243,47 +244,53 @@ def test_headroom_grows_with_the_replica_inversion():
 
 
 def test_cases_cover_each_corner_over_temperature_and_supply(tmp_path):
-    cell = spec.load(DEFAULT)
-    cases = hand.read_cases(cell, Path(DEFAULT).parents[1] / "signoff" / "fg_bias_cell.limits.toml")
+    cell = blocks.load(DEFAULT)
+    cases = handcalc.read_cases(cell, Path(DEFAULT).parents[1] / "signoff" / "fg_bias_cell.limits.toml")
     typical = [case for case in cases if case.corner == "typical"]
     assert {(case.temp, case.vdd) for case in typical} == {(t, v) for t in (-40, 27, 125) for v in (3.0, 3.3, 3.6)}
     assert {case.process for case in cases} == {"tt", "ss", "ff"}
     (tmp_path / "garbled.toml").write_text("[[corner]]\nname = 'x'\n")
     with pytest.raises(hand.HandError, match="lacks"):
-        hand.read_cases(cell, tmp_path / "garbled.toml")
+        handcalc.read_cases(cell, tmp_path / "garbled.toml")
     with pytest.raises(hand.HandError, match="cannot be read"):
-        hand.read_cases(cell, tmp_path / "missing.toml")
+        handcalc.read_cases(cell, tmp_path / "missing.toml")
 
 
 def test_headroom_rows_mark_a_case_just_under_the_limit():
-    case = hand.Case("typical", "tt", 27.0, 3.3)
-    rows = hand.headroom_rows([(case, dict.fromkeys(hand.HEADROOM, 4.0)),
-                               (case, {**dict.fromkeys(hand.HEADROOM, 9.0), "headroom_rail_ut_n": 3.99})])
+    case = handcalc.Case("typical", "tt", 27.0, 3.3)
+    rows = handcalc.headroom_rows([(case, dict.fromkeys(handcalc.HEADROOM, 4.0)),
+                               (case, {**dict.fromkeys(handcalc.HEADROOM, 9.0), "headroom_rail_ut_n": 3.99})])
     assert [row[-1] for row in rows] == ["met", "missed"]
 
 
 def test_hand_headroom_at_every_case(tmp_path):
-    cell = spec.load(DEFAULT)
-    cases = hand.read_cases(cell, Path(DEFAULT).parents[1] / "signoff" / "fg_bias_cell.limits.toml")
-    results = hand.headroom_cases(cell, cases, tmp_path)
-    short = [(case.name, figures) for case, figures in results if min(figures.values()) < hand.HEADROOM_MIN]
+    cell = blocks.load(DEFAULT)
+    cases = handcalc.read_cases(cell, Path(DEFAULT).parents[1] / "signoff" / "fg_bias_cell.limits.toml")
+    results = handcalc.headroom_cases(cell, cases, tmp_path)
+    short = [(case.name, figures) for case, figures in results if min(figures.values()) < handcalc.HEADROOM_MIN]
     assert len(results) == len(cases) and not short
 
 
 # ---------------------------------------------------------------- command line
 
 def test_command_line_fails_on_a_bad_specification(tmp_path, capsys):
-    code = hand.main([str(CASES.parent / "nokit.yaml"), "--work", str(tmp_path)])
+    code = handcalc.main([str(CASES.parent / "nokit.yaml"), "--work", str(tmp_path)])
     assert code == 1
     assert "hand: kit: 'nokit'" in capsys.readouterr().err
+
+
+def test_command_line_refuses_another_block(tmp_path, capsys):
+    code = handcalc.main([str(DEFAULT.parent / "fg_mirror_p.yaml"), "--work", str(tmp_path)])
+    assert code == 1
+    assert "covers the fg_bias_cell only" in capsys.readouterr().err
 
 
 def test_command_line_fails_on_a_missed_comparison_and_still_writes(tmp_path, monkeypatch, capsys):
     figure = hand.Figure("slope_p", 1.031, "", "case")
     missed = hand.Comparison("slope_p", 1.031, 1.0, 0.03, "case")
-    monkeypatch.setattr(hand, "comparisons", lambda *args, **kwargs: ({"slope_p": figure}, [missed]))
+    monkeypatch.setattr(handcalc, "comparisons", lambda *args, **kwargs: ({"slope_p": figure}, [missed]))
     document = tmp_path / "hand.rst"
-    code = hand.main([str(DEFAULT), "--work", str(tmp_path), "--compare", "-o", str(document)])
+    code = handcalc.main([str(DEFAULT), "--work", str(tmp_path), "--compare", "-o", str(document)])
     assert code == 1
     assert "slope_p: hand 1.031, simulated 1, 3.1 % (tolerance 3 %), missed" in capsys.readouterr().out
     assert "missed" in document.read_text()

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import DEFAULT, top_labels
-from kobfgsizer import blocks, layout, spec
+from kobfgsizer import blocks, layout
 
 PORTS = {"VDD", "VSS", "VG", "VTUN", "PROG_S", "PROG_D", "CASP", "CASN", "OUTP", "OUTN"}
 
@@ -34,7 +34,7 @@ def test_no_output_or_drain_route_under_fg_metal(drawn_layout):
 
 def test_missing_magic(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     with pytest.raises(layout.LayoutError, match="magic: not found"):
         layout.build(cell, blocks.get(cell.block), tmp_path / "work", tmp_path / "cell.gds")
     assert not (tmp_path / "cell.gds").exists()

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, DEFAULT
-from kobfgsizer import blocks, kit, layout, layoutcheck, spec
+from kobfgsizer import blocks, kit, layout, layoutcheck
 
 CELL = "fg_bias_cell"
 KIT_LAYERS = layoutcheck.read_layer_map(layoutcheck.layer_map_path(kit.get("sky130")))
@@ -38,7 +38,7 @@ def last_line(text, check_name):
 def real_gds(tmp_path_factory):
     """Drawn afresh, so that a stale build/gds is never what passes."""
     work = tmp_path_factory.mktemp("layoutcheck")
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     layout.build(cell, blocks.get(cell.block), work / "work", work / f"{CELL}.gds")
     return work / f"{CELL}.gds"
 

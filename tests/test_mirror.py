@@ -8,7 +8,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from kobfgsizer import bench, netlist, spec
+from kobfgsizer import bench, blocks, netlist
 from kobfgsizer.blocks import fg_mirror_p
 
 MIRROR = ROOT / "specs" / "fg_mirror_p.yaml"
@@ -16,7 +16,7 @@ MIRROR = ROOT / "specs" / "fg_mirror_p.yaml"
 
 @pytest.fixture(scope="module")
 def cell():
-    return spec.load(MIRROR)
+    return blocks.load(MIRROR)
 
 
 def run(tmp_path, cell, name, process="tt", temp=27, vdd=3.3, cell_edit=None, **overrides):
@@ -24,10 +24,10 @@ def run(tmp_path, cell, name, process="tt", temp=27, vdd=3.3, cell_edit=None, **
     and overrides replace bench values."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = bench.kit_header(tmp_path / "header.spice", cell, process, temp, vdd)
-    text = netlist.render(cell)
+    text = netlist.render(cell, blocks.get(cell.block))
     cells = tmp_path / "cells.spice"
     cells.write_text(text if cell_edit is None else cell_edit(text))
-    values = {**bench.context(cell, name, str(header), str(cells), vdd, temp), **overrides}
+    values = {**bench.context(cell, blocks.get(cell.block), name, str(header), str(cells), vdd, temp), **overrides}
     results = bench.simulate(name, values, tmp_path)
     figures = {}
     for figure, value in fg_mirror_p.BENCHES[name](values, results, tmp_path):
@@ -38,25 +38,25 @@ def run(tmp_path, cell, name, process="tt", temp=27, vdd=3.3, cell_edit=None, **
 # ---------------------------------------------------------------- netlist
 
 def test_netlist_is_the_committed_one(cell):
-    assert netlist.render(cell) == (ROOT / "cells" / "fg_mirror_p.spice").read_text()
+    assert netlist.render(cell, blocks.get(cell.block)) == (ROOT / "cells" / "fg_mirror_p.spice").read_text()
 
 
 def test_four_pfets_are_one_unit(cell):
-    text = netlist.render(cell)
+    text = netlist.render(cell, blocks.get(cell.block))
     sizes = {line.split()[0]: line.split()[-2:] for line in text.splitlines() if line.startswith("X")}
     unit = [f"w={cell['unit'].w:g}", f"l={cell['unit'].l:g}"]
     assert sizes["XPRGI"] == sizes["XPRGO"] == sizes["XAGI"] == sizes["XAGO"] == unit
 
 
 def test_each_gate_couples_to_its_own_nets(cell):
-    text = netlist.render(cell)
+    text = netlist.render(cell, blocks.get(cell.block))
     nets = {fg: {item["net"] for item in bench.fg_inputs(text, fg_mirror_p, fg)} for fg in fg_mirror_p.FLOATING_GATES}
     assert nets["fg_in"] == {"CG", "PROG_DI", "VDD", "VTUN", "xin"}
     assert nets["fg_out"] == {"CG", "PROG_DO", "VDD", "VTUN", "xout"}
 
 
 def test_input_agent_drain_off_its_gate_fails(cell):
-    text = netlist.render(cell).replace("XAGI   xin ", "XAGI   xstray ")
+    text = netlist.render(cell, blocks.get(cell.block)).replace("XAGI   xin ", "XAGI   xstray ")
     with pytest.raises(bench.BenchError, match="xin does not couple to fg_in"):
         bench.fg_inputs(text, fg_mirror_p, "fg_in")
 

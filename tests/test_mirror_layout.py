@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, top_labels
-from kobfgsizer import blocks, layout, layoutcheck, spec
+from kobfgsizer import blocks, layout, layoutcheck
 from kobfgsizer import space as spaces
 from kobfgsizer.blocks import fg_mirror_p
 
@@ -54,7 +54,7 @@ def output_doubled(call):
 def mirror(request, tmp_path_factory):
     """The mirror drawn at one point: its name, spec, plan, GDS path and layout."""
     sizes, doubled = POINTS[request.param]
-    cell = spec.load(SPEC)
+    cell = blocks.load(SPEC)
     if sizes is not None:
         space = spaces.load(SEARCH)
         cell = space.sized(dict(zip(space.names, sizes)))
@@ -148,7 +148,7 @@ def test_present_box_under_the_area_limit(mirror):
 
 def test_column_out_of_latchup_reach_is_refused(tmp_path):
     # a unit and a cascode 0.5 um longer together than the space's longest
-    cell = spec.load(SPEC)
+    cell = blocks.load(SPEC)
     devices = dict(cell.devices, unit=dataclasses.replace(cell["unit"], l=10.0),
                    cascode=dataclasses.replace(cell["cascode"], l=3.5))
     cell = dataclasses.replace(cell, devices=devices)

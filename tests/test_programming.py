@@ -13,7 +13,7 @@ import jinja2
 import pytest
 
 from conftest import CASES, DEFAULT, ROOT
-from kobfgsizer import bench, hand, netlist, programming, spec
+from kobfgsizer import bench, blocks, netlist, programming
 from kobfgsizer.blocks import fg_bias_cell
 from kobfgsizer.veriloga import compile_model
 
@@ -99,7 +99,7 @@ def test_model_matches_the_hand_equations():
 
 
 def test_kit_tox_of_the_tunnelling_device():
-    assert programming.kit_tox(spec.load(DEFAULT)) == pytest.approx(11.75e-9)
+    assert programming.kit_tox(blocks.load(DEFAULT)) == pytest.approx(11.75e-9)
 
 
 def test_erase_level_gives_the_width():
@@ -248,7 +248,7 @@ def test_stress_takes_the_largest_in_both_orders():
 
 
 def test_cell_devices_of_the_schematic():
-    devices = programming.cell_devices(netlist.render(spec.load(DEFAULT)), "fg_bias_cell")
+    devices = programming.cell_devices(netlist.render(blocks.load(DEFAULT), fg_bias_cell), "fg_bias_cell")
     by_name = {device.name: device for device in devices}
     assert by_name["XTUN"].terminals == {"d": "VTUN", "g": "fg", "s": "VTUN", "b": "VTUN"}
     assert by_name["XCIN"].terminals == {"top": "fg", "bottom": "VG"}
@@ -271,9 +271,9 @@ def stock_environment():
 
 
 def bench_values(cell, name, cells):
-    values = bench.context(cell, name, "header.spice", str(cells), 3.3, 27.0)
+    values = bench.context(cell, blocks.get(cell.block), name, "header.spice", str(cells), 3.3, 27.0)
     if name == "hand":
-        values.update(hand.op_values(cell))
+        values.update(fg_bias_cell.op_values(cell))
     if name == "search":
         values.update(params=[], trials=[], vg_step="")
     return values
@@ -289,9 +289,9 @@ def test_every_bench_is_rendered_below():
 
 @pytest.mark.parametrize("name", EXISTING)
 def test_vvtun_hook_leaves_every_bench_as_it_was(name, tmp_path):
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     cells = tmp_path / "cells.spice"
-    cells.write_text(netlist.render(cell))
+    cells.write_text(netlist.render(cell, blocks.get(cell.block)))
     values = bench_values(cell, name, cells)
     hooked = bench.environment().get_template(f"{name}.sp.j2").render(**values)
     stock = stock_environment().get_template(f"{name}.sp.j2").render(**values)
@@ -300,9 +300,9 @@ def test_vvtun_hook_leaves_every_bench_as_it_was(name, tmp_path):
 
 
 def test_vvtun_hook_renders_a_wave_only_when_given(tmp_path):
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     cells = tmp_path / "cells.spice"
-    cells.write_text(netlist.render(cell))
+    cells.write_text(netlist.render(cell, blocks.get(cell.block)))
     values = bench_values(cell, "coupling", cells)
     values["waves"] = {"vtun": "pwl(0 3.3 1 3.3)"}
     text = bench.render("coupling", values)
@@ -361,7 +361,7 @@ def test_cli_with_a_garbled_log_fails(canned, tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def study(tmp_path_factory):
-    return programming.run(spec.load(DEFAULT), tmp_path_factory.mktemp("study"), VA)
+    return programming.run(blocks.load(DEFAULT), tmp_path_factory.mktemp("study"), VA)
 
 
 def test_loop_converges_at_tt(study):

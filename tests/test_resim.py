@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from conftest import DEFAULT, ROOT
-from kobfgsizer import bench, resim, spec, variant
+from kobfgsizer import bench, blocks, resim, variant
 from kobfgsizer.blocks import fg_bias_cell
 
 # A re-simulation of trial 47 of an earlier study, trimmed to two corners and
@@ -290,7 +290,7 @@ def test_configuration_runs_the_winner_on_its_schematic(tmp_path, winner):
     assert config["include"] == "signoff/fg_bias_cell.limits.toml"
     assert config["library"] == {"cells": ["fg_bias_cell"], "layout": "", "schematic": "cells/fg_bias_cell.spice"}
     assert [(item["name"], item["command"], item["cell"]) for item in config["bench"]] == [
-        (name, f".venv/bin/python -m kobfgsizer.bench {name} specs/fg_bias_cell.yaml", "fg_bias_cell")
+        (name, f".venv/bin/python -m kobfgsizer bench {name} specs/fg_bias_cell.yaml", "fg_bias_cell")
         for name in resim.BENCHES + ("mismatch",)]
 
 
@@ -391,7 +391,7 @@ def test_command_line_fails_without_signoff(tmp_path, winner, monkeypatch, capsy
 
 def search_figures(job):
     cell, name, folder, process, temp, vdd = job
-    values, results = bench.run_schematic(cell, name, folder, process, temp, vdd)
+    values, results = bench.run_schematic(cell, blocks.get(cell.block), name, folder, process, temp, vdd)
     return [[figure, value] for figure, value in fg_bias_cell.BENCHES[name](values, results, folder)]
 
 
@@ -402,7 +402,7 @@ def search_sample(job):
     def seeded(text):
         return text.replace("\n", f"\n.option seed={seed}\n", 1)
 
-    values, results = bench.run_schematic(cell, "mismatch", folder, f"{process}_mm", temp, vdd, edit=seeded)
+    values, results = bench.run_schematic(cell, blocks.get(cell.block), "mismatch", folder, f"{process}_mm", temp, vdd, edit=seeded)
     return dict(fg_bias_cell.mismatch(values, results, folder))
 
 
@@ -431,7 +431,7 @@ def search_record(cell, workdir, corners, samples):
 
 
 def test_present_cell_agrees_under_signoff_sim(tmp_path):
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     record = search_record(cell, tmp_path / "search", ["typical"], SLOW_SAMPLES)
     result = resim.run(write_record(tmp_path, record), tmp_path / "resim", ["typical"])
     assert len(result.rows) == sum(len(found) for found in record["corners"]["typical"]["figures"].values()) + 2

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import DEFAULT
-from kobfgsizer import bench, hand, spec
+from kobfgsizer import bench, blocks, hand, spec
 from kobfgsizer.blocks import fg_bias_cell
 
 CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 125), "fast_cold": ("ff", -40)}
@@ -17,8 +17,8 @@ def run(tmp_path, name, corner, extra="", vdd=3.3, temp=None, edit=None, cell=No
     overrides the corner's temperature and edit changes the rendered deck."""
     process, corner_temp = CORNERS[corner]
     temp = corner_temp if temp is None else temp
-    cell = spec.load(DEFAULT) if cell is None else cell
-    values, results = bench.run_schematic(cell, name, tmp_path, process, temp, vdd, extra, overrides, edit)
+    cell = blocks.load(DEFAULT) if cell is None else cell
+    values, results = bench.run_schematic(cell, blocks.get(cell.block), name, tmp_path, process, temp, vdd, extra, overrides, edit)
     return values, dict_of(fg_bias_cell.BENCHES[name](values, results, tmp_path)), results
 
 
@@ -87,7 +87,7 @@ def test_cin_ratio_against_a_hand_calculation(tmp_path):
     """Source point: MiM from its area and perimeter, the inverted nFET agent
     at full Cox W L, the two pFETs in weak inversion at Cox W L (1 - 1/n)."""
     values, figures, results = run(tmp_path, "coupling", "typical")
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     cin = 2.0 * cell["cin"].w * cell["cin"].l + 0.19 * 2 * (cell["cin"].w + cell["cin"].l)
     slope_factor = 1.4
     gates = (COX * cell["agent_n"].w * cell["agent_n"].l
@@ -148,7 +148,7 @@ def test_prog_d_on_the_casp_node_fails_row_1(tmp_path):
 @pytest.mark.parametrize("current, past", [(0.79e-6, True), (0.80e-6, False)])
 def test_starved_casp_replica_fails_the_headroom(tmp_path, raw, current, past):
     raw["replicas"]["casp"]["current"] = current
-    cell = spec.parse(raw, str(DEFAULT))
+    cell = spec.parse(raw, blocks.BLOCKS, str(DEFAULT))
     _, figures, _ = run(tmp_path, "output_p", "fast_cold", vdd=3.0, temp=-40, cell=cell)
     assert (min(figures["headroom_ut"]) < 4.0) == past
 
@@ -171,9 +171,9 @@ def offset(port, node, volts):
                                                         ("pd", "progm", "ratio_p", "v_meas"),
                                                         ("casn", "casn", "ratio_n", "casn")])
 def test_replica_offset_moves_the_ratios_little(tmp_path, port, node, ratio, replica):
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     device = cell.replicas[replica]
-    constants = hand.Constants.read(cell)
+    constants = hand.Constants.read(cell, fg_bias_cell.FG_DEVICES)
     volts = 3 * hand.threshold_sigma(constants.mismatch[device.model], constants.factor, device.w, device.l)
     assert 0.008 < volts < 0.021
     _, nominal, _ = run(tmp_path / "nominal", "mismatch", "typical")

@@ -11,7 +11,7 @@ import optuna
 import pytest
 
 from conftest import ROOT
-from kobfgsizer import blocks, hand, limits, search, space as spaces
+from kobfgsizer import blocks, hand, limits, netlist, search, space as spaces
 from kobfgsizer.blocks import fg_bias_cell, fg_mirror_p
 
 SPACE = ROOT / "specs" / "fg_bias_cell.search.yaml"
@@ -118,7 +118,7 @@ def test_parameters_make_cin_square():
 
 def test_search_netlist_carries_the_parasitic_allowance():
     space = spaces.load(SPACE)
-    text = fg_bias_cell.cell_netlist(space.cell, ALLOWANCE, parametric=True)
+    text = fg_bias_cell.add_allowance(netlist.render(space.cell, fg_bias_cell, parametric=True), space.cell, ALLOWANCE)
     assert "w={w_programmer} l={l_programmer}" in text
     assert "CPOUTP OUTP   fg     1e-18" in text
     assert "CPFG   fg     VSS    1.2e-14" in text
@@ -130,7 +130,7 @@ def test_batch_deck_holds_each_trial_and_bench(tmp_path):
     base = space.sizes_of(space.cell)
     other = dict(base, w_agent_n=3.0, w_cin=11.0)
     job = search.Job(1, search.Corner("typical", "tt", 27.0, 3.3), [(7, base), (9, other)], str(tmp_path),
-                     str(SPACE), ALLOWANCE, hand.Constants.read(space.cell), True)
+                     str(SPACE), ALLOWANCE, hand.Constants.read(space.cell, fg_bias_cell.FG_DEVICES), True)
     text, values = search.render_batch(job, space)
     assert text.count("\nreset\n") == 2 + 2 * 2          # a trial's own and the coupling bench's two
     assert "alterparam w_agent_n = 3" in text and "alterparam l_cin = 11" in text
@@ -149,7 +149,7 @@ def test_batch_deck_holds_each_trial_and_bench(tmp_path):
 
 def test_pelgrom_floor_lies_under_the_estimate():
     space = spaces.load(SPACE)
-    constants = hand.Constants.read(space.cell)
+    constants = hand.Constants.read(space.cell, fg_bias_cell.FG_DEVICES)
     floor = fg_bias_cell.pelgrom_floor(space.cell, constants)
     # hand analysis at typical: 5.49 % and 5.80 %
     assert 0.035 < floor["ratio_p"] < 0.0549
@@ -353,7 +353,7 @@ def test_adoption_takes_the_smallest_feasible_trial_under_the_limit(tmp_path, mo
     (tmp_path / "trials.json").write_text(json.dumps({"trials": trials}))
     spreads = iter([first, 0.05])
     from kobfgsizer import area, layout, variant
-    monkeypatch.setattr(layout, "build", lambda cell, work, gds: None)
+    monkeypatch.setattr(layout, "build", lambda cell, block, work, gds: None)
     monkeypatch.setattr(area, "drawn_area", lambda gds, cell: 1.0)
     monkeypatch.setattr(variant, "monte_carlo", lambda *args, **kwargs: {
         "ratio_p": FakeSummary(next(spreads)), "ratio_n": FakeSummary(0.05)})
@@ -463,7 +463,7 @@ def test_mirror_area_is_the_drawn_box(tmp_path):
     mirror = fg_mirror_p
 
     space = spaces.load(MIRROR_SPACE)
-    measure = mirror.Area(space, tmp_path / "probes")
+    measure = area.Area(space, mirror, tmp_path / "probes")
     sizes = space.sizes_of(space.cell)
     gds = tmp_path / "fg_mirror_p.gds"
     layout.build(space.cell, blocks.get(space.cell.block), tmp_path / "draw", gds)
@@ -473,7 +473,7 @@ def test_mirror_area_is_the_drawn_box(tmp_path):
 
     # kept probes cost no Magic run, in this study or the next
     assert measure(sizes) == pytest.approx(width * height, abs=1e-6)
-    again = mirror.Area(space, tmp_path / "probes")
+    again = area.Area(space, mirror, tmp_path / "probes")
     assert again(sizes) == pytest.approx(width * height, abs=1e-6) and again.magic_runs == 0
 
 
@@ -484,7 +484,7 @@ def test_mirror_area_without_magic_fails(tmp_path, monkeypatch):
     space = spaces.load(MIRROR_SPACE)
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(area.AreaError, match="magic: not found on PATH"):
-        mirror.Area(space, tmp_path / "probes")(space.sizes_of(space.cell))
+        area.Area(space, mirror, tmp_path / "probes")(space.sizes_of(space.cell))
 
 
 def test_mirror_smoke_search_runs_end_to_end(tmp_path, capsys):

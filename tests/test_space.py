@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from conftest import DEFAULT, ROOT
-from kobfgsizer import space as spaces, spec as specs
+from kobfgsizer import blocks, space as spaces
 
 SPACE = ROOT / "specs" / "fg_bias_cell.search.yaml"
 
@@ -97,7 +97,7 @@ def test_winner_is_written_into_a_copy_of_the_specification(tmp_path):
     shutil.copyfile(DEFAULT, path)
     sizes = dict(space.sizes_of(space.cell), w_agent_n=4.25, l_agent_n=3.5, w_cascode_p=2.5, w_cin=12.75)
     spaces.write_sizes(path, space.sized(sizes))
-    written = specs.load(path)
+    written = blocks.load(path)
     assert (written["agent_n"].w, written["agent_n"].l) == (4.25, 3.5)
     assert (written["cin"].w, written["cin"].l) == (12.75, 12.75)
     assert (written.replicas["casp"].w, written.replicas["casp"].l) == (2.5, space.cell["cascode_p"].l)
@@ -167,7 +167,7 @@ def test_mirror_winner_is_written_into_a_copy_of_its_specification(tmp_path):
     shutil.copyfile(MIRROR, path)
     sizes = dict(space.sizes_of(space.cell), w_unit=7.25, l_unit=8.5, w_cascode=2.0, l_cascode=1.5, w_cin=18.5)
     spaces.write_sizes(path, space.sized(sizes))
-    written = specs.load(path)
+    written = blocks.load(path)
     assert (written["unit"].w, written["unit"].l) == (7.25, 8.5)
     assert written["cin"].w == 18.5 and written["cin"].l == space.cell["cin"].l
     assert (written.replicas["casp"].w, written.replicas["casp"].l) == (2.0, 1.5)

@@ -8,11 +8,11 @@ import sys
 import pytest
 
 from conftest import CASES, DEFAULT, ROOT
-from kobfgsizer import spec
+from kobfgsizer import blocks, spec
 
 
 def test_default_loads():
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     assert cell.cell == "fg_bias_cell"
     assert cell["agent_n"].model == "sky130_fd_pr__nfet_g5v0d10v5"
     assert (cell["programmer"].w, cell["programmer"].l) == (5.75, 6.25)
@@ -25,10 +25,10 @@ def test_default_loads():
 def parses(raw, good, key):
     """The specification parses, or fails naming the key."""
     if good:
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
     else:
         with pytest.raises(spec.SpecError, match=key):
-            spec.parse(raw)
+            spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 # ---------------------------------------------------------------- bad files
@@ -44,14 +44,14 @@ def parses(raw, good, key):
 ])
 def test_bad_case_names_the_key(case, words):
     with pytest.raises(spec.SpecError) as error:
-        spec.load(CASES / f"{case}.yaml")
+        blocks.load(CASES / f"{case}.yaml")
     for word in words:
         assert word in str(error.value)
 
 
 def test_missing_file():
     with pytest.raises(spec.SpecError, match="cannot read"):
-        spec.load(CASES / "absent.yaml")
+        blocks.load(CASES / "absent.yaml")
 
 
 @pytest.mark.parametrize("case", ["garbled", "nokit", "missing_agent_n", "unknown_device"])
@@ -71,18 +71,18 @@ def test_command_writes_nothing(tmp_path, case):
 
 def test_width_at_and_past_the_kit_minimum(raw):
     raw["devices"]["cascode_n"]["w"] = 0.42
-    spec.parse(raw)
+    spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
     raw["devices"]["cascode_n"]["w"] = 0.415
     with pytest.raises(spec.SpecError, match=r"devices\.cascode_n\.w"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 def test_length_at_and_past_the_kit_minimum(raw):
     raw["devices"]["tunnel"]["l"] = 0.5
-    spec.parse(raw)
+    spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
     raw["devices"]["tunnel"]["l"] = 0.495
     with pytest.raises(spec.SpecError, match=r"devices\.tunnel\.l"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 @pytest.mark.parametrize("size, good", [(2.0, True), (1.995, False), (30.0, True), (30.005, False)])
@@ -94,7 +94,7 @@ def test_mim_size_range(raw, size, good):
 def test_off_grid_size(raw):
     raw["devices"]["agent_p"]["l"] = 6.001
     with pytest.raises(spec.SpecError, match=r"devices\.agent_p\.l.*grid"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 @pytest.mark.parametrize("vdd, good", [(3.6, True), (3.61, False), (3.0, True), (2.99, False)])
@@ -115,32 +115,32 @@ def test_bias_voltage_within_the_supply(raw, value, good):
 def test_nfet_in_a_pfet_role(raw):
     raw["devices"]["agent_p"]["device"] = "nfet_g5v0d10v5"
     with pytest.raises(spec.SpecError, match=r"devices\.agent_p\.device.*pFET"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 def test_unknown_key(raw):
     raw["devices"]["agent_p"]["m"] = 2
     with pytest.raises(spec.SpecError, match=r"devices\.agent_p\.m: unknown"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 @pytest.mark.parametrize("value", ["six", True, None, float("nan")])
 def test_size_not_a_number(raw, value):
     raw["devices"]["programmer"]["w"] = value
     with pytest.raises(spec.SpecError, match=r"devices\.programmer\.w: expected a number"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 def test_reversed_range(raw):
     raw["supply"]["temp_range"] = [125, -40]
     with pytest.raises(spec.SpecError, match=r"supply\.temp_range"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 # ---------------------------------------------------------------- replicas
 
 def test_replicas_of_the_default():
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     casp, v_meas = cell.replicas["casp"], cell.replicas["v_meas"]
     assert (casp.w, casp.l) == (cell["cascode_p"].w, cell["cascode_p"].l)
     assert casp.per_copy == pytest.approx(2e-6)
@@ -163,16 +163,16 @@ def test_replica_current_range(raw, current, good):
 def test_replica_copies_must_be_a_count(raw, copies):
     raw["replicas"]["casp"]["copies"] = copies
     with pytest.raises(spec.SpecError, match=r"replicas\.casp\.copies"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 def test_nfet_replica_for_casp(raw):
     raw["replicas"]["casp"]["device"] = "nfet_g5v0d10v5"
     with pytest.raises(spec.SpecError, match=r"replicas\.casp\.device.*pFET"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)
 
 
 def test_replica_under_the_kit_minimum(raw):
     raw["replicas"]["casn"]["w"] = 0.415
     with pytest.raises(spec.SpecError, match=r"replicas\.casn\.w"):
-        spec.parse(raw)
+        spec.parse(raw, blocks.BLOCKS, blocks.BLOCKS)

@@ -9,7 +9,7 @@ import shutil
 import pytest
 
 from conftest import CASES, DEFAULT, ROOT
-from kobfgsizer import bench, spec, symbol
+from kobfgsizer import bench, blocks, symbol
 
 CELL = "fg_bias_cell"
 NETLIST = ROOT / "cells" / "fg_bias_cell.spice"
@@ -133,12 +133,12 @@ def test_swapped_symbol_fails_port_check(tmp_path):
 
 
 def test_testbench_gain_at_tt(netlisted):
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     run, written = netlisted.parent, netlisted
 
     # header that the schematic's code block includes
     header = bench.kit_header(run / "header.spice", cell, "tt", 27, 3.3)
-    ratio = bench.context(cell, "transfer_p", str(header), str(NETLIST), 3.3, 27)["ratio_p"]
+    ratio = bench.context(cell, blocks.get(cell.block), "transfer_p", str(header), str(NETLIST), 3.3, 27)["ratio_p"]
     with open(header, "a") as handle:
         handle.write(f".include {NETLIST}\n.param design_ratio={ratio!r}\n")
 

@@ -10,7 +10,7 @@ import re
 import pytest
 
 from conftest import CASES, DEFAULT, ROOT
-from kobfgsizer import bench, limits, spec, veriloga
+from kobfgsizer import bench, blocks, limits, veriloga
 from kobfgsizer.blocks import fg_bias_cell, fg_mirror_p
 
 SOURCE = ROOT / "cells" / "fg_bias_cell.va"
@@ -30,7 +30,7 @@ def osdi(tmp_path_factory):
 def transfers(tmp_path_factory):
     """Both transfer benches of the schematic at every locked corner, run
     side by side, each in its own folder."""
-    cell = spec.load(DEFAULT)
+    cell = blocks.load(DEFAULT)
     work = tmp_path_factory.mktemp("transfer")
     jobs = [(corner, place, name) for corner, place in limits.corners(LIMITS).items()
             for name in ("transfer_p", "transfer_n")]
@@ -38,7 +38,7 @@ def transfers(tmp_path_factory):
     def run(job):
         corner, place, name = job
         folder = work / corner / name
-        bench.run_schematic(cell, name, folder, *place)
+        bench.run_schematic(cell, blocks.get(cell.block), name, folder, *place)
         columns = bench.read_columns(folder / f"{name}.dat", 3 if name == "transfer_p" else 4)
         return (corner, name[-1]), (columns[0], columns[1])
 
@@ -348,14 +348,14 @@ def mirror_osdi(tmp_path_factory):
 def mirror_benches(tmp_path_factory):
     """The mirror's transfer and output benches on the schematic at every
     locked corner, two at a time, read back as the map's bench data."""
-    cell = spec.load(MIRROR_SPEC)
+    cell = blocks.load(MIRROR_SPEC)
     work = tmp_path_factory.mktemp("mirror")
     corners = limits.corners(MIRROR_LIMITS)
     jobs = [(corner, place, name) for corner, place in corners.items() for name in ("transfer", "output")]
 
     def run(job):
         corner, place, name = job
-        bench.run_schematic(cell, name, work / "spec" / name / corner, *place)
+        bench.run_schematic(cell, blocks.get(cell.block), name, work / "spec" / name / corner, *place)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(run, jobs))

@@ -6,7 +6,23 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import blocks, kit, layout, netlist, spec
+from . import bench, blocks, kit, layout, netlist, spec
+
+ROOT = Path(__file__).resolve().parents[2]
+DEFAULT = ROOT / "specs" / "fg_bias_cell.yaml"
+
+
+def run_bench(cell, block, name):
+    """One bench under signoff, which names the deck's files and corner in
+    the environment."""
+    if name not in block.BENCHES:
+        raise bench.BenchError(f"not a bench of {cell.cell} ({', '.join(block.BENCHES)})")
+    env = bench.signoff_env()
+    workdir = Path(env["SIGNOFF_DIR"])
+    values = bench.context(cell, block, name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                           float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+    results = bench.simulate(name, values, workdir)
+    return block.BENCHES[name](values, results, workdir)
 
 
 def main(argv=None):
@@ -28,24 +44,34 @@ def main(argv=None):
     gates = commands.add_parser("fg", help="print the layout check's floating-gate options")
     gates.add_argument("spec")
 
+    run = commands.add_parser("bench", help="run one bench under signoff and print its figures")
+    run.add_argument("bench")
+    run.add_argument("spec", nargs="?", default=str(DEFAULT))
+
     args = parser.parse_args(argv)
     try:
-        cell = spec.load(args.spec)
+        cell = blocks.load(args.spec)
+        block = blocks.get(cell.block)
         if args.command == "check":
             print(f"{cell.cell}: specification is valid ({cell.kit.name})")
         elif args.command == "netlist":
-            path = netlist.write(cell, args.output)
+            path = netlist.write(cell, block, args.output)
             print(f"{cell.cell}: netlist {path}")
         elif args.command == "fg":
-            block = blocks.get(cell.block)
             counts = set(block.FG_GATES.values())
             if len(counts) != 1:
                 raise spec.SpecError(f"{cell.block}: floating gates reach unequal gate counts {sorted(counts)}")
             print(f"--fg {' '.join(block.FG_GATES)} --gates {counts.pop()}")
         elif args.command == "layout":
-            plan = layout.build(cell, blocks.get(cell.block), Path(args.work), Path(args.gds))
+            plan = layout.build(cell, block, Path(args.work), Path(args.gds))
             print(f"{cell.cell}: layout {args.gds}, ring {plan.bbox.width:.2f} x "
                   f"{plan.bbox.height:.2f} um")
+        elif args.command == "bench":
+            for figure, value in run_bench(cell, block, args.bench):
+                print(f"{figure} = {value:.6g}")
+    except (bench.BenchError, OSError) as error:
+        print(f"{args.bench if args.command == 'bench' else 'kobfgsizer'}: {error}", file=sys.stderr)
+        return 1
     except (spec.SpecError, kit.KitError, layout.LayoutError) as error:
         print(f"kobfgsizer: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import blocks, netlist, spec as specs, views
+from . import netlist, views
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates" / "benches"
@@ -233,10 +233,9 @@ def signoff_env():
     return {name: os.environ[name] for name in names}
 
 
-def context(cell, name, header, netlist, vdd, temp):
+def context(cell, block, name, header, netlist, vdd, temp):
     """Values of one bench deck: the common ones, the couplings of each
     floating gate and the block's own."""
-    block = blocks.get(cell.block)
     text = Path(netlist).read_text()
     values = {
         "bench": name, "cell": cell.cell, "header": header, "netlist": netlist,
@@ -314,7 +313,7 @@ def kit_header(path, cell, process, temp, vdd):
     return path
 
 
-def run_schematic(cell, name, workdir, process, temp, vdd, extra="", overrides=None, edit=None):
+def run_schematic(cell, block, name, workdir, process, temp, vdd, extra="", overrides=None, edit=None):
     """One bench on the schematic outside signoff. extra goes into the cell
     before .ends, overrides change the bench's values (a dict is merged into
     the one there) and edit changes the rendered deck."""
@@ -322,8 +321,8 @@ def run_schematic(cell, name, workdir, process, temp, vdd, extra="", overrides=N
     workdir.mkdir(parents=True, exist_ok=True)
     header = kit_header(workdir / "header.spice", cell, process, temp, vdd)
     cells = workdir / "cells.spice"
-    cells.write_text(netlist.render(cell).replace(".ends", extra + ".ends"))
-    values = context(cell, name, str(header), str(cells), vdd, temp)
+    cells.write_text(netlist.render(cell, block).replace(".ends", extra + ".ends"))
+    values = context(cell, block, name, str(header), str(cells), vdd, temp)
     for key, value in (overrides or {}).items():
         values[key] = {**values[key], **value} if isinstance(value, dict) and key in values else value
     text = render(name, values)
@@ -403,37 +402,3 @@ def step_error_pct(predicted, measured):
     if measured <= 0:
         raise BenchError(f"floating FG step {measured:.4g} V is not positive")
     return 100.0 * abs(predicted - measured) / measured
-
-
-# ============================================================================
-# command line
-# ============================================================================
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2):
-        print("usage: python -m kobfgsizer.bench BENCH [SPEC]", file=sys.stderr)
-        return 2
-    name = argv[0]
-    try:
-        cell = specs.load(argv[1] if len(argv) > 1 else ROOT / "specs" / "fg_bias_cell.yaml")
-        block = blocks.get(cell.block)
-        if name not in block.BENCHES:
-            print(f"{name}: not a bench of {cell.cell} ({', '.join(block.BENCHES)})", file=sys.stderr)
-            return 2
-        env = signoff_env()
-        workdir = Path(env["SIGNOFF_DIR"])
-        values = context(cell, name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
-        results = simulate(name, values, workdir)
-        figures = block.BENCHES[name](values, results, workdir)
-    except (BenchError, specs.SpecError, blocks.BlockError, OSError) as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures:
-        print(f"{figure} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -891,7 +891,7 @@ def generate(args, argv):
     # inputs
     config = read_config(args.config)
     try:
-        spec = spec_file.load(args.spec)
+        spec = blocks.load(args.spec)
     except spec_file.SpecError as error:
         raise DatasheetError(f"spec {args.spec}: {error}") from None
     try:

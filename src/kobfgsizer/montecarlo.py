@@ -13,7 +13,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import limits as limits_file, revision, verdicts
+from . import blocks, limits as limits_file, revision, verdicts
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "fg_bias_cell.limits.toml"
@@ -230,7 +230,6 @@ def read_verdicts(path, limits, summaries):
 
 def find_block(cell, limits):
     """Block description named by --cell, or by a limits file CELL.limits.toml."""
-    from . import blocks     # the descriptions import this module through hand
 
     name = cell or Path(limits).name.removesuffix(".limits.toml")
     try:

@@ -6,8 +6,6 @@ from pathlib import Path
 
 import jinja2
 
-from . import blocks
-
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "templates"
 
@@ -41,10 +39,10 @@ def _line(name, nets, model, w, l):
     return f"{name.ljust(6)} {columns} {model} w={w} l={l}"
 
 
-def render(spec, parametric=False):
-    """The cell's netlist; a parametric one takes every W and L from a
-    .param, so that a search deck can change them with alterparam."""
-    block = blocks.get(spec.block)
+def render(spec, block, parametric=False):
+    """The cell's netlist from its block's description; a parametric one
+    takes every W and L from a .param, so that a search deck can change
+    them with alterparam."""
     if parametric:
         devices = {role: {"model": device.model, "w": f"{{{parameter('w', role)}}}",
                           "l": f"{{{parameter('l', role)}}}"} for role, device in spec.devices.items()}
@@ -64,8 +62,8 @@ def render(spec, parametric=False):
         source=source.as_posix(), generator="kobfgsizer.netlist")
 
 
-def write(spec, path):
-    text = render(spec)
+def write(spec, block, path):
+    text = render(spec, block)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

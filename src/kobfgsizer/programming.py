@@ -434,7 +434,7 @@ def judge(erase, pulses, start_fg, isolation, target=TARGET, tolerance=TOLERANCE
 def simulate(cell, workdir, overrides, vdd):
     """One ngspice run of the programming deck on the schematic: its RESULT
     values and log."""
-    _, results = bench.run_schematic(cell, "program", workdir, PROCESS, TEMP, vdd, overrides=overrides)
+    _, results = bench.run_schematic(cell, fg_bias_cell, "program", workdir, PROCESS, TEMP, vdd, overrides=overrides)
     return results, (Path(workdir) / "program.log").read_text()
 
 
@@ -505,7 +505,7 @@ def run(cell, work, va, limit=MAX_PULSES):
         raise ProgrammingError(str(error)) from None
     tunnel = cell["tunnel"]
     model = Model(area=tunnel.w * tunnel.l * 1e-12, tox=kit_tox(cell))
-    devices = cell_devices(netlist.render(cell), cell.cell)
+    devices = cell_devices(netlist.render(cell, fg_bias_cell), cell.cell)
     vdd, vtun = cell.vdd, cell.bias["vtun"]
 
     # held FG points and couplings
@@ -711,7 +711,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help="reStructuredText document")
     args = parser.parse_args(argv)
     try:
-        cell = specs.load(args.spec)
+        cell = specs.load(args.spec, {fg_bias_cell.NAME: fg_bias_cell})
         study = run(cell, args.work, args.va, limit=args.max_pulses)
     except (ProgrammingError, bench.BenchError, specs.SpecError, kits.KitError, OSError) as error:
         print(f"programming: {error}", file=sys.stderr)

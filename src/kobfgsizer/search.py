@@ -150,7 +150,7 @@ def render_batch(job, space):
     header = bench.kit_header(workdir / "header.spice", space.cell, corner.process, corner.temp, corner.vdd)
     own = pieces(space.cell)
     cells = workdir / "cells.spice"
-    cells.write_text(own.cell_netlist(space.cell, job.allowance, parametric=True))
+    cells.write_text(own.add_allowance(netlist.render(space.cell, own, parametric=True), space.cell, job.allowance))
 
     environment = bench.environment()
     names = bench_names(own, job.pelgrom)
@@ -159,7 +159,7 @@ def render_batch(job, space):
         cell = space.sized(sizes)
         benches = []
         for name in names:
-            bench_values = bench.context(cell, name, str(header), str(cells), corner.vdd, corner.temp)
+            bench_values = bench.context(cell, own, name, str(header), str(cells), corner.vdd, corner.temp)
             bench_values = own.search_values(bench_values)
             bench_values.update(bench=f"t{index}_{name}", batch=True)
             if name == own.OP_BENCH:
@@ -241,7 +241,6 @@ def run_batch(job):
     found = segments(log.read_text())
 
     own = pieces(space.cell)
-    block = blocks.get(space.cell.block)
     outcomes = []
     for index, (number, sizes) in enumerate(job.trials):
         cell = space.sized(sizes)
@@ -258,7 +257,7 @@ def run_batch(job):
                 if name == own.OP_BENCH:
                     pelgrom = own.pelgrom_estimate(cell, segment["results"], job.constants, job.corner.temp)
                 else:
-                    figures[name] = block.BENCHES[name](values[(index, name)], segment["results"], workdir)
+                    figures[name] = own.BENCHES[name](values[(index, name)], segment["results"], workdir)
             except (bench.BenchError, hand.HandError, KeyError) as error:
                 failures[name] = str(error)
         outcomes.append({"number": number, "figures": figures, "failures": failures, "pelgrom": pelgrom})
@@ -320,7 +319,7 @@ class Evaluator:
         if len(limits) != len(self.mismatch_rows):
             raise SearchError(f"limits: rows {', '.join(self.mismatch_rows.values())} are not all given with a max")
         self.sigma_limit = min(limits)
-        self.measure, self.allowance = self.own.area_of(self.space, self.workdir, area_path)
+        self.measure, self.allowance = areas.of(self.space, self.own, self.workdir, area_path)
         self.constants = self.own.constants(self.space.cell)
         self.samples = self.space.samples if samples is None else samples
         self.runs = 0
@@ -421,7 +420,9 @@ def write_variant(space, sizes, folder, allowance=None):
     shutil.copyfile(space.source, spec_path)
     spaces.write_sizes(spec_path, cell)
     schematic = folder / f"{cell.cell}.spice"
-    schematic.write_text(netlist.render(cell) if allowance is None else pieces(cell).cell_netlist(cell, allowance))
+    own = pieces(cell)
+    text = netlist.render(cell, own)
+    schematic.write_text(text if allowance is None else own.add_allowance(text, cell, allowance))
     return spec_path, schematic
 
 
@@ -740,7 +741,7 @@ def _document(space_path, size_dir, grid_dir, area_path, command, commit):
     # allowance through its pieces
     model = areas.load(area_path) if own.AREA_MODEL else None
     allowance = {key: getattr(model, key) for key in areas.PARASITICS} if model else \
-        own.area_of(space, size_dir, area_path)[1]
+        areas.of(space, own, size_dir, area_path)[1]
     area_name = "model area" if model else "drawn area"
 
     resim_path = size_dir / "resim.rst"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from . import spec as specs
+from . import blocks, spec as specs
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -23,7 +23,6 @@ class SpaceError(Exception):
 
 def pieces(block):
     """A block's search pieces, which its description holds."""
-    from . import blocks
     module = blocks.get(block)
     if not hasattr(module, "SIZED"):
         raise SpaceError(f"{block}: its block description holds no search pieces")
@@ -125,7 +124,7 @@ def load(path):
     if not spec_path.is_absolute():
         spec_path = ROOT / spec_path
     try:
-        cell = specs.load(spec_path)
+        cell = blocks.load(spec_path)
     except specs.SpecError as error:
         raise SpaceError(str(error)) from None
 

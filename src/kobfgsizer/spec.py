@@ -128,7 +128,9 @@ def _device(node, path, kind, kit):
 
 # ---------------------------------------------------------------- load
 
-def load(path):
+def load(path, descriptions):
+    """A specification, checked against its block's description, one of a
+    name -> description mapping."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -138,10 +140,10 @@ def load(path):
         data = yaml.safe_load(text)
     except yaml.YAMLError as error:
         raise SpecError(f"{path}: not valid YAML ({error})") from None
-    return parse(data, str(path))
+    return parse(data, descriptions, str(path))
 
 
-def parse(data, source="<spec>"):
+def parse(data, descriptions, source="<spec>"):
     top = _table(data, "spec")
     _keys(top, "", ("cell", "kit", "supply", "devices", "bias", "replicas"), ("block",))
 
@@ -149,11 +151,9 @@ def parse(data, source="<spec>"):
     if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
         raise SpecError(f"cell: expected a lower-case name, got {cell!r}")
     block_name = top.get("block", cell)
-    from . import blocks
-    try:
-        block = blocks.get(block_name)
-    except blocks.BlockError as error:
-        raise SpecError(str(error)) from None
+    if block_name not in descriptions:
+        raise SpecError(f"cell: '{block_name}' has no block description (known: {', '.join(sorted(descriptions))})")
+    block = descriptions[block_name]
 
     if not isinstance(top["kit"], str):
         raise SpecError(f"kit: expected a name, got {top['kit']!r}")

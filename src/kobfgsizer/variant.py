@@ -11,7 +11,7 @@ from pathlib import Path
 from . import montecarlo
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCH_COMMAND = ".venv/bin/python -m kobfgsizer.bench {bench} {spec}"
+BENCH_COMMAND = ".venv/bin/python -m kobfgsizer bench {bench} {spec}"
 
 
 class VariantError(Exception):

@@ -2,6 +2,7 @@
 # blocks   block descriptions read by netlist, layout and benches
 # ----------------------------------------------------------------------------
 
+from .. import spec as specs
 from . import fg_bias_cell, fg_mirror_p
 
 
@@ -17,6 +18,11 @@ def get(name):
     if name not in BLOCKS:
         raise BlockError(f"cell: '{name}' has no block description (known: {', '.join(sorted(BLOCKS))})")
     return BLOCKS[name]
+
+
+def load(path):
+    """A specification read against the descriptions of every block."""
+    return specs.load(path, BLOCKS)
 
 
 def instances(block):

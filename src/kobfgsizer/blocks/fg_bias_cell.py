@@ -5,7 +5,7 @@
 import math
 from pathlib import Path
 
-from .. import area as areas, bench, hand, layout, netlist
+from .. import bench, hand, layout, netlist
 from ..layout import Rect
 
 NAME = "fg_bias_cell"
@@ -346,6 +346,163 @@ BENCHES = {"coupling": coupling, "mismatch": mismatch, "mode": mode, "transfer_p
 
 
 # ============================================================================
+# hand analysis
+# ============================================================================
+
+# cell devices and bench periphery at each .op, by hierarchical instance
+OP_INSTANCES = {
+    "programmer":    "xdut.xprog",
+    "agent_p":       "xdut.xagp",
+    "cascode_p":     "xdut.xcasp",
+    "agent_n":       "xdut.xagn",
+    "cascode_n":     "xdut.xcasn",
+    "tunnel":        "xdut.xtun",
+    "buffer_pair":   "xb1_0",
+    "buffer_mirror": "xbm1",
+    "casp_replica":  "xrcp0",
+    "casn_replica":  "xrcn0",
+}
+FG_DEVICES = ("programmer", "agent_p", "agent_n", "tunnel")
+OP_PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cgdo", "cgso", "cgbo")
+OP_OUTPUTS = (0.8, 1.65, 2.5)
+OP_POINTS = ("source", "sink") + tuple(f"output_{side}_{index}" for side in "pn" for index in range(len(OP_OUTPUTS)))
+
+
+def op_values(cell):
+    """What the hand bench adds to a bench's values."""
+    models = {"buffer_pair": cell["programmer"].model, "buffer_mirror": cell["agent_n"].model,
+              "casp_replica": cell.replicas["casp"].model, "casn_replica": cell.replicas["casn"].model}
+    return {"instances": OP_INSTANCES, "parameters": OP_PARAMETERS, "outputs": OP_OUTPUTS,
+            "devices": {role: models.get(role) or cell[role].model for role in OP_INSTANCES}}
+
+
+def points_of(results):
+    points = {}
+    for point in OP_POINTS:
+        for role in OP_INSTANCES:
+            for parameter in OP_PARAMETERS:
+                key = f"{point}_{role}_{parameter}"
+                if key not in results:
+                    raise hand.HandError(f"operating point: {key} missing from the log")
+                if not math.isfinite(results[key]):
+                    raise hand.HandError(f"operating point: {key} is {results[key]}")
+                points.setdefault(point, {}).setdefault(role, {})[parameter] = results[key]
+    return points
+
+
+def total_capacitance(point, cin):
+    return cin + sum(hand.gate_capacitance(point[role]) for role in FG_DEVICES)
+
+
+def drift_pct(points, agent, cascode, cin, span=OP_OUTPUTS[-1] - OP_OUTPUTS[0]):
+    """Current change over the output sweep in % of the current at its middle:
+    the agent's own conductance plus its drain coupling to the FG, seen
+    through the cascode's attenuation, integrated by Simpson's rule."""
+    if len(points) != 3:
+        raise hand.HandError("drift: three output points are needed")
+    terms = []
+    for point in points:
+        a, c = point[agent], point[cascode]
+        coupling = hand.drain_capacitance(a) / total_capacitance(point, cin)
+        conductance = abs(a["gds"]) + abs(a["gm"]) * coupling
+        attenuation = abs(c["gds"]) / (abs(c["gm"]) + abs(c["gmbs"]) + abs(c["gds"]) + conductance)
+        terms.append(conductance * attenuation)
+    middle = abs(points[1][agent]["id"])
+    if middle <= 0:
+        raise hand.HandError("drift: no agent current at the middle of the sweep")
+    return 100.0 * span / 6 * (terms[0] + 4 * terms[1] + terms[2]) / middle
+
+
+def prog_s_sigma(cell, constants, sink):
+    """Spread of PROG_S in a sink cell: the V_low replica's two diode stacks
+    and the unity buffer's pair and mirror."""
+    periphery = PERIPHERY
+    copies = periphery["copies"]
+    p, n = cell["programmer"], cell["agent_n"]
+    a_p, a_n, factor = constants.mismatch[p.model], constants.mismatch[n.model], constants.factor
+    replica = [hand.threshold_sigma(a_n, factor, n.w, n.l, copies), hand.threshold_sigma(a_p, factor, p.w, p.l, copies)]
+    pair = hand.threshold_sigma(a_p, factor, periphery["pair_w"], periphery["pair_l"], copies)
+    mirror = hand.threshold_sigma(a_n, factor, periphery["mirror_w"], periphery["mirror_l"])
+    gain = abs(sink["buffer_mirror"]["gm"]) / (copies * abs(sink["buffer_pair"]["gm"]))
+    return math.sqrt(sum(s * s for s in replica) + 2 * pair ** 2 + 2 * (gain * mirror) ** 2)
+
+
+def analyse(cell, points, constants, temp, vdd=None):
+    """Hand figures of the cell at one corner, as a name -> Figure dict."""
+    source, sink = points["source"], points["sink"]
+    n = {
+        "programmer_source": hand.slope_factor(source["programmer"], temp),
+        "agent_p":           hand.slope_factor(source["agent_p"], temp),
+        "programmer_sink":   hand.slope_factor(sink["programmer"], temp),
+        "agent_n":           hand.slope_factor(sink["agent_n"], temp),
+        "cascode_p":         hand.slope_factor(points["output_p_1"]["cascode_p"], temp),
+        "cascode_n":         hand.slope_factor(points["output_n_1"]["cascode_n"], temp),
+    }
+    about = {
+        "programmer_source": "programmer of a source cell at 10 nA",
+        "agent_p":           "pFET agent, programmer at 10 nA",
+        "programmer_sink":   "programmer of a sink cell, nFET agent at 10 nA",
+        "agent_n":           "nFET agent at 10 nA",
+        "cascode_p":         "pFET cascode at 100 nA",
+        "cascode_n":         "nFET cascode at 100 nA",
+    }
+    figures = [hand.Figure(f"n_{name}", value, "", about[name]) for name, value in n.items()]
+    thermal = bench.thermal_voltage(temp)
+    figures.append(hand.Figure("n_ut_programmer_sink", 1e3 * n["programmer_sink"] * thermal, "mV",
+                          "n U_T of the programmer of a sink cell"))
+
+    # couplings
+    for tag, point, mode in (("p", source, "source"), ("n", sink, "sink")):
+        total = total_capacitance(point, constants.cin)
+        figures.append(hand.Figure(f"c_total_ff_{tag}", total * 1e15, "fF", f"C_T of a {mode} cell, Cin and .op gate capacitances"))
+        figures.append(hand.Figure(f"cin_ratio_{tag}", constants.cin / total, "", f"Cin/C_T of a {mode} cell"))
+    for agent, point in (("agent_p", "output_p_1"), ("agent_n", "output_n_1")):
+        at = points[point]
+        figures.append(hand.Figure(f"drain_ratio_{agent}", hand.drain_capacitance(at[agent]) / total_capacitance(at, constants.cin),
+                              "", "drain-to-FG capacitance over C_T at 100 nA"))
+
+    # transfer slopes and drift
+    figures.append(hand.Figure("slope_p", n["programmer_source"] / n["agent_p"], "", "pFET transfer slope at 10 nA"))
+    figures.append(hand.Figure("slope_n", -n["programmer_sink"] / n["agent_n"], "", "nFET transfer slope at 10 nA"))
+    for side in "pn":
+        run = [points[f"output_{side}_{index}"] for index in range(len(OP_OUTPUTS))]
+        figures.append(hand.Figure(f"drift_pct_{side}", drift_pct(run, f"agent_{side}", f"cascode_{side}", constants.cin),
+                              "%", "cascoded agent current over 0.8 V to 2.5 V at 100 nA"))
+
+    # headroom of XP and XN at 100 nA
+    vdd = cell.vdd if vdd is None else vdd
+    for side, low, high in (("p", OP_OUTPUTS[0], OP_OUTPUTS[-1]), ("n", OP_OUTPUTS[0], OP_OUTPUTS[-1])):
+        middle = points[f"output_{side}_1"]
+        replica = cell.replicas[f"cas{side}"]
+        cascode = cell[f"cascode_{side}"]
+        rail = hand.cascode_headroom(middle[f"cas{side}_replica"], middle[f"cascode_{side}"],
+                                replica.copies * replica.w / replica.l, cascode.w / cascode.l, temp)
+        across = (vdd - high) / thermal - rail if side == "p" else low / thermal - rail
+        figures.append(hand.Figure(f"headroom_rail_ut_{side}", rail, "U_T", f"X{side.upper()} from its rail, EKV"))
+        figures.append(hand.Figure(f"headroom_out_ut_{side}", across, "U_T",
+                              f"X{side.upper()} across the cascode at the output's far end"))
+
+    # Pelgrom estimate of row 5
+    prog, agent_p, agent_n = cell["programmer"], cell["agent_p"], cell["agent_n"]
+    sigma = {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
+             for role in ("programmer", "agent_p", "agent_n")}
+    ps = prog_s_sigma(cell, constants, sink)
+    ratio_p = math.hypot(sigma["programmer"], sigma["agent_p"])
+    ratio_n = math.sqrt(sigma["programmer"] ** 2 + sigma["agent_n"] ** 2 + ps ** 2)
+    figures += [
+        hand.Figure("sigma_vt_programmer_mv", 1e3 * sigma["programmer"], "mV", f"{prog.w:g}/{prog.l:g} um"),
+        hand.Figure("sigma_vt_agent_p_mv", 1e3 * sigma["agent_p"], "mV", f"{agent_p.w:g}/{agent_p.l:g} um"),
+        hand.Figure("sigma_vt_agent_n_mv", 1e3 * sigma["agent_n"], "mV", f"{agent_n.w:g}/{agent_n.l:g} um"),
+        hand.Figure("sigma_prog_s_mv", 1e3 * ps, "mV", "V_low replica and buffer of a sink cell"),
+        hand.Figure("ratio_p_sigma", hand.spread(ratio_p, n["agent_p"], temp), "",
+               "agent over programmer, FG set by the programmer, n of the agent"),
+        hand.Figure("ratio_n_sigma", hand.spread(ratio_n, n["programmer_sink"], temp), "",
+               "agent over programmer, FG set by the agent, n of the programmer"),
+    ]
+    return {figure.name: figure for figure in figures}
+
+
+# ============================================================================
 # sizing search
 # ============================================================================
 
@@ -391,12 +548,8 @@ def batch_control(text):
     return text
 
 
-def op_values(cell):
-    return hand.op_values(cell)
-
-
 def constants(cell):
-    return hand.Constants.read(cell)
+    return hand.Constants.read(cell, FG_DEVICES)
 
 
 def parameters(sizes, cell=None):
@@ -414,9 +567,8 @@ def parasitic_lines(allowance):
             f"CPFG   fg     VSS    {allowance['c_fg_other']:.4g}\n")
 
 
-def cell_netlist(cell, allowance, parametric=False):
+def add_allowance(text, cell, allowance):
     """The cell's netlist as the search simulates it."""
-    text = netlist.render(cell, parametric=parametric)
     return text.replace(f".ends {cell.cell}", parasitic_lines(allowance) + f"\n.ends {cell.cell}")
 
 
@@ -443,14 +595,8 @@ def pelgrom_floor(cell, constants, temp=27.0):
 
 
 def pelgrom_estimate(cell, results, constants, temp):
-    figured = hand.analyse(cell, hand.points_of(results), constants, temp)
+    figured = analyse(cell, points_of(results), constants, temp)
     return {side: figured[f"{side}_sigma"].value for side in MISMATCH_ROWS}
-
-
-def area_of(space, workdir, area_path):
-    """The fitted area model, and the parasitic allowance that it carries."""
-    model = areas.load(area_path)
-    return (lambda sizes: model.predict(space.sized(sizes))), {key: getattr(model, key) for key in areas.PARASITICS}
 
 
 # ============================================================================

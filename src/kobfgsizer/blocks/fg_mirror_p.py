@@ -2,13 +2,11 @@
 # fg_mirror_p.py   block description of the cascoded pFET FG mirror
 # ----------------------------------------------------------------------------
 
-import dataclasses
-import json
 import math
 from pathlib import Path
 
-from .. import area as areas, bench, hand, layout, netlist
-from ..layout import DeviceShape, Rect
+from .. import bench, hand, layout, netlist
+from ..layout import Rect
 
 NAME = "fg_mirror_p"
 TITLE = "Cascoded pFET FG current mirror"
@@ -731,10 +729,10 @@ def deck_values(environment, values, trials):
             "waves": values[(0, "coupling")]["waves"]}
 
 
-def cell_netlist(cell, allowance, parametric=False):
+def add_allowance(text, cell, allowance):
     if allowance:
         raise ValueError("fg_mirror_p: the search has no parasitic allowance to add")
-    return netlist.render(cell, parametric=parametric)
+    return text
 
 
 # ============================================================================
@@ -775,145 +773,6 @@ def pelgrom_estimate(cell, results, constants, temp):
             device[parameter] = results[key]
         total += (sigma / hand.slope_factor(device, temp)) ** 2
     return {"ratio": hand.spread(math.sqrt(total), 1.0, temp)}
-
-
-# ============================================================================
-# area of a trial
-# ============================================================================
-
-def _rect(node):
-    return None if node is None else Rect(*node)
-
-
-class Area:
-    """Bounding box of the GDS that layout.build would write for a trial.
-
-    The floorplan runs on probe shapes, and the box is the union of every
-    painted shape, every device's drawn cell and the guard ring with the
-    hvi that Magic writes past it. Each probe is kept by role and size in
-    the folder, so a new size costs one Magic run."""
-
-    def __init__(self, space, folder):
-        self.space = space
-        self.folder = Path(folder)
-        self.probes = {}
-        self.margins = None
-        self.magic_runs = 0
-
-    # ------------------------------------------------------------ probes
-    def record(self, cell, role):
-        device = cell[role]
-        return self.folder / f"{role}_w{device.w:g}_l{device.l:g}" / "shape.json"
-
-    def probe(self, cell, roles):
-        """Shape and drawn box of each role at the cell's sizes. Every role
-        not yet kept is drawn in one Magic run, then kept in a folder of
-        its own role and size."""
-        found = {}
-        for role in roles:
-            key = (role, cell[role].w, cell[role].l)
-            if key not in self.probes and self.record(cell, role).is_file():
-                self.probes[key] = _read_probe(self.record(cell, role))
-            if key in self.probes:
-                found[role] = self.probes[key]
-        missing = [role for role in dict.fromkeys(roles) if role not in found]
-        if missing:
-            folder = self.folder / "run" / f"{self.magic_runs:05d}"
-            shapes = layout.probe(cell.kit, cell, folder, {role: role for role in missing})
-            self.magic_runs += 1
-            for role, box in zip(missing, _device_boxes(folder / "probe.gds", len(missing))):
-                shape = shapes[role]
-                data = {"shape": {field.name: getattr(shape, field.name) for field in dataclasses.fields(shape)},
-                        "box": box}
-                record = self.record(cell, role)
-                record.parent.mkdir(parents=True, exist_ok=True)
-                record.write_text(json.dumps(data, default=dataclasses.astuple))
-                found[role] = self.probes[(role, cell[role].w, cell[role].l)] = _read_probe(record)
-        return found
-
-    def ring_margins(self, cell, block):
-        """hvi past the guard ring's outer edge on each side (left, bottom,
-        right, top), from a ring drawn alone. Magic widens the hvi of the
-        left, right and bottom sides to its 0.84 um least width but leaves
-        the top side at the 0.185 um enclosure, so the sides differ."""
-        if self.margins is not None:
-            return self.margins
-        folder = self.folder / "ring"
-        record = folder / "margins.json"
-        if not record.is_file():
-            folder.mkdir(parents=True, exist_ok=True)
-            drawing = layout.Drawing()
-            ring = layout.guard_ring(drawing, cell.kit.rules, Rect(0.0, 0.0, 20.0, 20.0))
-            plan = layout.Plan(drawing, ring, {}, {}, {})
-            gds = folder / "ring.gds"
-            script = folder / "ring.tcl"
-            script.write_text(layout.script(cell, block, plan, gds.resolve()))
-            layout.magic_run(cell.kit, script, folder, "ring.log")
-            self.magic_runs += 1
-            left, bottom, right, top = areas.drawn_bounds(gds, cell.cell)
-            record.write_text(json.dumps([ring.x1 - left, ring.y1 - bottom, right - ring.x2, top - ring.y2]))
-        self.margins = tuple(json.loads(record.read_text()))
-        return self.margins
-
-    # ------------------------------------------------------------ box
-    def box(self, cell):
-        from . import get
-        block = get(cell.block)
-        shapes, boxes, (left, bottom, right, top) = self.shapes(cell, block)
-        plan = block.floorplan(cell, shapes)
-        ring = plan.bbox
-        extent = Rect(ring.x1 - left, ring.y1 - bottom, ring.x2 + right, ring.y2 + top)
-        for _, rect, _ in plan.drawing.paint:
-            extent = extent.union(rect)
-        for item, (dx, dy) in plan.drawing.devices:
-            extent = extent.union(boxes[item].moved(dx, dy))
-        return extent
-
-    def __call__(self, sizes):
-        extent = self.box(self.space.sized(sizes))
-        return extent.width * extent.height
-
-    def shapes(self, cell, block):
-        """Probe shape and drawn box of every layout item. A probe that
-        fails stops the search, where a floorplan that cannot place a
-        trial only fails that trial."""
-        shapes, boxes = {}, {}
-        try:
-            found = self.probe(cell, list(block.LAYOUT.values()))
-            for item, role in block.LAYOUT.items():
-                shape, drawn = found[role]
-                shapes[item] = dataclasses.replace(shape)
-                boxes[item] = drawn
-            margins = self.ring_margins(cell, block)
-        except (layout.LayoutError, OSError, ValueError, KeyError) as error:
-            raise areas.AreaError(f"probe: {error}") from None
-        return shapes, boxes, margins
-
-
-def _device_boxes(gds, count):
-    """Box of each device cell of a probe, every layer, in the cell's own
-    coordinates (those of its DeviceShape), in the probe's order."""
-    import klayout.db as db
-
-    library = db.Layout()
-    library.read(str(gds))
-    instances = sorted(library.top_cell().each_inst(), key=lambda inst: inst.dcplx_trans.disp.x)
-    if len(instances) != count:
-        raise layout.LayoutError(f"{gds}: {len(instances)} devices, {count} expected")
-    return [[box.left, box.bottom, box.right, box.top] for box in (inst.cell.dbbox() for inst in instances)]
-
-
-def _read_probe(record):
-    data = json.loads(Path(record).read_text())
-    fields = data["shape"]
-    shape = DeviceShape(fields["role"], tuple(fields["origin"]),
-                        **{name: _rect(value) for name, value in fields.items() if name not in ("role", "origin")})
-    return shape, Rect(*data["box"])
-
-
-def area_of(space, workdir, area_path=None):
-    """Area of a trial and the parasitic allowance of the search."""
-    return Area(space, Path(workdir) / "probes"), dict(ALLOWANCE)
 
 
 # ============================================================================

@@ -19,6 +19,8 @@ The project's own sign-off files are listed below.
 
 A block is added by a description in `src/kobfgsizer/blocks/` (registered in its `__init__.py`), its specification and views files in `specs/`, its bench templates and the three sign-off files, and its name in the Makefile's `BLOCKS`. Every target takes `SPEC=specs/NAME.yaml`.
 
+The package imports one way down. The descriptions use `bench`, `hand`, `layout`, `netlist` and `spec`, which never import `blocks/`, and a command line (`python -m kobfgsizer`, `search`, `area`, `handcalc` and the rest) resolves a block's name to its description and passes it down. `tests/test_imports.py` reads the imports of every module under `src/`, inside functions too, and fails on any circle.
+
 ## 2 Loop
 
 | Step | Command |

@@ -2,7 +2,7 @@
 
 kobfgsizer sizes, draws and signs off the smallest indirectly programmed floating-gate (FG) bias cell on SKY130. One programmer pFET and two agents share one floating gate: a cascoded pFET current source and a cascoded nFET current sink. A MiM control-gate capacitor (Cin), whose top plate is the FG, and a pFET tied as a tunnelling capacitor complete the cell. Every device is a 5 V thick-oxide device run at 3.3 V. The method follows "Indirect Programming of Floating-Gate Transistors" (Graham et al.), sections II to IV. The same code builds the paper's cascoded pFET FG current mirror (fg_mirror_p, its Fig. 2(c)) from the same parts.
 
-Each block is a description in `src/kobfgsizer/blocks/` (ports, devices and their nets, labelled inner nets, the floorplan, the benches' own values and figures, the pieces of its sizing search and the table of its Verilog-A map), read by the netlist, layout, bench, search and Verilog-A code, which hold nothing of any one block.
+Each block is a description in `src/kobfgsizer/blocks/` (ports, devices and their nets, labelled inner nets, the floorplan, the benches' own values and figures, its hand analysis, the pieces of its sizing search and the table of its Verilog-A map). The command lines resolve a block's name to its description and pass it to the netlist, layout, bench and search code, which hold nothing of any one block and never import the descriptions.
 
 ## 1 Use
 
@@ -168,7 +168,7 @@ The mirror's benches set both charges through the programmers as the bias cell's
 
 ## 6 Hand analysis
 
-`kobfgsizer.hand` works the cell's figures out by hand from ngspice .op runs of the testbench on the schematic and from the kit's model files, which it reads at run time. Each device's slope factor n = I/(gm U_T) is taken at its real current. That is 10 nA in the programmer and the agent of a source cell, in a sink cell the programmer's current when the nFET agent carries 10 nA (9.9 nA at typical, because the V_low replica puts the crossover there), and 100 nA in each cascode. C_T is Cin, from the kit's MiM area constant and edge growth, plus the gate capacitance of every FG device at that point, intrinsic and overlap. The predicted transfer slope is n of the programmer over n of the agent, negative for the nFET agent. The drift over 0.8 V to 2.5 V adds the agent's gds and gm C(X, FG)/C_T, takes it through the cascode's gds/(gm + gmbs + gds), and integrates over three .op points. The headroom of XP and XN comes from the EKV interpolation, since the replica diode and the cascode share their gate voltage and differ only in channel potential at the inversion coefficients that their gm/I gives.
+The bias cell's description works its figures out by hand from ngspice .op runs of the testbench on the schematic and from the kit's model files, which it reads at run time. Each device's slope factor n = I/(gm U_T) is taken at its real current. That is 10 nA in the programmer and the agent of a source cell, in a sink cell the programmer's current when the nFET agent carries 10 nA (9.9 nA at typical, because the V_low replica puts the crossover there), and 100 nA in each cascode. C_T is Cin, from the kit's MiM area constant and edge growth, plus the gate capacitance of every FG device at that point, intrinsic and overlap. The predicted transfer slope is n of the programmer over n of the agent, negative for the nFET agent. The drift over 0.8 V to 2.5 V adds the agent's gds and gm C(X, FG)/C_T, takes it through the cascode's gds/(gm + gmbs + gds), and integrates over three .op points. The headroom of XP and XN comes from the EKV interpolation, since the replica diode and the cascode share their gate voltage and differ only in channel potential at the inversion coefficients that their gm/I gives.
 
 The Pelgrom estimate of row 5 takes the kit's threshold mismatch over sqrt(W L), which is the only mismatch term of the 5 V models (12 mV um for the pFET, 8.2 mV um for the nFET). The mismatch bench sets the FG with one device and reads the other's current, so the spread of ln(ratio) is the root sum of both threshold spreads over n U_T of the device that is read, the pFET agent for ratio_p and the programmer for ratio_n. For ratio_n the spread of PROG_S from the V_low replica and its buffer adds in (1.54 mV at typical).
 
