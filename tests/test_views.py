@@ -58,6 +58,20 @@ def test_view_text_of_the_cell():
     assert "\n" not in text.description
 
 
+def test_use_follows_the_direction_unless_given(tmp_path):
+    uses = {port.name: port.use for port in views.load(VIEWS, NETLIST).ports}
+    assert uses == {"VDD": "power", "VSS": "ground", "VG": "analog", "VTUN": "analog", "PROG_S": "analog",
+                    "PROG_D": "analog", "CASP": "analog", "CASN": "analog", "OUTP": "analog", "OUTN": "analog"}
+    path = written(tmp_path, lambda data: data["ports"]["CASP"].update(use="signal"))
+    assert {port.name: port.use for port in views.load(path, NETLIST).ports}["CASP"] == "signal"
+
+
+def test_mirror_run_pins_are_signal_pins():
+    text = views.load(ROOT / "specs" / "fg_mirror_p.views.yaml", ROOT / "cells" / "fg_mirror_p.spice")
+    signal = [port.name for port in text.ports if port.use == "signal"]
+    assert signal == ["RUN", "RUN_B"]
+
+
 def test_order_comes_from_the_netlist(tmp_path):
     path = written(tmp_path, lambda data: data.update(ports=dict(reversed(list(data["ports"].items())))))
     assert [port.name for port in views.load(path, NETLIST).ports] == PORTS
@@ -69,6 +83,9 @@ def test_order_comes_from_the_netlist(tmp_path):
      "fg is not a port of fg_bias_cell"),
     (lambda data: data["ports"]["VG"].update(direction="analog"), "'analog' is not one of"),
     (lambda data: data["ports"]["VG"].pop("run"), r"ports.VG.run: expected text"),
+    (lambda data: data["ports"]["VG"].update(use="bias"), r"ports.VG.use: 'bias' is not a LEF use"),
+    (lambda data: data["ports"]["VG"].update(use=""), r"ports.VG.use: expected text"),
+    (lambda data: data["ports"]["VG"].update(usage="signal"), r"ports.VG: unknown key usage"),
     (lambda data: data.update(cell="other_cell"), "no subcircuit other_cell"),
     (lambda data: data.update(colour="blue"), "unknown key colour"),
     (lambda data: data.update(devices={}), "devices: expected a table"),

@@ -9,6 +9,16 @@ import yaml
 
 DIRECTIONS = ("supply", "ground", "input", "output", "inout")
 
+# LEF pin uses, and the use of a port that gives none
+USES = ("signal", "analog", "power", "ground", "clock")
+DEFAULT_USE = {
+    "supply": "power",
+    "ground": "ground",
+    "input":  "analog",
+    "output": "analog",
+    "inout":  "analog",
+}
+
 
 class ViewError(Exception):
     pass
@@ -20,6 +30,7 @@ class Port:
     direction: str
     run: str
     measure: str
+    use: str
 
 
 @dataclass(frozen=True)
@@ -120,7 +131,13 @@ def load(path, netlist):
         direction = _text(node, "direction", where)
         if direction not in DIRECTIONS:
             raise ViewError(f"{where}.direction: {direction!r} is not one of {', '.join(DIRECTIONS)}")
-        ports.append(Port(name, direction, _text(node, "run", where), _text(node, "measure", where)))
+        unknown = sorted(set(node) - {"direction", "run", "measure", "use"})
+        if unknown:
+            raise ViewError(f"{where}: unknown key {unknown[0]}")
+        use = _text(node, "use", where) if "use" in node else DEFAULT_USE[direction]
+        if use not in USES:
+            raise ViewError(f"{where}.use: {use!r} is not a LEF use ({', '.join(USES)})")
+        ports.append(Port(name, direction, _text(node, "run", where), _text(node, "measure", where), use))
 
     # devices
     devices = data.get("devices")
