@@ -41,7 +41,9 @@ checks: setup
 	for cell in $(BLOCKS); do $(MAKE) --no-print-directory check SPEC=specs/$$cell.yaml || exit 1; done
 
 # ---------------------------------------------------------------- views
-lef: layout
+# The abstract is read back with Magic once written, and the target fails
+# unless every pin lies on its label and met1 to met5 are covered.
+lef: layout netlist
 	$(MODULE) kobfgsizer.lef build/gds/$(CELL).gds --netlist build/cells/$(CELL).spice --views $(VIEWS) \
 		--work build/lef/work -o build/lef/$(CELL).lef
 

@@ -9,12 +9,15 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, top_labels
-from kobfgsizer import blocks, layout, layoutcheck, spec
+from kobfgsizer import blocks, layout, layoutcheck, lef, spec, views
 from kobfgsizer import space as spaces
 from kobfgsizer.blocks import fg_mirror_p
 
 SPEC = ROOT / "specs" / "fg_mirror_p.yaml"
 SEARCH = ROOT / "specs" / "fg_mirror_p.search.yaml"
+NETLIST = ROOT / "cells" / "fg_mirror_p.spice"
+VIEWS = ROOT / "specs" / "fg_mirror_p.views.yaml"
+ABSTRACT = ROOT / "cells" / "fg_mirror_p.lef"
 PORTS = {"VDD", "VSS", "VTUN", "CASP", "PROG_DI", "PROG_DO", "RUN", "RUN_B", "VMID", "CG", "IN", "OUT"}
 INNER = {"fg_in", "fg_out", "xin", "xout"}
 UNITS = ("prog_in", "agent_in", "prog_out", "agent_out")
@@ -155,3 +158,60 @@ def test_column_out_of_latchup_reach_is_refused(tmp_path):
     shapes = layout.probe(cell.kit, cell, tmp_path, fg_mirror_p.LAYOUT)
     with pytest.raises(layout.LayoutError, match="latch-up reach"):
         fg_mirror_p.floorplan(cell, shapes)
+
+
+# ---------------------------------------------------------------- LEF abstract
+
+@pytest.mark.parametrize("mirror", ["present"], indirect=True)
+def test_abstract_of_the_layout_equals_the_committed_view(mirror, tmp_path):
+    _, cell, _, gds, found = mirror
+    text = views.load(VIEWS, NETLIST)
+    size, _ = lef.write(cell.kit, text.cell, text.ports, gds, tmp_path / "cell.lef", tmp_path / "work")
+    assert (tmp_path / "cell.lef").read_text() == ABSTRACT.read_text()
+    box = found.top_cell().dbbox()
+    assert size == pytest.approx((box.width(), box.height()), abs=0.001)
+
+
+@pytest.mark.parametrize("mirror", ["present"], indirect=True)
+def test_committed_abstract_reads_back(mirror, tmp_path):
+    _, cell, _, gds, _ = mirror
+    text = views.load(VIEWS, NETLIST)
+    floating = tuple(fg_mirror_p.FLOATING_GATES)
+    assert floating == ("fg_in", "fg_out")
+    assert lef.readback(cell.kit, ABSTRACT, gds, text.cell, text.ports, tmp_path, floating) == (25.95, 21.03)
+
+
+def test_run_pins_are_signal_pins():
+    written = ABSTRACT.read_text()
+    for name, use in (("RUN", "SIGNAL"), ("RUN_B", "SIGNAL"), ("VMID", "ANALOG"), ("IN", "ANALOG")):
+        block = lef.pin_block(written, name)
+        assert "DIRECTION INPUT ;" in block and f"USE {use} ;" in block, name
+
+
+@pytest.mark.parametrize("mirror", ["present"], indirect=True)
+def test_run_pin_of_analog_use_fails_the_read_back(mirror, tmp_path):
+    _, cell, _, gds, _ = mirror
+    text = views.load(VIEWS, NETLIST)
+    written = ABSTRACT.read_text()
+    block = lef.pin_block(written, "RUN_B")
+    analog = tmp_path / "analog_run.lef"
+    analog.write_text(written.replace(block, block.replace("USE SIGNAL ;", "USE ANALOG ;")))
+    with pytest.raises(lef.LefError, match="pin RUN_B is not USE SIGNAL"):
+        lef.readback(cell.kit, analog, gds, text.cell, text.ports, tmp_path, ("fg_in", "fg_out"))
+
+
+@pytest.mark.parametrize("mirror", ["present"], indirect=True)
+def test_met5_hole_over_the_output_fg_fails(mirror, tmp_path):
+    _, cell, plan, gds, _ = mirror
+    text = views.load(VIEWS, NETLIST)
+    written = ABSTRACT.read_text()
+    full = "      LAYER met5 ;\n        RECT 0.000 0.000 25.950 21.030 ;\n"
+    assert written.count(full) == 1
+    # cut met5 open over the output FG's met4 strap
+    strap = [rect for layer, rect, net in plan.drawing.paint if layer == "metal4" and net == "fg_out"][0]
+    cut = (f"      LAYER met5 ;\n        RECT 0.000 0.000 25.950 {strap.y1:.3f} ;\n"
+           f"        RECT 0.000 {strap.y2:.3f} 25.950 21.030 ;\n")
+    opened = tmp_path / "met5_hole.lef"
+    opened.write_text(written.replace(full, cut))
+    with pytest.raises(lef.LefError, match=r"met5: .* over the FG fg_out"):
+        lef.readback(cell.kit, opened, gds, text.cell, text.ports, tmp_path, ("fg_in", "fg_out"))
