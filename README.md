@@ -281,7 +281,7 @@ Each view below is written from the cell's netlist, its layout and `specs/fg_bia
 
 `make` builds the netlist, LEF and symbol into `build/`, and `make views` copies them into `cells/`. Signoff's `[[rebuilt]]` check holds each committed view equal to the one just built, and its lef check judges the committed LEF (size, pins on their own nets, every piece of metal under a pin or an obstruction). Magic's own cell extent leaves out the hvi that GDS output grows around the thick-oxide tap, so the abstract's size is set to the GDS bounding box, 21.27 x 15.62 um, whose 332.24 um2 the area row holds. The layout is drawn with the lower left of that box at the origin, so the abstract's ORIGIN is 0 0.
 
-Every layer from met1 to met5 is obstructed over the whole box, except where a pin's own shape lies, so that no chip route can cross an FG, its met1 bus or the met4 strap to the MiM top plate. Note that a router can therefore reach a pin only through the pin's own shapes. Each pin takes the LEF use that its port's `use` gives in the views file, and a port without one takes power for a supply, ground for the ground and analog for every other direction. RUN and RUN_B of the mirror are signal pins.
+Every layer from met1 to met5 is obstructed over the whole box, except where a pin's own shape lies, so that no chip route can cross an FG, its met1 bus or the met4 strap to the MiM top plate. Note that no pin's metal reaches the edge of the box and met1 to met5 are obstructed everywhere outside the pins, so an automatic router finds no path into any pin of either block. Each pin takes the LEF use that its port's `use` gives in the views file, and a port without one takes power for a supply, ground for the ground and analog for every other direction. RUN and RUN_B of the mirror are signal pins.
 
 `make lef` reads the abstract it has written back with Magic's `lef read` in a fresh run and fails unless the macro's box starts at the origin, every pin lies inside the box and covers its port's label in the GDS, and met1 to met5 are covered by obstruction and pins. A gap in the cover over an FG is named with the FG, whose outline is traced from its label through the GDS as the layout check traces it. `tests/test_lef.py` holds the abstract to the GDS box and fails a port without a label. It and `tests/test_mirror_layout.py` read back both committed abstracts, and the read-back fails a copy with a met2 hole over the FG's met1 bus (`tests/cases/lef/fg_bias_cell_met2_hole.lef`), a pin moved off its label, a pin just past the box, a nonzero ORIGIN, a mirror RUN_B of analog use, a garbled or missing LEF and a run without Magic. Signoff's lef and rebuilt checks, run alone with `--only`, pass on both obstructed abstracts, and the whole sign-off run has not been repeated for them.
 
