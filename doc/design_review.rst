@@ -164,10 +164,10 @@ The replicas' own mismatch was checked by moving each replica output by 12 mV, t
 ====================================
 
 Runs on the signed-off bias cell and pFET mirror that their sign-off does not
-make found faults in what two benches measure and in the pending list. They
-are listed in the table below. Findings V3, V4 and V6 (the abstracts, the
-package's imports and the current maps over supply) are taken up with the
-work that they name and are not in this table yet.
+make found faults in what two benches measure, in the abstracts, in the
+package's imports and in the pending list. They are listed in the table
+below. Finding V6 (the current maps over supply) is taken up with the work
+that it names and is not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +188,16 @@ work that they name and are not in this table yet.
      - The coupling and mode benches floated the FG with ``.option rshunt=1e12``. A source cell's FG near 2.3 V fell about 38 uV every 10 us, its current moved 0.08 % to 0.1 % between readings, and the mode bench's reading depended on the order of the output steps. The current map's run-mode correction was fitted to those readings.
      - Fixed. Every floating deck (coupling, mode, the mirror's coupling and sequence) sets rshunt to 1e18 ohm and gmin to 1e-15, and the coupling bench keeps its 1 mV start check, so the cin_top_plate_open fault still fails as a figure. Both current maps were fitted again from a sign-off run with the new decks.
      - The mode bench on the extracted bias cell with the outputs stepped 1.65 V, 2.5 V, 0.8 V and in the other order: the two orders differed by up to 0.085 % (typical), 0.069 % (slow_hot) and 0.103 % (fast_cold) with the first decks, and by at most 0.001 %, the printed resolution, with the new ones. pytest on the schematic at typical holds the two orders within 0.01 % and requires the first decks to miss it (0.090 %). Sign-off: cin_top_plate_open printed cin_ratio 0.0176 to 0.0205 and failed spec:cin_ratio. ``make model-check`` holds both refitted maps to 1 %.
+   * - V3
+     - medium
+     - The bias cell's abstract left met2 open over the FG's met1 bus and met5 over the met4 strap to the MiM top plate, so a chip route could cross an FG. Its ORIGIN was 1.525 1.525 because the layout's box began at (-1.525, -1.525) um, and Magic's ``lef read`` placed the macro 1.525 um down and left of its box.
+     - Fixed. The layout is drawn once, its GDS box measured and drawn again moved by its own corner, so the box starts at the origin and the abstract's ORIGIN is 0 0. The LEF writer fills every gap in met1 to met5 with Magic's obstruction types, so pins and obstruction cover the whole box on each of those layers. Each pin takes its port's LEF use from the views file, and RUN and RUN_B of the mirror are signal pins. Note that no pin reaches the box's edge, so an automatic router reaches no pin of either block until pins are brought out to the edge.
+     - ``make lef`` and pytest read each committed LEF back with Magic's ``lef read`` and find the box at the origin, every pin inside it and on its GDS label, and met1 to met5 covered. A copy with a met2 hole over the FG's met1 bus fails, naming met2 and the FG, and so do a pin off its label, a pin 0.005 um past the box, a nonzero ORIGIN and a garbled or missing LEF. Sign-off of both blocks in the clean-clone CI of commit f9a4628: lef and rebuilt passed, and both runs ended in SIGNOFF PASS.
+   * - V4
+     - medium
+     - The package's modules imported each other in a circle of 12: bench, netlist, layout, area, hand, space, spec, montecarlo and variant imported the block descriptions, or were imported by them while importing them back, and a first import of montecarlo failed on it.
+     - Fixed. The descriptions use bench, hand, layout, netlist and spec, which never import them. The command lines resolve a block's name to its description and pass it down, the bench command runs as ``python -m kobfgsizer bench``, the bias cell's hand analysis moved into its description with its report in ``kobfgsizer.handcalc``, and the drawn area of a trial moved from the mirror's description into ``kobfgsizer.area``.
+     - pytest reads the imports of every module under ``src/``, those inside functions included, and finds no circle, and none of the modules that the descriptions use imports them. Planted trees in ``tests/cases/imports/`` must fail: a circle closed by an import inside a function, and one closed through a subpackage's ``__init__``. A garbled module, a relative import past the top package and a folder with no ``__init__.py`` fail too.
    * - V5
      - low
      - A missed stretch row was on no list. signoff prints the pFET mirror's area stretch row (545.7 um2 against 400 um2) as a note and refuses a pending row under which nothing fails.

@@ -38,3 +38,38 @@ def test_missing_magic(monkeypatch, tmp_path):
     with pytest.raises(layout.LayoutError, match="magic: not found"):
         layout.build(cell, blocks.get(cell.block), tmp_path / "work", tmp_path / "cell.gds")
     assert not (tmp_path / "cell.gds").exists()
+
+
+# ---------------------------------------------------------------- origin
+
+def test_the_box_starts_at_the_origin(drawn_layout):
+    _, plan, gds = drawn_layout
+    found = db.Layout()
+    found.read(str(gds))
+    box = found.top_cell().dbbox()
+    assert (box.left, box.bottom) == (0.0, 0.0)
+    # the plan moves with the drawing, so its ring is where the GDS has it
+    assert 0 < plan.bbox.x1 < 1 and 0 < plan.bbox.y1 < 1
+
+
+def test_a_drawing_that_does_not_reach_the_origin_fails(monkeypatch, tmp_path):
+    cell = blocks.load(DEFAULT)
+    corners = iter([(-1.525, -1.525), (0.005, 0.0)])
+    monkeypatch.setattr(layout, "drawn_corner", lambda gds, name: next(corners))
+    with pytest.raises(layout.LayoutError, match="box starts at 0.005, 0.000 um"):
+        layout.build(cell, blocks.get(cell.block), tmp_path / "work", tmp_path / "cell.gds")
+    assert not (tmp_path / "cell.gds").exists()
+
+
+def test_plan_moves_every_shape_and_device():
+    drawing = layout.Drawing()
+    drawing.add("metal1", layout.Rect(0, 0, 1, 1), "fg")
+    drawing.label("VSS", "metal1", layout.Rect(2, 2, 3, 3))
+    drawing.devices.append(("agent", (4.0, 5.0)))
+    plan = layout.Plan(drawing, layout.Rect(-1, -2, 6, 7), {"agent": (4.0, 5.0)}, {}, {})
+    moved = plan.moved(1.0, 2.0)
+    assert moved.bbox == layout.Rect(0, 0, 7, 9)
+    assert moved.drawing.paint[0][1] == layout.Rect(1, 2, 2, 3)
+    assert moved.drawing.labels == [("VSS", "metal1", layout.Rect(3, 4, 4, 5))]
+    assert moved.drawing.devices == [("agent", (5.0, 7.0))] and moved.placed == {"agent": (5.0, 7.0)}
+    assert plan.bbox == layout.Rect(-1, -2, 6, 7)

@@ -283,7 +283,7 @@ Each view below is written from the cell's netlist, its layout and `specs/fg_bia
 
 Every layer from met1 to met5 is obstructed over the whole box, except where a pin's own shape lies, so that no chip route can cross an FG, its met1 bus or the met4 strap to the MiM top plate. Note that no pin's metal reaches the edge of the box and met1 to met5 are obstructed everywhere outside the pins, so an automatic router finds no path into any pin of either block. Each pin takes the LEF use that its port's `use` gives in the views file, and a port without one takes power for a supply, ground for the ground and analog for every other direction. RUN and RUN_B of the mirror are signal pins.
 
-`make lef` reads the abstract it has written back with Magic's `lef read` in a fresh run and fails unless the macro's box starts at the origin, every pin lies inside the box and covers its port's label in the GDS, and met1 to met5 are covered by obstruction and pins. A gap in the cover over an FG is named with the FG, whose outline is traced from its label through the GDS as the layout check traces it. `tests/test_lef.py` holds the abstract to the GDS box and fails a port without a label. It and `tests/test_mirror_layout.py` read back both committed abstracts, and the read-back fails a copy with a met2 hole over the FG's met1 bus (`tests/cases/lef/fg_bias_cell_met2_hole.lef`), a pin moved off its label, a pin just past the box, a nonzero ORIGIN, a mirror RUN_B of analog use, a garbled or missing LEF and a run without Magic. Signoff's lef and rebuilt checks, run alone with `--only`, pass on both obstructed abstracts, and the whole sign-off run has not been repeated for them.
+`make lef` reads the abstract it has written back with Magic's `lef read` in a fresh run and fails unless the macro's box starts at the origin, every pin lies inside the box and covers its port's label in the GDS, and met1 to met5 are covered by obstruction and pins. A gap in the cover over an FG is named with the FG, whose outline is traced from its label through the GDS as the layout check traces it. `tests/test_lef.py` holds the abstract to the GDS box and fails a port without a label. It and `tests/test_mirror_layout.py` read back both committed abstracts, and the read-back fails a copy with a met2 hole over the FG's met1 bus (`tests/cases/lef/fg_bias_cell_met2_hole.lef`), a pin moved off its label, a pin just past the box, a nonzero ORIGIN, a mirror RUN_B of analog use, a garbled or missing LEF and a run without Magic. In the clean-clone CI of commit f9a4628, signoff's lef and rebuilt checks passed on both obstructed abstracts, and both blocks' runs ended in `SIGNOFF PASS`.
 
 xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and the test holds its gain at 10 nA of programmer current inside row 1's window of 0.8 to 1.25. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
 
