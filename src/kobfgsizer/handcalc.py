@@ -33,7 +33,8 @@ TOLERANCE = {"slope": 0.03, "cin_ratio": 0.03, "drift": 0.30, "headroom": 0.25, 
 def operating_points(cell, workdir, process="tt", temp=27.0, vdd=3.3):
     """Every device's .op figures at the bench points, by point and role."""
     try:
-        _, results = bench.run_schematic(cell, fg_bias_cell, "hand", workdir, process, temp, vdd, overrides=fg_bias_cell.op_values(cell))
+        _, results = bench.run_schematic(cell, fg_bias_cell, "hand", workdir, process, temp, vdd,
+                                         overrides=fg_bias_cell.op_values(cell))
     except bench.BenchError as error:
         raise hand.HandError(str(error)) from None
     return fg_bias_cell.points_of(results)
@@ -73,7 +74,8 @@ def read_cases(cell, limits):
 def _headroom_case(job):
     cell, case, workdir = job
     points = operating_points(cell, Path(workdir) / case.name, case.process, case.temp, case.vdd)
-    figures = fg_bias_cell.analyse(cell, points, hand.Constants.read(cell, fg_bias_cell.FG_DEVICES), case.temp, case.vdd)
+    constants = hand.Constants.read(cell, fg_bias_cell.FG_DEVICES)
+    figures = fg_bias_cell.analyse(cell, points, constants, case.temp, case.vdd)
     return case, {name: figures[name].value for name in HEADROOM}
 
 
@@ -226,7 +228,8 @@ def main(argv=None):
     try:
         cell = blocks.load(args.spec)
         if cell.block != fg_bias_cell.NAME:
-            raise hand.HandError(f"{args.spec}: a {cell.block}, and the hand analysis covers the {fg_bias_cell.NAME} only")
+            raise hand.HandError(f"{args.spec}: a {cell.block}, and the hand analysis covers "
+                                 f"the {fg_bias_cell.NAME} only")
         raw = yaml.safe_load(Path(args.spec).read_text())
         constants = hand.Constants.read(cell, fg_bias_cell.FG_DEVICES)
         if args.compare:
