@@ -55,7 +55,7 @@ def test_the_box_starts_at_the_origin(drawn_layout):
 def test_a_drawing_that_does_not_reach_the_origin_fails(monkeypatch, tmp_path):
     cell = blocks.load(DEFAULT)
     corners = iter([(-1.525, -1.525), (0.005, 0.0)])
-    monkeypatch.setattr(layout, "drawn_corner", lambda gds, name: next(corners))
+    monkeypatch.setattr(layout, "drawn_bounds", lambda gds, name: (*next(corners), 20.0, 15.0))
     with pytest.raises(layout.LayoutError, match="box starts at 0.005, 0.000 um"):
         layout.build(cell, blocks.get(cell.block), tmp_path / "work", tmp_path / "cell.gds")
     assert not (tmp_path / "cell.gds").exists()

@@ -69,11 +69,8 @@ def main(argv=None):
         elif args.command == "bench":
             for figure, value in run_bench(cell, block, args.bench):
                 print(f"{figure} = {value:.6g}")
-    except (bench.BenchError, OSError) as error:
+    except (bench.BenchError, spec.SpecError, kit.KitError, layout.LayoutError, OSError) as error:
         print(f"{args.bench if args.command == 'bench' else 'kobfgsizer'}: {error}", file=sys.stderr)
-        return 1
-    except (spec.SpecError, kit.KitError, layout.LayoutError) as error:
-        print(f"kobfgsizer: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -243,22 +243,10 @@ def describe(sizes):
 def drawn_bounds(gds, cell):
     """Left, bottom, right and top of a cell's bounding box in a GDS file,
     every layer counted, um."""
-    import klayout.db as db
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise AreaError(f"{gds}: missing")
-    library = db.Layout()
     try:
-        library.read(str(gds))
-    except RuntimeError as error:
-        raise AreaError(f"{gds}: cannot read ({error})") from None
-    if not library.has_cell(cell):
-        raise AreaError(f"{gds}: no cell {cell}")
-    bounds = library.cell(cell).dbbox()
-    if bounds.empty() or bounds.width() <= 0 or bounds.height() <= 0:
-        raise AreaError(f"{gds}: cell {cell} is empty")
-    return bounds.left, bounds.bottom, bounds.right, bounds.top
+        return layout.drawn_bounds(gds, cell)
+    except layout.LayoutError as error:
+        raise AreaError(str(error)) from None
 
 
 def drawn_box(gds, cell):

@@ -350,18 +350,36 @@ def script(spec, block, plan, gds):
     return "\n".join(lines) + "\n"
 
 
-def drawn_corner(gds, cell):
-    """Lower left of a cell's box in a GDS file, every layer counted, um."""
+def drawn_bounds(gds, cell):
+    """Left, bottom, right and top of a cell's bounding box in a GDS file,
+    every layer counted, um."""
     import klayout.db as db
 
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LayoutError(f"{gds}: missing")
     library = db.Layout()
-    library.read(str(gds))
+    try:
+        library.read(str(gds))
+    except RuntimeError as error:
+        raise LayoutError(f"{gds}: cannot read ({error})") from None
     if not library.has_cell(cell):
-        raise LayoutError(f"magic: {gds} holds no cell {cell}")
+        raise LayoutError(f"{gds}: no cell {cell}")
     bounds = library.cell(cell).dbbox()
-    if bounds.empty():
-        raise LayoutError(f"magic: cell {cell} of {gds} is empty")
-    return bounds.left, bounds.bottom
+    if bounds.empty() or bounds.width() <= 0 or bounds.height() <= 0:
+        raise LayoutError(f"{gds}: cell {cell} is empty")
+    return bounds.left, bounds.bottom, bounds.right, bounds.top
+
+
+def _draw(spec, block, plan, workdir, stem, gds):
+    """One Magic run of the plan into gds; the lower left of its box."""
+    gds.unlink(missing_ok=True)
+    path = workdir / f"{stem}.tcl"
+    path.write_text(script(spec, block, plan, gds))
+    magic_run(spec.kit, path, workdir, f"{stem}.magic.log")
+    if not gds.is_file():
+        raise LayoutError(f"magic: {gds} was not written")
+    return drawn_bounds(gds, spec.cell)[:2]
 
 
 def build(spec, block, workdir, gds):
@@ -374,17 +392,10 @@ def build(spec, block, workdir, gds):
     shapes = probe(spec.kit, spec, workdir / "probe", block.LAYOUT)
     plan = block.floorplan(spec, shapes)
     gds.parent.mkdir(parents=True, exist_ok=True)
-    for attempt, target in enumerate((workdir / f"{spec.cell}.place.gds", gds)):
-        target = target.resolve()
-        target.unlink(missing_ok=True)
-        path = workdir / f"{spec.cell}{'.place' if attempt == 0 else ''}.tcl"
-        path.write_text(script(spec, block, plan, target))
-        magic_run(spec.kit, path, workdir, f"{spec.cell}{'.place' if attempt == 0 else ''}.magic.log")
-        if not target.is_file():
-            raise LayoutError(f"magic: {target} was not written")
-        left, bottom = drawn_corner(target, spec.cell)
-        if attempt == 0:
-            plan = plan.moved(snap(-left), snap(-bottom))
+    placed = (workdir / f"{spec.cell}.place.gds").resolve()
+    left, bottom = _draw(spec, block, plan, workdir, f"{spec.cell}.place", placed)
+    plan = plan.moved(snap(-left), snap(-bottom))
+    left, bottom = _draw(spec, block, plan, workdir, spec.cell, gds)
     if max(abs(left), abs(bottom)) > GRID / 10:
         gds.unlink()
         raise LayoutError(f"magic: {spec.cell} was moved to the origin but its box starts at "

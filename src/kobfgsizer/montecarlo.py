@@ -230,7 +230,6 @@ def read_verdicts(path, limits, summaries):
 
 def find_block(cell, limits):
     """Block description named by --cell, or by a limits file CELL.limits.toml."""
-
     name = cell or Path(limits).name.removesuffix(".limits.toml")
     try:
         return blocks.get(name)

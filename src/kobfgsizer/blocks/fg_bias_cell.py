@@ -413,16 +413,21 @@ def drift_pct(points, agent, cascode, cin, span=OP_OUTPUTS[-1] - OP_OUTPUTS[0]):
     return 100.0 * span / 6 * (terms[0] + 4 * terms[1] + terms[2]) / middle
 
 
+def threshold_sigmas(cell, constants):
+    """Threshold spread (V) of the programmer and each agent."""
+    return {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
+            for role in ("programmer", "agent_p", "agent_n")}
+
+
 def prog_s_sigma(cell, constants, sink):
     """Spread of PROG_S in a sink cell: the V_low replica's two diode stacks
     and the unity buffer's pair and mirror."""
-    periphery = PERIPHERY
-    copies = periphery["copies"]
+    copies = PERIPHERY["copies"]
     p, n = cell["programmer"], cell["agent_n"]
     a_p, a_n, factor = constants.mismatch[p.model], constants.mismatch[n.model], constants.factor
     replica = [hand.threshold_sigma(a_n, factor, n.w, n.l, copies), hand.threshold_sigma(a_p, factor, p.w, p.l, copies)]
-    pair = hand.threshold_sigma(a_p, factor, periphery["pair_w"], periphery["pair_l"], copies)
-    mirror = hand.threshold_sigma(a_n, factor, periphery["mirror_w"], periphery["mirror_l"])
+    pair = hand.threshold_sigma(a_p, factor, PERIPHERY["pair_w"], PERIPHERY["pair_l"], copies)
+    mirror = hand.threshold_sigma(a_n, factor, PERIPHERY["mirror_w"], PERIPHERY["mirror_l"])
     gain = abs(sink["buffer_mirror"]["gm"]) / (copies * abs(sink["buffer_pair"]["gm"]))
     return math.sqrt(sum(s * s for s in replica) + 2 * pair ** 2 + 2 * (gain * mirror) ** 2)
 
@@ -449,7 +454,7 @@ def analyse(cell, points, constants, temp, vdd=None):
     figures = [hand.Figure(f"n_{name}", value, "", about[name]) for name, value in n.items()]
     thermal = bench.thermal_voltage(temp)
     figures.append(hand.Figure("n_ut_programmer_sink", 1e3 * n["programmer_sink"] * thermal, "mV",
-                          "n U_T of the programmer of a sink cell"))
+                               "n U_T of the programmer of a sink cell"))
 
     # couplings
     for tag, point, mode in (("p", source, "source"), ("n", sink, "sink")):
@@ -458,8 +463,8 @@ def analyse(cell, points, constants, temp, vdd=None):
         figures.append(hand.Figure(f"cin_ratio_{tag}", constants.cin / total, "", f"Cin/C_T of a {mode} cell"))
     for agent, point in (("agent_p", "output_p_1"), ("agent_n", "output_n_1")):
         at = points[point]
-        figures.append(hand.Figure(f"drain_ratio_{agent}", hand.drain_capacitance(at[agent]) / total_capacitance(at, constants.cin),
-                              "", "drain-to-FG capacitance over C_T at 100 nA"))
+        ratio = hand.drain_capacitance(at[agent]) / total_capacitance(at, constants.cin)
+        figures.append(hand.Figure(f"drain_ratio_{agent}", ratio, "", "drain-to-FG capacitance over C_T at 100 nA"))
 
     # transfer slopes and drift
     figures.append(hand.Figure("slope_p", n["programmer_source"] / n["agent_p"], "", "pFET transfer slope at 10 nA"))
@@ -467,7 +472,7 @@ def analyse(cell, points, constants, temp, vdd=None):
     for side in "pn":
         run = [points[f"output_{side}_{index}"] for index in range(len(OP_OUTPUTS))]
         figures.append(hand.Figure(f"drift_pct_{side}", drift_pct(run, f"agent_{side}", f"cascode_{side}", constants.cin),
-                              "%", "cascoded agent current over 0.8 V to 2.5 V at 100 nA"))
+                                   "%", "cascoded agent current over 0.8 V to 2.5 V at 100 nA"))
 
     # headroom of XP and XN at 100 nA
     vdd = cell.vdd if vdd is None else vdd
@@ -476,16 +481,15 @@ def analyse(cell, points, constants, temp, vdd=None):
         replica = cell.replicas[f"cas{side}"]
         cascode = cell[f"cascode_{side}"]
         rail = hand.cascode_headroom(middle[f"cas{side}_replica"], middle[f"cascode_{side}"],
-                                replica.copies * replica.w / replica.l, cascode.w / cascode.l, temp)
+                                     replica.copies * replica.w / replica.l, cascode.w / cascode.l, temp)
         across = (vdd - high) / thermal - rail if side == "p" else low / thermal - rail
         figures.append(hand.Figure(f"headroom_rail_ut_{side}", rail, "U_T", f"X{side.upper()} from its rail, EKV"))
         figures.append(hand.Figure(f"headroom_out_ut_{side}", across, "U_T",
-                              f"X{side.upper()} across the cascode at the output's far end"))
+                                   f"X{side.upper()} across the cascode at the output's far end"))
 
     # Pelgrom estimate of row 5
     prog, agent_p, agent_n = cell["programmer"], cell["agent_p"], cell["agent_n"]
-    sigma = {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
-             for role in ("programmer", "agent_p", "agent_n")}
+    sigma = threshold_sigmas(cell, constants)
     ps = prog_s_sigma(cell, constants, sink)
     ratio_p = math.hypot(sigma["programmer"], sigma["agent_p"])
     ratio_n = math.sqrt(sigma["programmer"] ** 2 + sigma["agent_n"] ** 2 + ps ** 2)
@@ -495,9 +499,9 @@ def analyse(cell, points, constants, temp, vdd=None):
         hand.Figure("sigma_vt_agent_n_mv", 1e3 * sigma["agent_n"], "mV", f"{agent_n.w:g}/{agent_n.l:g} um"),
         hand.Figure("sigma_prog_s_mv", 1e3 * ps, "mV", "V_low replica and buffer of a sink cell"),
         hand.Figure("ratio_p_sigma", hand.spread(ratio_p, n["agent_p"], temp), "",
-               "agent over programmer, FG set by the programmer, n of the agent"),
+                    "agent over programmer, FG set by the programmer, n of the agent"),
         hand.Figure("ratio_n_sigma", hand.spread(ratio_n, n["programmer_sink"], temp), "",
-               "agent over programmer, FG set by the agent, n of the programmer"),
+                    "agent over programmer, FG set by the agent, n of the programmer"),
     ]
     return {figure.name: figure for figure in figures}
 
@@ -588,8 +592,7 @@ def deck_values(environment, values, trials):
 def pelgrom_floor(cell, constants, temp=27.0):
     """Least sigma/mean of each ratio that the Pelgrom estimate can give:
     n at its ceiling and the V_low periphery left out."""
-    sigma = {role: hand.threshold_sigma(constants.mismatch[cell[role].model], constants.factor, cell[role].w, cell[role].l)
-             for role in ("programmer", "agent_p", "agent_n")}
+    sigma = threshold_sigmas(cell, constants)
     return {"ratio_p": hand.spread(math.hypot(sigma["programmer"], sigma["agent_p"]), N_CEILING, temp),
             "ratio_n": hand.spread(math.hypot(sigma["programmer"], sigma["agent_n"]), N_CEILING, temp)}
 
