@@ -133,7 +133,7 @@ mirror (fg_mirror_p) covers them; the nFET mirror is not built yet.
      - The sequence bench of fg_mirror_p: both charges set with CG and IN held, then the T-gate closes, CG and IN are released and 10 nA comes in; the own row sequence_ratio and its supply and cold, low-supply copies hold the run ratio over the measured one to 0.8 to 1.25 (sign-off). A pytest that ties the CG holds off is a listed miss: the ratio stays within 0.02 % of the held case at tt, ss and ff, because the bench measures both programmers at one instant and the models' off switches leak too little in its 20 us to move CG.
    * - R3
      - high
-     - The replica fed with 10 nA cannot supply the programmer of a sink cell, which carries about 80 nA when the agent is at 1 nA. With PROG_S on the replica node, transfer_n at fast_cold gave a worst local slope of -6.4 and a programmer that levels off at 7.5 nA.
+     - The replica fed with 10 nA cannot supply the programmer of a sink cell, which carries far more than the replica's 10 nA when the agent is near 1 nA. With PROG_S on the replica node, transfer_n at fast_cold gave a worst local slope of -6.4 and a programmer that levels off at 7.5 nA.
      - Fixed in the benches. A transistor-level unity buffer (pFET pair, nFET mirror load, 4 uA tail) drives PROG_S from the replica, and the port table states the PROG_S load.
      - transfer_n in sign-off, -0.877 to -1.194 at the three corners with the buffer.
 
@@ -165,9 +165,9 @@ The replicas' own mismatch was checked by moving each replica output by 12 mV, t
 
 Runs on the signed-off bias cell and pFET mirror that their sign-off does not
 make found faults in what two benches measure, in the abstracts, in the
-package's imports and in the pending list. They are listed in the table
-below. Finding V6 (the current maps over supply) is taken up with the work
-that it names and is not in this table yet.
+package's imports, in the pending list and in the documents. They are listed
+in the table below. Finding V6 (the current maps over supply) is taken up with
+the work that it names and is not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ that it names and is not in this table yet.
      - high
      - The sweep without the cascode closed the cascode with its gate at the rail. A pFET cascode closed that way does not pass an output below about 1.43 V, so in output_p at typical XP stayed at 1.433 V to 1.437 V while OUTP went from 0.8 V to 1.4 V. The nFET side stopped near 1.95 V and the mirror's xout at 1.438 V. The stretch rows of the bare drift were reported met over about 1.43 V to 2.5 V only (9.6 %, 8.6 % and 10.9 % for the pFET agent, 5.3 %, 4.4 % and 6.4 % for the nFET agent and 16.9 % for the mirror at typical, slow_hot and fast_cold).
      - Fixed. The bare sweep drives the cascode gate 2.5 V past its own rail (CASP at -2.5 V, CASN at VDD + 2.5 V), a bias of the bench alone that keeps the gate within 5.5 V of the channel at both ends of the sweep. The bench fails unless the agent's drain is within 10 mV of the output at every point, and prints the largest gap (kobfgsizer architecture, section 4).
-     - Sign-off of both blocks at commit 335d5b4: the drain stayed within 1.5 mV (bias cell) and 4.1 mV (mirror) of the output at every corner and supply case. Over the whole range the bias cell's bare drift is 15.44 %, 12.44 % and 18.75 % (pFET) and 7.72 %, 5.99 % and 9.86 % (nFET) at typical, slow_hot and fast_cold, and its stretch rows are met. The mirror's is 24.74 %, 19.88 % and 29.67 %, so its stretch row is missed and listed with that figure. pytest: the gate at its rail fails the drain check for output_p, output_n and the mirror's output, and the gate past it passes, on the schematic at typical.
+     - Sign-off of both blocks at commit 335d5b4: the drain stayed within 1.5 mV (bias cell) and 4.1 mV (mirror) of the output at every corner and supply case. Over the whole range the bias cell's bare drift is 15.44 %, 12.44 % and 18.75 % (pFET) and 7.72 %, 5.99 % and 9.86 % (nFET) at typical, slow_hot and fast_cold, and its stretch rows are met. The mirror's is 24.74 %, 19.88 % and 29.67 %, with fg_out's couplings kept from the cascoded point, which overstates it, so its stretch row is missed and listed with that figure. pytest: the gate at its rail fails the drain check for output_p, output_n and the mirror's output, and the gate past it passes, on the schematic at typical.
    * - V2
      - medium
      - The coupling and mode benches floated the FG with ``.option rshunt=1e12``. A source cell's FG near 2.3 V fell about 38 uV every 10 us, its current moved 0.08 % to 0.1 % between readings, and the mode bench's reading depended on the order of the output steps. The current map's run-mode correction was fitted to those readings.
@@ -203,6 +203,11 @@ that it names and is not in this table yet.
      - A missed stretch row was on no list. signoff prints the pFET mirror's area stretch row (545.7 um2 against 400 um2) as a note and refuses a pending row under which nothing fails.
      - Fixed. A missed stretch row stands in signoff/pending as kobfgsizer:stretch:BLOCK_ROW with its figure, as the locked list requires.
      - ``signoff lock`` with the rows kobfgsizer:stretch:fg_mirror_p_area (545.7 um2) and kobfgsizer:stretch:fg_mirror_p_drift_bare (29.67 % at fast_cold). The bias cell's bare-drift row left the list once V1 measured it over the whole range.
+   * - V7
+     - low
+     - Documents held a programmed bias cell's current over supply and temperature, implied an ideal V_low buffer, put a sink programmer at 80 nA, and hid the cascoded couplings in the mirror's bare drift.
+     - Reworded.
+     - pytest checks datasheet conditions.
 
 The review's own runs met every locked row of the pFET mirror at five
 crossings outside its sign-off and in a 300-sample Monte Carlo with another

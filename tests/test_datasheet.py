@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from kobfgsizer import datasheet, montecarlo
+from kobfgsizer import datasheet, montecarlo, views
 
 CASE = CASES / "datasheet"
 COMMAND = "signoff run tests/cases/datasheet/demo.toml"
@@ -283,8 +283,18 @@ def test_document_and_plots(tmp_path, run, gds, capsys):
     assert row_line(document, "drift").split()[:7] == ["drift", "at", "most", "2", "%", "0.7", "%"]
     assert "met (stretch)  agent without its cascode" in row_line(document, "drift_bare_n")
     assert row_line(document, "drift_low").split()[7:] == ["slow_hot", "vdd=3.0", "60.0", "%", "met"]
+    assert ("The cell is specified over the supply and temperature below. The demo cell keeps its current only "
+            "where it was read.\n") in text
     assert "Every one of the 9 rows is met in this run." in text
     assert "datasheet: demo_cell, 9 rows, 9 met, 0 missed, SIGNOFF PASS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cell", ["fg_bias_cell", "fg_mirror_p"])
+def test_committed_datasheet_states_its_conditions(cell):
+    # the committed datasheet carries the words that its views file gives now
+    text = views.load(ROOT / "specs" / f"{cell}.views.yaml", ROOT / "cells" / f"{cell}.spice")
+    lines = (ROOT / "doc" / f"{cell}.rst").read_text().splitlines()
+    assert datasheet.conditions_text(text) in lines
 
 
 def test_plots_are_stable(tmp_path, run, gds):
@@ -513,6 +523,7 @@ def test_mirror_document_and_plots(tmp_path, mirror, mirror_gds, capsys):
              "6  Layout", "mirror_cell_layout.png", "7  Run"]
     places = [text.index(word) for word in order]
     assert places == sorted(places)
+    assert "The cell is specified over the supply and temperature below.\n" in text
     assert row_line(document, "mirror_slope").split()[:5] == ["mirror_slope", "0.9", "to", "1.1", "0.96"]
     assert "datasheet: mirror_cell, 5 rows, 5 met, 0 missed, SIGNOFF PASS" in capsys.readouterr().out
 

@@ -56,6 +56,13 @@ def test_view_text_of_the_cell():
     assert {port.name: port.direction for port in text.ports}["PROG_D"] == "inout"
     assert text.devices["cin"] == "Control-gate capacitor (Cin)"
     assert "\n" not in text.description
+    assert text.conditions.startswith("A bias cell keeps its programmed current only at the supply")
+    assert "\n" not in text.conditions
+
+
+def test_conditions_are_optional():
+    text = views.load(ROOT / "specs" / "fg_mirror_p.views.yaml", ROOT / "cells" / "fg_mirror_p.spice")
+    assert text.conditions == ""
 
 
 def test_use_follows_the_direction_unless_given(tmp_path):
@@ -90,6 +97,8 @@ def test_order_comes_from_the_netlist(tmp_path):
     (lambda data: data.update(colour="blue"), "unknown key colour"),
     (lambda data: data.update(devices={}), "devices: expected a table"),
     (lambda data: data.pop("description"), "description: expected text"),
+    (lambda data: data.update(conditions=""), "conditions: expected text"),
+    (lambda data: data.update(conditions=["3.0 V"]), "conditions: expected text"),
 ])
 def test_bad_view_text_fails(tmp_path, change, message):
     with pytest.raises(views.ViewError, match=message):

@@ -633,6 +633,12 @@ def escape(text):
     return text
 
 
+def conditions_text(views):
+    """The sentence on the operating conditions, with the views file's own words."""
+    return " ".join(filter(None, ("The cell is specified over the supply and temperature below.",
+                                  escape(views.conditions))))
+
+
 def quantity(value, unit):
     """value with an SI prefix, 2e-6 A as 2 uA."""
     if value == 0:
@@ -817,7 +823,7 @@ def render(name, inputs):
     replicas = [[role, replica.device, f"{replica.w:g} / {replica.l:g}", str(replica.copies),
                  quantity(replica.current, "A")] for role, replica in spec.replicas.items()]
     parts += [montecarlo.heading("4  Operating conditions", "="),
-              "The cell is specified over the supply and temperature below.",
+              conditions_text(views),
               montecarlo.table(["Condition", "Value"], supply),
               "Sign-off runs every row at the corners below, unless the row names its own. A row that holds at "
               "another supply or temperature gives it in its Where column (vdd=3.0 for VDD at 3.0 V).",

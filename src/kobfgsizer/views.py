@@ -38,6 +38,7 @@ class Views:
     cell: str
     title: str
     description: str
+    conditions: str         # datasheet text on the operating conditions, or ""
     ports: tuple            # Port, in the netlist's order
     devices: dict           # specification role -> name in the datasheet
 
@@ -105,7 +106,7 @@ def load(path, netlist):
         raise ViewError(f"{path}: not valid YAML ({error})") from None
     if not isinstance(data, dict):
         raise ViewError(f"{path}: expected a table")
-    unknown = sorted(set(data) - {"cell", "title", "description", "ports", "devices"})
+    unknown = sorted(set(data) - {"cell", "title", "description", "conditions", "ports", "devices"})
     if unknown:
         raise ViewError(f"{path}: unknown key {unknown[0]}")
 
@@ -146,5 +147,8 @@ def load(path, netlist):
     for role in devices:
         _text(devices, role, f"{path}.devices")
 
+    # operating conditions, optional
+    conditions = " ".join(_text(data, "conditions", path).split()) if "conditions" in data else ""
+
     return Views(cell, _text(data, "title", path), " ".join(_text(data, "description", path).split()),
-                 tuple(ports), dict(devices))
+                 conditions, tuple(ports), dict(devices))

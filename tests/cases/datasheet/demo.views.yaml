@@ -8,6 +8,10 @@ title: Demo cell
 description: >-
   The demo cell stands in for a cell of the project in the datasheet tests.
 
+conditions: >-
+  The demo cell keeps its current
+  only where it was read.
+
 ports:
   VDD: {direction: supply, run: "3.3 V",            measure: "as in run mode"}
   OUT: {direction: output, run: "bias current",     measure: "held"}

@@ -46,11 +46,13 @@ The project needs the tools below on the machine. None of them is installed by t
 
 The cell's ports are given below. PROG_S and PROG_D stay at their measurement values in run mode, because moving them moves the FG through the programmer's gate capacitance. The bias column, and until it exists the testbench periphery, makes CASP, CASN, PROG_D and PROG_S from transistor replicas (section 3.1), so they follow process, temperature and supply.
 
+A bias cell keeps its programmed current only at the supply and temperature at which its programmer was read. The pFET agent and the programmer of a source cell sit in wells at VDD, so with VG held a step of VDD moves the agent's source-to-gate voltage by most of the step; a sink cell's current moves too, and VG taken at VDD/2 instead of 1.65 V does not hold the current either. Each row of section 8 that sets the charge through the programmer reads it at the row's own corner and supply, so the rows at 3.0 V, 3.6 V, -40 C and 125 C hold the cell as programmed there, not as programmed at 3.3 V and 27 C.
+
 | Port | Run mode | Programming measurement |
 |---|---|---|
-| VDD | 3.0 V to 3.6 V (3.3 V nominal) | as in run mode |
+| VDD | 3.0 V to 3.6 V (3.3 V nominal); the programmed current holds only at the supply at which the programmer was read | as in run mode |
 | VSS | 0 V, substrate and guard ring | 0 V |
-| VG | control-gate bias (1.65 V) | as in run mode |
+| VG | control-gate bias (1.65 V), at the value at which the programmer was read | as in run mode |
 | VTUN | constant DC (3.3 V) | as in run mode |
 | PROG_S | as in measurement | VDD for a source cell, V_low from its replica for a sink cell |
 | PROG_D | as in measurement | V_meas from its follower for a source cell, VSS for a sink cell |
@@ -68,7 +70,9 @@ The replicas below drive the cell's bias ports. Their sizes and currents are par
 | CASP | CASP | 2.5/1.25 um pFET diode at VDD | 2 uA sunk from the node |
 | CASN | CASN | 2.75/2.75 um nFET diode at VSS | 2 uA sourced into the node |
 | V_meas | PROG_D of a source cell | ten 3/3 um pFET followers, gates on CASP, drains at VSS | 1 uA sourced into the node, which also takes the programmer's current (up to 100 nA) |
-| V_low | PROG_S of a sink cell, through a unity buffer | sixteen 5.75/6.25 um pFET diodes over sixteen 3.5/9.25 um nFET diodes | 160 nA (sixteen times the 10 nA crossover current) sourced into the stack, and 4 uA for the buffer, whose tail and bias diode draw 8 uA from VDD; the buffer sources the programmer's current, about 80 nA when the sink agent carries 1 nA |
+| V_low | PROG_S of a sink cell, through a unity-gain buffer | replica: sixteen 5.75/6.25 um pFET diodes over sixteen 3.5/9.25 um nFET diodes; buffer: a pFET pair of sixteen 20/4 um devices a side in VDD wells, V_low on one side's gates and the output on the other side's gates and drains, a 5/4 um nFET mirror load, and a tail from a 10/2 um pFET that copies a 10/2 um pFET bias diode | 160 nA (sixteen times the 10 nA crossover current) sourced into the stack, and 4 uA drawn from the bias diode, which the tail copies, so the buffer draws 8 uA from VDD; the buffer sources the programmer's current, which rises as the sink agent's falls |
+
+The buffer's output, not V_low itself, is the PROG_S at which a sink cell's programmer is read, and the buffer's offset from V_low moves that reading.
 
 The programmer's drain-to-well junction must never be forward biased, so PROG_S rises before PROG_D and PROG_D falls before PROG_S.
 
@@ -262,13 +266,13 @@ The 40 seeds of CI read 7.0 % for ratio_p, where 500 samples of the same extract
 | own | output.headroom_ut | 8.07 U_T | 6.61 U_T | 9.35 U_T | at least 4 U_T |
 | own | sequence.ratio_over_measured | 0.9936 | 0.9929 | 0.9943 | 0.8 to 1.25 |
 
-The slope is least at slow_hot near 1 nA on the extracted netlist, where the schematic of the search gave 0.9971; the extracted devices carry junction areas that the schematic does not give them, which the bias cell showed to matter near 1 nA at slow_hot (section 9.1), but the mirror was not checked that way. The model agreement is worst at fast_cold. The gain stays within 0.9935 to 0.9984 over the locked corners, because each agent is measured against a programmer of its own unit. The planted fault output_w_doubled (the output agent drawn and netlisted at twice the unit's W) gave a gain of 1.84 to 1.90 and is caught in the same run. The 40 seeds of CI read 7.07 %, where 500 samples of the same extracted netlist read 6.33 % in the adoption run. The area stretch row of 400 um2 is not met: the two plates of Cin and the four units set the box. Nor is the stretch row of the bare drift, measured over the whole output range with CASP 2.5 V below VSS: 24.7 %, 19.9 % and 29.7 % at typical, slow_hot and fast_cold, with xout within 4.1 mV of OUT at every corner and supply case. Over the partial range that the first sweep passed it had read 16.9 %. Both misses stand in `signoff/pending` with their figures.
+The slope is least at slow_hot near 1 nA on the extracted netlist, where the schematic of the search gave 0.9971; the extracted devices carry junction areas that the schematic does not give them, which the bias cell showed to matter near 1 nA at slow_hot (section 9.1), but the mirror was not checked that way. The model agreement is worst at fast_cold. The gain stays within 0.9935 to 0.9984 over the locked corners, because each agent is measured against a programmer of its own unit. The planted fault output_w_doubled (the output agent drawn and netlisted at twice the unit's W) gave a gain of 1.84 to 1.90 and is caught in the same run. The 40 seeds of CI read 7.07 %, where 500 samples of the same extracted netlist read 6.33 % in the adoption run. The area stretch row of 400 um2 is not met: the two plates of Cin and the four units set the box. Nor is the stretch row of the bare drift, measured over the whole output range with CASP 2.5 V below VSS: 24.7 %, 19.9 % and 29.7 % at typical, slow_hot and fast_cold, with xout within 4.1 mV of OUT at every corner and supply case. The mirror's output bench keeps fg_out's couplings of the cascoded programming point in this sweep, where the bias cell's output benches take them again at the bare point, so these figures overstate the bare drift. Over the partial range that the first sweep passed it had read 16.9 %. Both misses stand in `signoff/pending` with their figures.
 
-`make crossings SPEC=specs/fg_mirror_p.yaml` ran the transfer, output, coupling and sequence benches at the same ten crossings at commit 335d5b4, and every binding row was met in every case (`doc/fg_mirror_p_crossings.rst`). The slope stayed within 0.969 to 0.997, the gain within 0.992 to 0.999, the least cin_ratio was 0.688 and the largest model error 1.74 %, both at cap_low_ff_cold, and the sequence ratio stayed within 0.992 to 0.999. The stretch row of the bare drift was missed at nine of the ten crossings, from 20.1 % (ss_hot_3v0) to 31.3 % (cap_low_ff_cold), and met only at cap_high_ss_hot (18.9 %). `make mc SPEC=specs/fg_mirror_p.yaml` gave sigma/mean of 6.33 % over 500 samples of the extracted netlist at commit 9aec4c1 (`doc/fg_mirror_p_mc.rst`).
+`make crossings SPEC=specs/fg_mirror_p.yaml` ran the transfer, output, coupling and sequence benches at the same ten crossings at commit 335d5b4, and every binding row was met in every case (`doc/fg_mirror_p_crossings.rst`). The slope stayed within 0.969 to 0.997, the gain within 0.992 to 0.999, the least cin_ratio was 0.688 and the largest model error 1.74 %, both at cap_low_ff_cold, and the sequence ratio stayed within 0.992 to 0.999. The stretch row of the bare drift was missed at nine of the ten crossings, from 20.1 % (ss_hot_3v0) to 31.3 % (cap_low_ff_cold), and met only at cap_high_ss_hot (18.9 %), with the same couplings of the cascoded point. `make mc SPEC=specs/fg_mirror_p.yaml` gave sigma/mean of 6.33 % over 500 samples of the extracted netlist at commit 9aec4c1 (`doc/fg_mirror_p_mc.rst`).
 
 ## 9 Views
 
-Each view below is written from the cell's netlist, its layout and `specs/fg_bias_cell.views.yaml`, which gives every port's direction and use and the names of the devices. The port order is always that of the `.subckt` in the netlist. No view code holds anything of the bias cell, so a mirror gets its views from the same modules and its own views file.
+Each view below is written from the cell's netlist, its layout and `specs/fg_bias_cell.views.yaml`, which gives every port's direction and use, the names of the devices and the datasheet's words on the operating conditions (`conditions`, optional). The port order is always that of the `.subckt` in the netlist. No view code holds anything of the bias cell, so a mirror gets its views from the same modules and its own views file.
 
 | View | Lies in | Built by | Written by |
 |---|---|---|---|
@@ -287,13 +291,13 @@ Every layer from met1 to met5 is obstructed over the whole box, except where a p
 
 xschem netlists the testbench in batch in `tests/test_symbol.py`, which compares the nets of the netlisted instance with the `.subckt` port by port and runs the netlist once in ngspice at tt. The testbench forces every port (PROG_D at 2.9 V, CASP at 2.1 V, the outputs at 1.65 V) and drives the FG at its hierarchical node, and the test holds its gain at 10 nA of programmer current inside row 1's window of 0.8 to 1.25. A copy of the symbol with OUTP and OUTN swapped (`tests/cases/symbol`) fails the port comparison.
 
-`doc/fg_bias_cell.rst` was written by `make datasheet` from the whole sign-off run of commit 335d5b4, which ended in `SIGNOFF PASS` with the lef check and the three `[[rebuilt]]` views passing. Its figures are those of section 8 and its plots come from the same run. The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
+`doc/fg_bias_cell.rst` was written by `make datasheet` from the whole sign-off run of commit 335d5b4, which ended in `SIGNOFF PASS` with the lef check and the three `[[rebuilt]]` views passing. Its figures are those of section 8 and its plots come from the same run. The two sentences of its section 4 on where a programmed cell keeps its current were written into it afterwards without a new run, in the words that the generator now takes from the views file's `conditions`, and `tests/test_datasheet.py` holds each committed datasheet to its views file's words. The datasheet takes every row's values from `spec/values.csv` of its run and picks the worst value as signoff does, nearest a limit in the row's unit. It stops if its status, worst value or corner differs from signoff's `spec/table.md`, if a row of the configuration has no value, or if a file of the run is missing or garbled. The margin is given against the window of a two-sided row and against the limit of a one-sided one. The plots come from the bench data of the same run: the transfer curves from transfer_p and transfer_n, the output sweeps from output_p and output_n, the histograms from the mismatch samples and the layout picture from the GDS, rendered by KLayout with the kit's layer properties.
 
 The mirror's views come from the same modules and `specs/fg_mirror_p.views.yaml`: `cells/fg_mirror_p.spice`, `cells/fg_mirror_p.lef` (the GDS box, 25.95 x 21.03 um), `cells/fg_mirror_p.sym`, the datasheet `doc/fg_mirror_p.rst` with its plots (written by `make datasheet SPEC=specs/fg_mirror_p.yaml` from the whole sign-off run of commit 335d5b4, which ended in `SIGNOFF PASS`), and the current map `cells/fg_mirror_p.va` with `cells/fg_mirror_p_map.lib`. Signoff's `[[rebuilt]]` check holds the first three as it does the bias cell's.
 
 ### 9.1 Verilog-A current map
 
-The map is a compact model of the signed-off cell for system simulation. It has the cell's ports in the cell's order, and only VDD, VSS, OUTP and OUTN carry current. Each instance takes the programmer current that was measured (`iprog`) and the cell's mode (`sink=0` for a source cell, `sink=1` for a sink cell), and drives the agent current from VDD into OUTP or from OUTN into VSS. The current is 10 nA times exp(map + shift). The map is a quintic in ln(iprog / 10 nA), fitted to the transfer bench where the programmer carries 1 nA to 100 nA, and for a sink cell also where its agent carries 1 nA to 100 nA. The shift holds the output voltage's effect: a cubic in the output minus 1.65 V, fitted to the output bench at 100 nA, and a quadratic correction that makes it meet the mode bench's run-mode currents at 2.5 V and 0.8 V exactly at each of its three levels. Outside those ranges the model goes on with its end slope and end values, which are not fitted, and the current falls to zero as the output reaches its rail. The cards come one section a corner:
+The map is a compact model of the signed-off cell for system simulation. It has the cell's ports in the cell's order, and only VDD, VSS, OUTP and OUTN carry current. Each instance takes the programmer current that was measured (`iprog`) and the cell's mode (`sink=0` for a source cell, `sink=1` for a sink cell), and drives the agent current from VDD into OUTP or from OUTN into VSS. A sink cell's iprog is its programmer read with PROG_S on the output of the V_low buffer of section 3.1, as the benches build it, and a programmer read through another buffer gives another iprog. The current is 10 nA times exp(map + shift). The map is a quintic in ln(iprog / 10 nA), fitted to the transfer bench where the programmer carries 1 nA to 100 nA, and for a sink cell also where its agent carries 1 nA to 100 nA. The shift holds the output voltage's effect: a cubic in the output minus 1.65 V, fitted to the output bench at 100 nA, and a quadratic correction that makes it meet the mode bench's run-mode currents at 2.5 V and 0.8 V exactly at each of its three levels. Outside those ranges the model goes on with its end slope and end values, which are not fitted, and the current falls to zero as the output reaches its rail. The cards come one section a corner:
 
 ```
 .lib cells/fg_bias_cell_map.lib typical
