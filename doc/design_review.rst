@@ -182,7 +182,7 @@ the work that it names and is not in this table yet.
      - high
      - The sweep without the cascode closed the cascode with its gate at the rail. A pFET cascode closed that way does not pass an output below about 1.43 V, so in output_p at typical XP stayed at 1.433 V to 1.437 V while OUTP went from 0.8 V to 1.4 V. The nFET side stopped near 1.95 V and the mirror's xout at 1.438 V. The stretch rows of the bare drift were reported met over about 1.43 V to 2.5 V only (9.6 %, 8.6 % and 10.9 % for the pFET agent, 5.3 %, 4.4 % and 6.4 % for the nFET agent and 16.9 % for the mirror at typical, slow_hot and fast_cold).
      - Fixed. The bare sweep drives the cascode gate 2.5 V past its own rail (CASP at -2.5 V, CASN at VDD + 2.5 V), a bias of the bench alone that keeps the gate within 5.5 V of the channel at both ends of the sweep. The bench fails unless the agent's drain is within 10 mV of the output at every point, and prints the largest gap (kobfgsizer architecture, section 4).
-     - Sign-off of both blocks at commit 335d5b4: the drain stayed within 1.5 mV (bias cell) and 4.1 mV (mirror) of the output at every corner and supply case. Over the whole range the bias cell's bare drift is 15.44 %, 12.44 % and 18.75 % (pFET) and 7.72 %, 5.99 % and 9.86 % (nFET) at typical, slow_hot and fast_cold, and its stretch rows are met. The mirror's is 24.74 %, 19.88 % and 29.67 %, with fg_out's couplings kept from the cascoded point, which overstates it, so its stretch row is missed and listed with that figure. pytest: the gate at its rail fails the drain check for output_p, output_n and the mirror's output, and the gate past it passes, on the schematic at typical.
+     - Sign-off of both blocks at commit 335d5b4: the drain stayed within 1.5 mV (bias cell) and 4.1 mV (mirror) of the output at every corner and supply case. Over the whole range the bias cell's bare drift is 15.44 %, 12.44 % and 18.75 % (pFET) and 7.72 %, 5.99 % and 9.86 % (nFET) at typical, slow_hot and fast_cold, and its stretch rows are met. The mirror's is 24.74 %, 19.88 % and 29.67 %, so its stretch row is missed and listed with that figure. The mirror's figures keep fg_out's couplings of the cascoded point and overstate the bare drift. pytest: the gate at its rail fails the drain check for output_p, output_n and the mirror's output, and the gate past it passes, on the schematic at typical.
    * - V2
      - medium
      - The coupling and mode benches floated the FG with ``.option rshunt=1e12``. A source cell's FG near 2.3 V fell about 38 uV every 10 us, its current moved 0.08 % to 0.1 % between readings, and the mode bench's reading depended on the order of the output steps. The current map's run-mode correction was fitted to those readings.

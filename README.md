@@ -46,11 +46,11 @@ The project needs the tools below on the machine. None of them is installed by t
 
 The cell's ports are given below. PROG_S and PROG_D stay at their measurement values in run mode, because moving them moves the FG through the programmer's gate capacitance. The bias column, and until it exists the testbench periphery, makes CASP, CASN, PROG_D and PROG_S from transistor replicas (section 3.1), so they follow process, temperature and supply.
 
-A bias cell keeps its programmed current only at the supply and temperature at which its programmer was read. The pFET agent and the programmer of a source cell sit in wells at VDD, so with VG held a step of VDD moves the agent's source-to-gate voltage by most of the step; a sink cell's current moves too, and VG taken at VDD/2 instead of 1.65 V does not hold the current either. Each row of section 8 that sets the charge through the programmer reads it at the row's own corner and supply, so the rows at 3.0 V, 3.6 V, -40 C and 125 C hold the cell as programmed there, not as programmed at 3.3 V and 27 C.
+A bias cell keeps its programmed current only at the supply and temperature at which its programmer was read. The pFET agent and the programmer of a source cell sit in wells at VDD, so with VG held a step of VDD moves the agent's source-to-gate voltage by most of the step. A sink cell's current moves too, and VG taken at VDD/2 instead of 1.65 V does not hold the current either. Each row of section 8 that sets the charge through the programmer reads it at the row's own corner and supply, so the rows at 3.0 V, 3.6 V, -40 C and 125 C hold the cell as programmed there, not as programmed at 3.3 V and 27 C.
 
 | Port | Run mode | Programming measurement |
 |---|---|---|
-| VDD | 3.0 V to 3.6 V (3.3 V nominal); the programmed current holds only at the supply at which the programmer was read | as in run mode |
+| VDD | 3.0 V to 3.6 V (3.3 V nominal), with the programmed current held only at the supply at which the programmer was read | as in run mode |
 | VSS | 0 V, substrate and guard ring | 0 V |
 | VG | control-gate bias (1.65 V), at the value at which the programmer was read | as in run mode |
 | VTUN | constant DC (3.3 V) | as in run mode |
@@ -70,7 +70,7 @@ The replicas below drive the cell's bias ports. Their sizes and currents are par
 | CASP | CASP | 2.5/1.25 um pFET diode at VDD | 2 uA sunk from the node |
 | CASN | CASN | 2.75/2.75 um nFET diode at VSS | 2 uA sourced into the node |
 | V_meas | PROG_D of a source cell | ten 3/3 um pFET followers, gates on CASP, drains at VSS | 1 uA sourced into the node, which also takes the programmer's current (up to 100 nA) |
-| V_low | PROG_S of a sink cell, through a unity-gain buffer | replica: sixteen 5.75/6.25 um pFET diodes over sixteen 3.5/9.25 um nFET diodes; buffer: a pFET pair of sixteen 20/4 um devices a side in VDD wells, V_low on one side's gates and the output on the other side's gates and drains, a 5/4 um nFET mirror load, and a tail from a 10/2 um pFET that copies a 10/2 um pFET bias diode | 160 nA (sixteen times the 10 nA crossover current) sourced into the stack, and 4 uA drawn from the bias diode, which the tail copies, so the buffer draws 8 uA from VDD; the buffer sources the programmer's current, which rises as the sink agent's falls |
+| V_low | PROG_S of a sink cell, through a unity-gain buffer | sixteen 5.75/6.25 um pFET diodes over sixteen 3.5/9.25 um nFET diodes, and a buffer whose pFET pair (sixteen 20/4 um devices a side in VDD wells, V_low on one side's gates, the output on the other side's gates and drains) works into a 5/4 um nFET mirror load, with its tail a 10/2 um pFET that copies a 10/2 um pFET bias diode | 160 nA (sixteen times the 10 nA crossover current) sourced into the stack, and 4 uA drawn from the bias diode, which the tail copies, so the buffer draws 8 uA from VDD. The buffer also sources the programmer's current, which rises as the sink agent's falls |
 
 The buffer's output, not V_low itself, is the PROG_S at which a sink cell's programmer is read, and the buffer's offset from V_low moves that reading.
 
