@@ -635,8 +635,8 @@ def escape(text):
 
 def conditions_text(views):
     """The sentence on the operating conditions, with the views file's own words."""
-    return " ".join(filter(None, ("The cell is specified over the supply and temperature below.",
-                                  escape(views.conditions))))
+    sentence = "The cell is specified over the supply and temperature below."
+    return f"{sentence} {escape(views.conditions)}" if views.conditions else sentence
 
 
 def quantity(value, unit):

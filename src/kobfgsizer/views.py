@@ -94,6 +94,11 @@ def _text(node, key, where):
     return value.strip()
 
 
+def _prose(node, key, where):
+    """Text of a folded paragraph, on one line."""
+    return " ".join(_text(node, key, where).split())
+
+
 def load(path, netlist):
     """The view text of a cell, with its ports in the order of the netlist's
     .subckt; the file must describe exactly those ports."""
@@ -147,8 +152,6 @@ def load(path, netlist):
     for role in devices:
         _text(devices, role, f"{path}.devices")
 
-    # operating conditions, optional
-    conditions = " ".join(_text(data, "conditions", path).split()) if "conditions" in data else ""
-
-    return Views(cell, _text(data, "title", path), " ".join(_text(data, "description", path).split()),
-                 conditions, tuple(ports), dict(devices))
+    conditions = _prose(data, "conditions", path) if "conditions" in data else ""
+    return Views(cell, _text(data, "title", path), _prose(data, "description", path), conditions,
+                 tuple(ports), dict(devices))

@@ -297,7 +297,7 @@ The mirror's views come from the same modules and `specs/fg_mirror_p.views.yaml`
 
 ### 9.1 Verilog-A current map
 
-The map is a compact model of the signed-off cell for system simulation. It has the cell's ports in the cell's order, and only VDD, VSS, OUTP and OUTN carry current. Each instance takes the programmer current that was measured (`iprog`) and the cell's mode (`sink=0` for a source cell, `sink=1` for a sink cell), and drives the agent current from VDD into OUTP or from OUTN into VSS. A sink cell's iprog is its programmer read with PROG_S on the output of the V_low buffer of section 3.1, as the benches build it, and a programmer read through another buffer gives another iprog. The current is 10 nA times exp(map + shift). The map is a quintic in ln(iprog / 10 nA), fitted to the transfer bench where the programmer carries 1 nA to 100 nA, and for a sink cell also where its agent carries 1 nA to 100 nA. The shift holds the output voltage's effect: a cubic in the output minus 1.65 V, fitted to the output bench at 100 nA, and a quadratic correction that makes it meet the mode bench's run-mode currents at 2.5 V and 0.8 V exactly at each of its three levels. Outside those ranges the model goes on with its end slope and end values, which are not fitted, and the current falls to zero as the output reaches its rail. The cards come one section a corner:
+The map is a compact model of the signed-off cell for system simulation. It has the cell's ports in the cell's order, and only VDD, VSS, OUTP and OUTN carry current. Each instance takes the programmer current that was measured (`iprog`) and the cell's mode (`sink=0` for a source cell, `sink=1` for a sink cell), and drives the agent current from VDD into OUTP or from OUTN into VSS. A sink cell's iprog is its programmer read with PROG_S on the output of the V_low buffer of section 3.1, as the benches build it. The current is 10 nA times exp(map + shift). The map is a quintic in ln(iprog / 10 nA), fitted to the transfer bench where the programmer carries 1 nA to 100 nA, and for a sink cell also where its agent carries 1 nA to 100 nA. The shift holds the output voltage's effect: a cubic in the output minus 1.65 V, fitted to the output bench at 100 nA, and a quadratic correction that makes it meet the mode bench's run-mode currents at 2.5 V and 0.8 V exactly at each of its three levels. Outside those ranges the model goes on with its end slope and end values, which are not fitted, and the current falls to zero as the output reaches its rail. The cards come one section a corner:
 
 ```
 .lib cells/fg_bias_cell_map.lib typical
